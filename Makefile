@@ -1,0 +1,37 @@
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+BENCH ?= pulse
+CORNER ?= tt
+BLOCK ?= pushpull
+SAMPLES ?= 0
+
+.PHONY: check test signoff pending sim block pulse clean
+
+check: test signoff pending
+
+test:
+	python3 -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+	  start=$$(date +%s); \
+	  $(SIGNOFF) run $$config || exit 1; \
+	  echo "sign-off wall time for $$config: $$(( $$(date +%s) - start )) s"; \
+	done
+
+pending:
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+sim:
+	$(SIGNOFF) sim signoff/hamstim.toml $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
+
+block:
+	tools/runblock.sh $(BLOCK) $(CORNER)
+
+pulse:
+	python3 tools/pulse.py
+
+clean:
+	rm -rf build

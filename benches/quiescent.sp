@@ -1,0 +1,39 @@
+supply current at zero amplitude
+.include ../cells/hamstim.sp
+.include fixture.sp
+
+VA VDDA 0 {vdd}
+VD VDDD 0 {vddd}
+
+VIE ELEC el 0
+RS el ecap 400
+CDL ecap RET 1u
+RCT ecap RET 100k
+
+* zero amplitude, no phase, no trim
+VAMP5 s_amp5 0 0
+VAMP4 s_amp4 0 0
+VAMP3 s_amp3 0 0
+VAMP2 s_amp2 0 0
+VAMP1 s_amp1 0 0
+VAMP0 s_amp0 0 0
+VTRIM5 s_trim5 0 0
+VTRIM4 s_trim4 0 0
+VTRIM3 s_trim3 0 0
+VTRIM2 s_trim2 0 0
+VTRIM1 s_trim1 0 0
+VTRIM0 s_trim0 0 0
+VCATH s_cath 0 0
+VANOD s_anod 0 0
+VSHORT s_short 0 0
+
+.option method=gear reltol=1e-4
+.tran 50n 40u
+
+* vdda carries the iref source too
+.meas tran ivdda avg i(va) from=20u to=40u
+.meas tran ivddd avg i(vd) from=20u to=40u
+.meas tran idle_ua param='-(ivdda+ivddd)*1e6'
+.meas tran iref_pin_ua avg par('(v(vdda)-v(iref))/1g') from=20u to=40u
+.meas tran vref_pin find v(iref) at=40u
+.end

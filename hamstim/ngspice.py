@@ -1,0 +1,62 @@
+"""One ngspice session in this process, through the shared library, so that a search keeps one mismatch draw."""
+
+import ctypes
+import ctypes.util
+import re
+
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|"
+                   r"no such command|Unable to open input file|^Undefined parameter|Transient op finished")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class VectorInfo(ctypes.Structure):
+    _fields_ = [("name", ctypes.c_char_p), ("type", ctypes.c_int), ("flags", ctypes.c_short),
+                ("real", ctypes.POINTER(ctypes.c_double)), ("complex", ctypes.c_void_p), ("length", ctypes.c_int)]
+
+
+SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+
+class Session:
+    """Commands go in one at a time; every line ngspice writes is kept, echoed, and scanned for errors."""
+
+    def __init__(self, echo=print, library=None):
+        self.echo, self.lines, self.exited = echo, [], None
+        self.library = ctypes.CDLL(library or ctypes.util.find_library("ngspice") or "libngspice.so")
+        self.library.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
+        self.library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+        self.library.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        # the callbacks must outlive the session, or ngspice calls freed code
+        self.callbacks = (SEND_CHAR(self._output), SEND_STAT(lambda *_: 0), EXIT(self._exit), None, None, RUNNING(lambda *_: 0))
+        if self.library.ngSpice_Init(*self.callbacks, None) != 0:
+            raise SimulationError("ngspice did not start")
+
+    def _output(self, text, _id, _user):
+        line = text.decode(errors="replace").split(" ", 1)[-1]
+        self.lines.append(line)
+        self.echo(line)
+        return 0
+
+    def _exit(self, status, _unload, _quit, _id, _user):
+        self.exited = status
+        return 0
+
+    def command(self, text):
+        start = len(self.lines)
+        self.library.ngSpice_Command(text.encode())
+        errors = [line for line in self.lines[start:] if ERROR.search(line)]
+        if errors or self.exited is not None:
+            raise SimulationError(f"ngspice, at '{text}': {errors[0] if errors else f'exit {self.exited}'}")
+
+    def value(self, name):
+        """The last point of a vector of the current plot."""
+        info = self.library.ngGet_Vec_Info(name.encode())
+        if not info or info.contents.length < 1:
+            raise SimulationError(f"ngspice has no vector {name}")
+        return info.contents.real[info.contents.length - 1]

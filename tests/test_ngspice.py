@@ -1,0 +1,37 @@
+import os
+import textwrap
+
+import pytest
+
+from hamstim.ngspice import Session, SimulationError
+
+
+@pytest.fixture(scope="module")
+def session(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ngspice")
+    (folder / "divider.sp").write_text(textwrap.dedent("""\
+        * divider
+        V1 a 0 2
+        R1 a b 1k
+        R2 b 0 3k
+        .end
+        """))
+    os.chdir(folder)
+    return Session(echo=lambda line: None)
+
+
+def test_reads_a_node_voltage(session):
+    session.command("source divider.sp")
+    session.command("op")
+    assert session.value("v(b)") == pytest.approx(1.5)
+    assert session.value("v1#branch") == pytest.approx(-0.5e-3)
+
+
+def test_a_missing_vector_fails(session):
+    with pytest.raises(SimulationError):
+        session.value("v(nowhere)")
+
+
+def test_an_error_line_fails(session):
+    with pytest.raises(SimulationError):
+        session.command("source no_such_deck.sp")

@@ -1,0 +1,69 @@
+"""The whole-circuit pulse at typical: prints the pulse bench's figures and plots electrode current and voltage."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from hamstim import corners  # noqa: E402
+
+CELLS = ["pushpull", "trim", "core", "cdac", "polarity", "biasgen", "lvlshift", "guard", "eshort", "hamstim"]
+FIGURES = ("phase_error_pct", "net_charge_pct", "rise_us", "i_cath", "i_anod", "q_cath", "q_anod", "width_cath_us", "width_anod_us")
+
+
+def run(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    bench = (ROOT / "benches/pulse.sp").read_text().split("\n", 1)[1]
+    bench = bench.replace(".include ../cells/hamstim.sp", "").replace(".include fixture.sp", f".include {ROOT}/benches/fixture.sp")
+    lines = ["* hamstim pulse at tt", corners.header("tt")]
+    lines += [f".include {ROOT}/cells/{name}.sp" for name in CELLS]
+    lines.append(bench.replace(".end\n", ""))
+    lines += [".control", "run", "wrdata pulse.dat i(vie) v(el,ret)", ".endc", ".end"]
+    (folder / "pulse.sp").write_text("\n".join(lines) + "\n")
+    init = ["set num_threads=1"] + [f"osdi {path}" for path in sorted(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2")
+    done = subprocess.run(["ngspice", "-b", "pulse.sp"], cwd=folder, env=environment, capture_output=True, text=True)
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small", done.stdout):
+        raise SystemExit(f"ngspice failed; see {folder / 'run.log'}")
+    return done.stdout
+
+
+def plot(folder, target):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy
+
+    data = numpy.loadtxt(folder / "pulse.dat")
+    time, current, voltage = data[:, 0] * 1e6, data[:, 1] * 1e3, data[:, 3]
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=80)
+    top.plot(time, current)
+    top.set_ylabel("electrode current (mA)")
+    bottom.plot(time, voltage, color="tab:red")
+    bottom.set_ylabel("ELEC - RET (V)")
+    bottom.set_xlabel("time (us)")
+    for axis in (top, bottom):
+        axis.grid(True, alpha=0.3)
+    figure.suptitle("full-scale biphasic pulse, tt 3.3 V 27 C, schematic", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
+def main():
+    folder = ROOT / "build/pulse"
+    text = run(folder)
+    for name in FIGURES:
+        match = re.search(rf"(?m)^{name}\s*=\s*(\S+)", text)
+        print(f"{name} = {match[1] if match else 'missing'}")
+    plot(folder, ROOT / "doc/pulse.png")
+    print(f"plot: {ROOT / 'doc/pulse.png'}")
+
+
+if __name__ == "__main__":
+    main()
