@@ -24,8 +24,7 @@ VCATH s_cath 0 pwl(0 0 5u 0 5.01u {vddd} 25u {vddd} 25.01u 0 55u 0 55.01u {vddd}
 VANOD s_anod 0 pwl(0 0 30u 0 30.01u {vddd} 50u {vddd} 50.01u 0)
 VSHORT s_short 0 0
 
-.option method=gear reltol=1e-4
-.tran 20n 75u
+.tran 50n 75u 0 200n
 
 * current out of elec flows into ve
 .meas tran i_cath_signed avg i(ve) from=15u to=25u
@@ -34,5 +33,5 @@ VSHORT s_short 0 0
 .meas tran fs_error_pct param='max(abs(i_cath-2m), abs(i_anod-2m))/2m*100'
 .meas tran i_cath_095_signed avg i(ve) from=65u to=75u
 .meas tran loss_095_pct param='(1+i_cath_095_signed/i_cath)*100'
-.meas tran iref_pin_ua avg par('(v(vdda)-v(iref))/1g*1e6') from=15u to=25u
+.meas tran iref_pin_ua avg par('(250u/63 + (v(vdda)-v(iref))/1g)*1e6') from=15u to=25u
 .end

@@ -35,6 +35,10 @@ RCT ecap RET 100k
 .end
 """
 
+# the kit's compiled device models: a shared-library session reads no .spiceinit of signoff's
+KIT_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "ihp-sg13g2") / "libs.tech/ngspice/osdi"
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
 INPUTS = [f"amp{bit}" for bit in range(5, -1, -1)] + [f"trim{bit}" for bit in range(5, -1, -1)] + ["cath", "anod", "short"]
 
 
@@ -77,6 +81,12 @@ def main():
     os.chdir(folder)
     log = open(folder / "ngspice.log", "w")
     session = Session(echo=lambda line: print(line, file=log, flush=True))
+    session.command("set num_threads=1")
+    session.command("set ng_nomodcheck")
+    for model in OSDI:
+        if not (KIT_MODELS / model).is_file():
+            raise SimulationError(f"no compiled model {KIT_MODELS / model}")
+        session.command(f"osdi '{KIT_MODELS / model}'")
     session.command(f"source {path}")
     bench = Bench(session, vddd)
 

@@ -33,7 +33,6 @@ VCATH s_cath 0 pwl(0 0 5u 0 5.01u {vddd} 20u {vddd} 20.01u 0 45u 0 45.01u {vddd}
 VANOD s_anod 0 pwl(0 0 5u 0 5.01u {vddd} 20u {vddd} 20.01u 0 25u 0 25.01u {vddd} 40u {vddd} 40.01u 0 65u 0 65.01u {vddd} 80u {vddd} 80.01u 0)
 VSHORT s_short 0 pwl(0 0 25u 0 25.01u {vddd} 40u {vddd} 40.01u 0 45u 0 45.01u {vddd} 60u {vddd} 60.01u 0)
 
-.option method=gear reltol=1e-4
 .tran 20n 85u
 
 .meas tran idle_full avg v(iamp) from=2u to=5u

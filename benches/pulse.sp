@@ -30,8 +30,7 @@ VCATH s_cath 0 pwl(0 0 5u 0 5.01u {vddd} 55u {vddd} 55.01u 0)
 VANOD s_anod 0 pwl(0 0 65u 0 65.01u {vddd} 115u {vddd} 115.01u 0)
 VSHORT s_short 0 pwl(0 0 120u 0 120.01u {vddd} 140u {vddd})
 
-.option method=gear reltol=1e-4
-.tran 20n 140u
+.tran 20n 140u 0 50n
 
 * phase currents, settled part of each phase
 .meas tran i_cath_signed avg i(vie) from=15u to=55u
@@ -61,5 +60,7 @@ VSHORT s_short 0 pwl(0 0 120u 0 120.01u {vddd} 140u {vddd})
 .meas tran scb_anod find v(xdut.scb) at=90u
 .meas tran esn_short find v(xdut.esn) at=130u
 .meas tran esp_short find v(xdut.esp) at=130u
-.meas tran elec_end find v(ecap,RET) at=140u
+.meas tran ecap_end find v(ecap) at=140u
+.meas tran ret_end find v(RET) at=140u
+.meas tran elec_end_mv param='(ecap_end-ret_end)*1e3'
 .end

@@ -27,13 +27,12 @@ VCATH s_cath 0 0
 VANOD s_anod 0 0
 VSHORT s_short 0 0
 
-.option method=gear reltol=1e-4
-.tran 50n 40u
+.tran 100n 40u 0 200n
 
 * vdda carries the iref source too
 .meas tran ivdda avg i(va) from=20u to=40u
 .meas tran ivddd avg i(vd) from=20u to=40u
 .meas tran idle_ua param='-(ivdda+ivddd)*1e6'
-.meas tran iref_pin_ua avg par('(v(vdda)-v(iref))/1g') from=20u to=40u
+.meas tran iref_pin_ua avg par('(250u/63 + (v(vdda)-v(iref))/1g)*1e6') from=20u to=40u
 .meas tran vref_pin find v(iref) at=40u
 .end

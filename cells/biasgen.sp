@@ -24,7 +24,7 @@ XPT1 pt VCASP VDDA VDDA sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.
 XPT2 ITB VCASP pt VDDA sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends biasgen
 
-* eight dac unit devices in series: an eighth of the unit current
+* eight dac unit devices in series: about an eighth of the unit current (a little more, as a stack conducts more than its length ratio)
 .subckt stack8 D G S B
 XU1 D G n1 B sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XU2 n1 G n2 B sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -16,7 +16,7 @@ XREF2C REF2B IREF VSS VSS sg13_hv_nmos w=4u l=4.11u as=1.36p ad=1.36p ps=8.68u p
 
 * binary groups
 * units 4u/4u: 1.2 % sigma at 3.97 uA
-* cascode 8u/1u a unit: units at vds 0.35 to 0.47 V with VCASN at 1.2 V
+* cascode 4u/0.5u a unit: units at vds 0.36 to 0.49 V with VCASN at 1.2 V
 * switches w/l 1 a unit (at least 1u): under 0.1 V at 127 uA, 17 pA off at fast_hot
 
 XSW0 D A0 TOP0 VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -1,13 +1,15 @@
 .subckt polarity D X SA SCB VCASP VDDA VSS
 
-* anodic switch
+* anodic switch, 65 mV at 250 uA
 XSA D SA X VSS sg13_hv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
-* cathodic switch
+* cathodic switch, 0.17 V at 250 uA and 3.0 V
 XSC MIN SCB D VDDA sg13_hv_pmos w=30u l=0.5u ng=4 as=7.95p ad=5.7p ps=47.12u pd=31.52u
 
 * 1:1 mirror, input side
-* 12 x 40 um2 a side: 0.18 % sigma at 250 uA with the per-instance length draw
+* 12 x 40 um2 a side: 0.17 % sigma at 250 uA, length draw included
+* With S_C open the mirror gate floats up to VDDA, so the output carries only its
+* off current (0.12 nA at fast_hot) and needs no pull-up.
 XMIN0 NIN MIN VDDA VDDA sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 XMIN1 NIN MIN VDDA VDDA sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 XMIN2 NIN MIN VDDA VDDA sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
@@ -20,7 +22,7 @@ XMIN8 NIN MIN VDDA VDDA sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u p
 XMIN9 NIN MIN VDDA VDDA sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 XMIN10 NIN MIN VDDA VDDA sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 XMIN11 NIN MIN VDDA VDDA sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-* cascodes in their own wells: no body effect, so the mirror keeps its vsd
+* cascodes in their own wells: no body effect, so the mirror keeps 0.39 V or more
 XCIN MIN VCASP NIN NIN sg13_hv_pmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
 
 * 1:1 mirror, output side

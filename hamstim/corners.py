@@ -8,6 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "hamstim.limits.toml"
+CONFIG = ROOT / "signoff" / "hamstim.toml"
 
 
 def corners():
@@ -30,7 +31,8 @@ def header(name, seed=None, vdd=None, temp=None):
     ]
     lines = [f".lib {folder / file} {section}" for file, section in sections]
     lines.append(f".include {folder / 'sg13g2_bondpad.lib'}")
-    lines.append(f".option seed={seed or 1}")
+    options = tomllib.loads(CONFIG.read_text()).get("spice", {}).get("options", "")
+    lines.append(f".option seed={seed or 1} {options}".rstrip())
     lines.append(f".temp {corner['temp'] if temp is None else temp}")
     lines.append(f".param vdd={corner['vdd'] if vdd is None else vdd}")
     lines += [f".param {key}={value}" for key, value in corner.get("params", {}).items()]

@@ -43,7 +43,7 @@ let dlist[0] = 1.4
 let dlist[1] = vsupply - 1.3
 let dlist[2] = 1.0
 let dlist[3] = vsupply - 0.8
-let codes = vector(11)
+let codes = vector(9)
 let codes[0] = 0
 let codes[1] = 1
 let codes[2] = 2
@@ -53,7 +53,7 @@ let codes[5] = 16
 let codes[6] = 31
 let codes[7] = 32
 let codes[8] = 63
-let idac = vector(44)
+let idac = vector(36)
 let ipin = 0
 let vpin = 0
 
@@ -72,7 +72,7 @@ while n < 4
       let bit = bit + 1
     end
     op
-    let idac[n * 11 + m] = -i(vd)
+    let idac[n * 9 + m] = -i(vd)
     if n = 0 & code = 63
       let ipin = i(viref)
       let vpin = v(iref)
@@ -86,7 +86,7 @@ end
 let full = idac[8]
 let lsb = full / 63
 let d_fs_ua = full * 1e6
-let d_fs_cath_ua = idac[19] * 1e6
+let d_fs_cath_ua = idac[17] * 1e6
 let fs_error_pct = (full / (63 * ipin) - 1) * 100
 let fs_error_nominal_pct = (full / 250u - 1) * 100
 let step_31_32_lsb = (idac[7] - idac[6]) / lsb
@@ -96,10 +96,10 @@ let d_code32_ua = idac[7] * 1e6
 let iref_pin_ua = ipin * 1e6
 let iref_pin_v = vpin
 let d_code0_na = idac[0] * 1e9
-let d_code0_cath_na = idac[11] * 1e9
-let d_fs_low_pct = (idac[30] / full - 1) * 100
-let d_fs_high_pct = (idac[41] / full - 1) * 100
-let d_fs_cath_pct = (idac[19] / full - 1) * 100
+let d_code0_cath_na = idac[9] * 1e9
+let d_fs_low_pct = (idac[26] / full - 1) * 100
+let d_fs_high_pct = (idac[35] / full - 1) * 100
+let d_fs_cath_pct = (idac[17] / full - 1) * 100
 let group0_err_lsb = idac[1] / lsb - 1
 let group1_err_lsb = idac[2] / lsb - 2
 let group2_err_lsb = idac[3] / lsb - 4

@@ -1,0 +1,129 @@
+"""Amplitude DNL over the 64 codes in both polarities, whole circuit, ELEC held at RET.
+
+One transient walks the codes in Gray order, a microsecond a code, cathodic then anodic, with the bench sources
+driving AMP, CATH and ANOD into the level shifters. ngspice sometimes stops such a run with 'timestep too small'
+at a code edge; the bench then starts a new run at the first step that was not finished, from its own operating
+point, until every step is measured or the attempts run out. Every run is a separate ngspice process on the same
+header and netlist, so every run sees the same mismatch sample.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from hamstim import linearity  # noqa: E402
+from hamstim.ngspice import ERROR  # noqa: E402
+
+ATTEMPTS = 12
+KIT_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "ihp-sg13g2") / "libs.tech/ngspice/osdi"
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+STOPPED = re.compile(r"Timestep too small")
+
+DECK = """* amplitude transfer from step {first}
+.include {root}/cells/hamstim.sp
+.include {netlist}
+.include {root}/benches/fixture.sp
+.include {header}
+
+VA VDDA 0 {{vdd}}
+VD VDDD 0 {{vddd}}
+VE ELEC 0 {{vdd/2}}
+
+{sources}
+VTRIM5 s_trim5 0 0
+VTRIM4 s_trim4 0 0
+VTRIM3 s_trim3 0 0
+VTRIM2 s_trim2 0 0
+VTRIM1 s_trim1 0 0
+VTRIM0 s_trim0 0 0
+VSHORT s_short 0 0
+
+.control
+save i(ve)
+tran 200n {stop:.6g}
+set wr_singlescale
+wrdata {data} i(ve)
+.endc
+.end
+"""
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def spiceinit(folder):
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    for model in OSDI:
+        if not (KIT_MODELS / model).is_file():
+            raise BenchError(f"no compiled model {KIT_MODELS / model}")
+        lines.append(f"osdi '{KIT_MODELS / model}'")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(folder, first, vddd, attempt):
+    name = f"steps_{attempt:02d}"
+    deck = folder / f"{name}.sp"
+    data = folder / f"{name}.txt"
+    deck.write_text(DECK.format(first=first, root=ROOT, netlist=os.environ["SIGNOFF_NETLIST"],
+                                header=os.environ["SIGNOFF_HEADER"], sources="\n".join(linearity.sources(first, vddd)),
+                                stop=(linearity.STEPS - first) * linearity.STEP, data=data.name))
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT, check=False)
+    text = log.read_text(errors="replace").splitlines()
+    stopped = any(STOPPED.search(line) for line in text)
+    # after a stop, batch ngspice also reports that no simulation ran: that line belongs to the stop
+    errors = [line for line in text if ERROR.search(line) and not STOPPED.search(line)
+              and "simulation(s) aborted" not in line
+              and not (stopped and "incomplete or empty netlist" in line)]
+    if errors:
+        raise BenchError(f"{log.name}: {errors[0].strip()}")
+    if not data.is_file():
+        raise BenchError(f"{log.name}: ngspice wrote no waveform")
+    times, values = linearity.read_waveform(data.read_text())
+    steps = linearity.measured_steps(first, times, values)
+    # the steps of a run are judged on step numbers counted from the start of the whole walk
+    steps = {first + offset: current for offset, current in enumerate(steps.values())}
+    if not stopped and len(steps) != linearity.STEPS - first:
+        raise BenchError(f"{log.name}: the run ended at {times[-1]:.4g} s without a simulator stop")
+    return steps, stopped
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vddd = float(os.environ["SIGNOFF_VDDD"])
+    spiceinit(folder)
+    steps, restarts, first = {}, 0, 0
+    for attempt in range(ATTEMPTS):
+        found, stopped = run(folder, first, vddd, attempt)
+        steps.update(found)
+        if not stopped:
+            break
+        restarts += 1
+        first = first + len(found)
+        print(f"* run {attempt} stopped by the simulator; going on from step {first}")
+    else:
+        raise BenchError(f"{ATTEMPTS} runs left steps from {first} unmeasured")
+    cathodic, anodic = linearity.transfers(steps)
+    dnl_cath, lsb_cath = linearity.dnl(cathodic)
+    dnl_anod, lsb_anod = linearity.dnl(anodic)
+    print(f"dnl_cath_lsb = {dnl_cath:.5f}")
+    print(f"dnl_anod_lsb = {dnl_anod:.5f}")
+    print(f"lsb_cath_ua = {lsb_cath * 1e6:.4f}")
+    print(f"lsb_anod_ua = {lsb_anod * 1e6:.4f}")
+    print(f"restarts = {restarts}")
+    print(f"dnl_lsb = {max(dnl_cath, dnl_anod):.5f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, KeyError, OSError) as error:
+        print(f"linearity bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,131 @@
+"""Static amplitude transfer from a Gray-coded transient: the code sequence, its sources and the DNL.
+
+Each step holds one code for STEP seconds. Steps 0 to 63 are cathodic and steps 64 to 127 anodic; in Gray order one
+amplitude bit changes a step, and each half visits all 64 codes once. A run may start at any step, so that a
+transient stopped by the simulator can go on from the first step it did not finish.
+"""
+
+import math
+
+STEPS = 128
+STEP = 2e-6
+EDGE = 10e-9
+WINDOW = (1.4e-6, 1.9e-6)   # settled part of each step, from its start
+CATH_OFF = 0.1e-6            # before step 64: cathodic off, then anodic on after the dead time
+DEAD = 0.05e-6
+
+
+def gray(step):
+    return step ^ (step >> 1)
+
+
+def code(step):
+    """Amplitude code applied at a step."""
+    if not 0 <= step < STEPS:
+        raise ValueError(f"step {step} is outside 0 to {STEPS - 1}")
+    return gray(step) & 63
+
+
+def anodic(step):
+    return step >= 64
+
+
+def _pwl(points):
+    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def sources(first, vddd):
+    """Bench sources for steps first to 127, as deck lines: AMP5..AMP0, CATH and ANOD with 10 ns edges."""
+    lines = []
+    for bit in range(5, -1, -1):
+        level = (code(first) >> bit) & 1
+        points = [(0.0, level * vddd)]
+        for step in range(first + 1, STEPS):
+            new = (code(step) >> bit) & 1
+            if new != level:
+                t = (step - first) * STEP
+                points += [(t, level * vddd), (t + EDGE, new * vddd)]
+                level = new
+        lines.append(f"VAMP{bit} s_amp{bit} 0 {_pwl(points)}")
+    if anodic(first):
+        lines.append(f"VCATH s_cath 0 0")
+        lines.append(f"VANOD s_anod 0 {vddd:.6g}")
+    else:
+        t64 = (64 - first) * STEP
+        lines.append(f"VCATH s_cath 0 {_pwl([(0.0, vddd), (t64 - CATH_OFF, vddd), (t64 - CATH_OFF + EDGE, 0.0)])}")
+        lines.append(f"VANOD s_anod 0 {_pwl([(0.0, 0.0), (t64 - DEAD, 0.0), (t64 - DEAD + EDGE, vddd)])}")
+    return lines
+
+
+def window_mean(times, values, start, stop):
+    """Time average of a sampled waveform over [start, stop], trapezoidal with interpolated ends."""
+    if not times or len(times) != len(values):
+        raise ValueError("no waveform to average")
+    if start < times[0] or stop > times[-1] or stop <= start:
+        raise ValueError(f"window {start:.4g} to {stop:.4g} s lies outside the waveform")
+
+    def at(t):
+        for i in range(1, len(times)):
+            if times[i] >= t:
+                t0, t1 = times[i - 1], times[i]
+                if t1 == t0:
+                    return values[i]
+                return values[i - 1] + (values[i] - values[i - 1]) * (t - t0) / (t1 - t0)
+        return values[-1]
+
+    inner = [(t, v) for t, v in zip(times, values) if start < t < stop]
+    points = [(start, at(start))] + inner + [(stop, at(stop))]
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def measured_steps(first, times, values):
+    """{step: signed electrode current} for every step of a run from `first` whose window the waveform covers."""
+    result = {}
+    for step in range(first, STEPS):
+        start = (step - first) * STEP
+        if not times or start + WINDOW[1] > times[-1]:
+            break
+        result[step] = window_mean(times, values, start + WINDOW[0], start + WINDOW[1])
+    return result
+
+
+def dnl(currents):
+    """Worst |DNL| in LSB of a transfer of 64 currents indexed by code, with the LSB from its end points."""
+    if len(currents) != 64 or not all(isinstance(i, float) and math.isfinite(i) for i in currents):
+        raise ValueError("the transfer needs 64 finite currents")
+    lsb = (currents[63] - currents[0]) / 63
+    if lsb <= 0:
+        raise ValueError(f"the transfer does not rise with the code (LSB {lsb:.3g} A)")
+    return max(abs((currents[k] - currents[k - 1]) / lsb - 1) for k in range(1, 64)), lsb
+
+
+def transfers(steps):
+    """Cathodic and anodic current magnitudes by code from {step: signed current} over all 128 steps."""
+    missing = [step for step in range(STEPS) if step not in steps]
+    if missing:
+        raise ValueError(f"steps not measured: {missing[:8]}")
+    cathodic, anodic_ = [None] * 64, [None] * 64
+    for step, current in steps.items():
+        if anodic(step):
+            anodic_[code(step)] = current
+        else:
+            cathodic[code(step)] = -current
+    return cathodic, anodic_
+
+
+def read_waveform(text):
+    """Time and value columns of an ngspice wrdata file with a single scale."""
+    times, values = [], []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if len(fields) != 2:
+            raise ValueError(f"line {number}: expected time and value, read {line!r}")
+        time, value = float(fields[0]), float(fields[1])
+        if not (math.isfinite(time) and math.isfinite(value)) or (times and time < times[-1]):
+            raise ValueError(f"line {number}: {line!r} is no point of a waveform")
+        times.append(time)
+        values.append(value)
+    if not times:
+        raise ValueError("the waveform is empty")
+    return times, values

@@ -1,0 +1,117 @@
+import pytest
+
+from hamstim import linearity
+
+
+def test_each_half_visits_every_code_once():
+    assert sorted(linearity.code(step) for step in range(64)) == list(range(64))
+    assert sorted(linearity.code(step) for step in range(64, 128)) == list(range(64))
+
+
+def test_one_bit_changes_a_step():
+    for step in range(1, 128):
+        change = linearity.code(step) ^ linearity.code(step - 1)
+        assert change in (0, 1, 2, 4, 8, 16, 32)
+
+
+def test_a_step_outside_the_walk_fails():
+    with pytest.raises(ValueError):
+        linearity.code(128)
+
+
+def test_sources_start_at_the_code_of_the_first_step():
+    lines = linearity.sources(5, 1.2)
+    levels = {line.split()[0]: float(line.split("pwl(")[1].split()[1]) for line in lines if "pwl(" in line}
+    code = linearity.code(5)
+    for bit in range(6):
+        assert levels[f"VAMP{bit}"] == pytest.approx(1.2 * ((code >> bit) & 1))
+    assert levels["VCATH"] == pytest.approx(1.2)
+    assert levels["VANOD"] == 0
+
+
+def test_an_anodic_start_holds_cathodic_off():
+    lines = linearity.sources(70, 1.2)
+    assert "VCATH s_cath 0 0" in lines
+    assert "VANOD s_anod 0 1.2" in lines
+
+
+def test_window_mean_of_a_ramp():
+    times = [0.0, 1.0, 2.0, 3.0]
+    values = [0.0, 2.0, 4.0, 6.0]
+    assert linearity.window_mean(times, values, 0.5, 2.5) == pytest.approx(3.0)
+
+
+def test_window_mean_outside_the_waveform_fails():
+    with pytest.raises(ValueError):
+        linearity.window_mean([0.0, 1.0], [0.0, 1.0], 0.5, 1.5)
+    with pytest.raises(ValueError):
+        linearity.window_mean([], [], 0.0, 1.0)
+
+
+def test_measured_steps_stop_at_the_end_of_the_waveform():
+    step = linearity.STEP
+    times = [index * step / 10 for index in range(36)]
+    values = [1e-3] * len(times)
+    found = linearity.measured_steps(10, times, values)
+    assert list(found) == [10, 11, 12]
+    assert found[11] == pytest.approx(1e-3)
+
+
+def test_dnl_of_an_ideal_transfer_is_zero():
+    worst, lsb = linearity.dnl([code * 32e-6 for code in range(64)])
+    assert worst == pytest.approx(0, abs=1e-9)
+    assert lsb == pytest.approx(32e-6)
+
+
+@pytest.mark.parametrize("code, error", [(31, 0.3), (32, -0.3), (5, 0.2)])
+def test_dnl_finds_a_single_code_error(code, error):
+    currents = [index * 32e-6 for index in range(64)]
+    currents[code] += error * 32e-6
+    worst, _ = linearity.dnl(currents)
+    assert worst == pytest.approx(abs(error), rel=0.05)
+
+
+def test_dnl_keeps_the_worse_of_two_errors_in_either_order():
+    ideal = [index * 32e-6 for index in range(64)]
+    first = list(ideal)
+    first[10] += 0.1 * 32e-6
+    first[40] += 0.4 * 32e-6
+    second = list(ideal)
+    second[10] += 0.4 * 32e-6
+    second[40] += 0.1 * 32e-6
+    assert linearity.dnl(first)[0] == pytest.approx(linearity.dnl(second)[0], rel=0.02)
+    assert linearity.dnl(first)[0] == pytest.approx(0.4, rel=0.05)
+
+
+def test_a_garbled_transfer_fails():
+    with pytest.raises(ValueError):
+        linearity.dnl([0.0] * 63)
+    with pytest.raises(ValueError):
+        linearity.dnl([float("nan")] * 64)
+    with pytest.raises(ValueError):
+        linearity.dnl([-index * 1e-6 for index in range(64)])
+
+
+def test_transfers_need_every_step():
+    steps = {step: 1e-6 for step in range(127)}
+    with pytest.raises(ValueError):
+        linearity.transfers(steps)
+
+
+def test_transfers_give_cathodic_current_its_sign():
+    steps = {step: (-1 if step < 64 else 1) * linearity.code(step) * 1e-6 for step in range(128)}
+    cathodic, anodic = linearity.transfers(steps)
+    assert cathodic[7] == pytest.approx(7e-6)
+    assert anodic[7] == pytest.approx(7e-6)
+
+
+def test_read_waveform():
+    times, values = linearity.read_waveform(" 0.0 1e-3\n 1e-6 2e-3\n")
+    assert times == [0.0, 1e-6]
+    assert values == [1e-3, 2e-3]
+
+
+@pytest.mark.parametrize("text", ["", "0.0\n", "0.0 1e-3 5\n", "0.0 nan\n", "1e-6 1\n0.0 1\n", "time i(ve)\n"])
+def test_a_garbled_waveform_fails(text):
+    with pytest.raises(ValueError):
+        linearity.read_waveform(text)

@@ -1,0 +1,58 @@
+hamstim
+=======
+
+hamstim is a biphasic constant-current stimulator macro for the IHP SG13G2 process, built on 3.3 V sg13_hv MOS, for the microcontrollers of wearable neuromuscular stimulators. A 6-bit current DAC sets an input current of up to 250 uA, a polarity steering pair gives it a sign, and a complementary push-pull current amplifier with a gain of 8 sources or sinks up to 2 mA into the electrode. A 6-bit sign-and-magnitude trim current at the amplifier's input node cancels the offset between its two branches, so that zero amplitude gives almost zero electrode current. Its main figure is that current after production trim, at most 100 nA from 3.0 to 3.6 V and from 0 to 70 C.
+
+```
+ IREF ──► cdac ──D──► polarity ──► X ◄── trim (sign and magnitude)      VDDA 3.3 V
+ (1 LSB)   6 bit      S_A: D─X       │                                  VDDD 1.2 V
+           NMOS       S_C: D─pmirror─┘                                  VSS
+                                     │
+ biasgen ── VBP VCASN VCASP ITB ──► pushpull ──► ELEC ──► electrode ──► RET
+                                     NMOS CG ─► PMOS 1:8 mirror (anodic)
+                                     PMOS CG ─► NMOS 1:8 mirror (cathodic)
+ AMP[5:0] TRIM[5:0] CATH ANOD SHORT (1.2 V) ──► lvlshift x15 ──► guard ──► switch gates (3.3 V)
+ eshort: ELEC to RET while SHORT, or while VDDD is absent
+```
+
+## Results
+
+Every circuit is transistor level and every figure below comes from the schematic: no block is drawn yet, and the model does not exist yet. The figures are from one whole-circuit run per corner, without mismatch, made by `signoff sim signoff/hamstim.toml BENCH --corner CORNER --samples 0` on 2026-12-24 (run names below), except the zero-amplitude currents, which need mismatch samples and come from samples 1 and 2 at 27 C (`--samples 2 --at temp=27`). The sign-off run in CI repeats all of them over the rows' samples and supplies, and prints its table.
+
+| figure | limit | tt | slow_cold | fast_hot | run |
+|---|---|---|---|---|---|
+| phase current error, full-scale biphasic pulse | 5 % | RESULT | RESULT | RESULT | pulse |
+| net charge before shorting | 2 % | RESULT | RESULT | RESULT | pulse |
+| rise time, 10 to 90 % | 2 us | RESULT | RESULT | RESULT | pulse |
+| full-scale error at 3.0 V, ELEC at RET -0.9 and +0.9 V | 5 % | RESULT | RESULT | RESULT | compliance |
+| amplitude DNL, worst polarity | 0.5 LSB | RESULT | RESULT | RESULT | linearity |
+| quiescent current, VDDA + VDDD + IREF | 25 uA | RESULT | | | quiescent |
+| zero-amplitude current before trim, 27 C, samples 1 and 2 | reported | RESULT | | | leakage |
+| zero-amplitude current after trim, 27 C, samples 1 and 2 | 100 nA | RESULT | | | leakage |
+
+Figures still missed, and every part not built yet, are listed in signoff/pending with their reasons.
+
+## Use
+
+| command | what it does |
+|---|---|
+| `make pulse` | the main job: the whole-circuit full-scale biphasic pulse at the typical corner; prints its figures and writes doc/pulse.png |
+| `make check` | the test command that CI runs: the project's own tests, `signoff run` on every configuration in signoff/, then the pending list |
+| `make sim BENCH=pulse CORNER=tt` | one bench at one corner, nominal |
+| `make block BLOCK=cdac CORNER=tt` | one block's own bench, in build/block/ |
+
+## Tools
+
+The project needs ngspice 45 with its shared library, the IHP SG13G2 kit under $PDK_ROOT (models compiled for ngspice), Python 3.11 with pytest, numpy and matplotlib, GNU make and patch, and `signoff`, the sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| cells/ | one hand-written SPICE subcircuit a block, and the top level cells/hamstim.sp |
+| benches/ | the whole-circuit testbenches (ngspice decks, and Python command benches for the trim search and the DNL walk) |
+| benches/blocks/ | each block's own testbench |
+| hamstim/ | Python: trim picker, DNL measurement, ngspice session, corner headers |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| tests/ | tests of the Python code, and the planted circuit faults in tests/faults/ |
+| doc/ | design review table, design notes, plots |
