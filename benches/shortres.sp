@@ -27,9 +27,13 @@ VSHORT s_short 0 pwl(0 0 2u 0 2.01u {vddd})
 .tran 20n 15u
 
 .meas tran i_above avg i(vir) from=8u to=10u
-.meas tran v_above avg v(ELEC,RETPIN) from=8u to=10u
+.meas tran e_above avg v(ELEC) from=8u to=10u
+.meas tran r_above avg v(RETPIN) from=8u to=10u
+.meas tran v_above param='e_above-r_above'
 .meas tran i_below avg i(vir) from=13u to=15u
-.meas tran v_below avg v(ELEC,RETPIN) from=13u to=15u
+.meas tran e_below avg v(ELEC) from=13u to=15u
+.meas tran r_below avg v(RETPIN) from=13u to=15u
+.meas tran v_below param='e_below-r_below'
 .meas tran ron_above param='v_above/i_above'
 .meas tran ron_below param='v_below/i_below'
 .meas tran ron_ohm param='max(ron_above, ron_below)'

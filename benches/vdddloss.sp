@@ -33,6 +33,8 @@ VCATH s_cath 0 pwl(0 0 5u 0 5.01u {vddd} 20u {vddd} {vdddoff} 0)
 VANOD s_anod 0 0
 VSHORT s_short 0 0
 
+* backward euler: the trip and the short switch together in nanoseconds, and gear2 stops there
+.option maxord=1
 .tran 20n 140u
 
 .meas tran i_before avg v(iamp) from=10u to=20u
