@@ -1,8 +1,4 @@
-"""Zero-amplitude electrode current, before and after the production trim, for one corner and mismatch sample.
-
-The trim is searched at 27 C and 3.3 V, then the current is measured at the row's supply and temperature,
-all in one ngspice session so that the sample's mismatch stays the same.
-"""
+"""Zero-amplitude electrode current before and after the production trim."""
 
 import os
 import sys
@@ -12,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from hamstim import trim  # noqa: E402
-from hamstim.ngspice import Session, SimulationError  # noqa: E402
+from hamstim.ngspice import Session, SimulationError, startup  # noqa: E402
 
 TRIM_TEMP = 27
 TRIM_VDD = 3.3
@@ -34,10 +30,6 @@ RCT ecap RET 100k
 {controls}
 .end
 """
-
-# the kit's compiled device models: a shared-library session reads no .spiceinit of signoff's
-KIT_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "ihp-sg13g2") / "libs.tech/ngspice/osdi"
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 INPUTS = [f"amp{bit}" for bit in range(5, -1, -1)] + [f"trim{bit}" for bit in range(5, -1, -1)] + ["cath", "anod", "short"]
 
@@ -81,12 +73,9 @@ def main():
     os.chdir(folder)
     log = open(folder / "ngspice.log", "w")
     session = Session(echo=lambda line: print(line, file=log, flush=True))
-    session.command("set num_threads=1")
-    session.command("set ng_nomodcheck")
-    for model in OSDI:
-        if not (KIT_MODELS / model).is_file():
-            raise SimulationError(f"no compiled model {KIT_MODELS / model}")
-        session.command(f"osdi '{KIT_MODELS / model}'")
+    # a shared-library session reads no .spiceinit of signoff's
+    for line in startup():
+        session.command(line)
     session.command(f"source {path}")
     bench = Bench(session, vddd)
 

@@ -17,11 +17,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from hamstim import linearity  # noqa: E402
-from hamstim.ngspice import ERROR  # noqa: E402
+from hamstim.ngspice import ERROR, SimulationError, startup  # noqa: E402
 
 ATTEMPTS = 12
-KIT_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "ihp-sg13g2") / "libs.tech/ngspice/osdi"
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 STOPPED = re.compile(r"Timestep too small")
 
 DECK = """* amplitude transfer from step {first}
@@ -58,12 +56,7 @@ class BenchError(RuntimeError):
 
 
 def spiceinit(folder):
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    for model in OSDI:
-        if not (KIT_MODELS / model).is_file():
-            raise BenchError(f"no compiled model {KIT_MODELS / model}")
-        lines.append(f"osdi '{KIT_MODELS / model}'")
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    (folder / ".spiceinit").write_text("\n".join(startup()) + "\n")
 
 
 def run(folder, first, vddd, attempt):
@@ -99,6 +92,9 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vddd = float(os.environ["SIGNOFF_VDDD"])
     spiceinit(folder)
+    # ngspice sometimes stops the walk with 'timestep too small' at a code edge, so a new run starts at the first
+    # unfinished step from its own operating point; a separate process on the same header and netlist keeps the
+    # sample's mismatch
     steps, restarts, first = {}, 0, 0
     for attempt in range(ATTEMPTS):
         found, stopped = run(folder, first, vddd, attempt)
@@ -124,6 +120,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, ValueError, KeyError, OSError) as error:
+    except (BenchError, SimulationError, ValueError, KeyError, OSError) as error:
         print(f"linearity bench failed: {error}", file=sys.stderr)
         sys.exit(1)

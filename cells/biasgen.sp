@@ -12,7 +12,8 @@ XS1 s1 IREF VSS VSS stack8
 
 * vcasp diode: 1.3 v below vdda at 0.5 ua
 XPD VCASP VCASP VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNC2 VCASP VCASN s2 VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* level shift, not a cascode: gated by VCASN it closed a loop through XPS with a zero-current state
+XNC2 VCASP VCASP s2 VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XS2 s2 IREF VSS VSS stack8
 
 * vcasn diode fed by a copy of the vcasp diode

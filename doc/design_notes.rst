@@ -32,3 +32,13 @@ Polarity mirror output cascode in triode
 ----------------------------------------
 
 X sits at about VDDA - 0.85 V at idle and higher at full scale, because the common-gate pair takes its level from the replicas. The polarity mirror's output cascode, biased from VCASP like the push-pull's PMOS cascodes, therefore works with about 10 mV across it at low codes. The output mirror device itself stays in saturation and the full-scale cathodic error is 0.13 % at the typical corner, but the cascode adds no output resistance there. The cascode needs its own, lower gate bias before the corners are closed; this is listed in signoff/pending.
+
+Zero-current state in the bias generator
+----------------------------------------
+
+In the sign-off run the pulse of slow_cold mismatch sample 6 delivered its cathodic current about 10 us late, which showed as a 30 % net charge. The cascode of the VCASP branch sink was gated by VCASN, and VCASN was fed by a copy of the VCASP branch current, so the two cascode biases formed a self-biased loop with a stable state at zero current. That sample's operating point came out of ngspice's transient fallback near that state, and the loop then climbed out exponentially from leakage. The VCASP branch device is now diode-connected as a level shift, so that branch is set by IREF alone and the loop is gone. The same sample then gave 0.20 % net charge and a 50.07 us cathodic width. VCASN, VCASP, the full-scale error and the quiescent current are unchanged at the three corners.
+
+VDDD-present margin at slow_cold
+--------------------------------
+
+The guard's detector trips at 0.80 to 0.86 V statically, but it is slow, and in a rising ramp it reported VDDD present only at about 1.02 V, close to the 1.08 V of slow_cold. No run has failed on it so far. The crossings and a mismatch sweep of the detector are still to be run.

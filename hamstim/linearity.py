@@ -1,12 +1,8 @@
-"""Static amplitude transfer from a Gray-coded transient: the code sequence, its sources and the DNL.
-
-Each step holds one code for STEP seconds. Steps 0 to 63 are cathodic and steps 64 to 127 anodic; in Gray order one
-amplitude bit changes a step, and each half visits all 64 codes once. A run may start at any step, so that a
-transient stopped by the simulator can go on from the first step it did not finish.
-"""
+"""Static amplitude transfer from a Gray-coded walk of the codes, and its DNL."""
 
 import math
 
+# one code a step, one amplitude bit changing a step; steps 0 to 63 cathodic, 64 to 127 anodic
 STEPS = 128
 STEP = 2e-6
 EDGE = 10e-9

@@ -2,14 +2,30 @@
 
 import ctypes
 import ctypes.util
+import os
 import re
+from pathlib import Path
 
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|"
                    r"no such command|Unable to open input file|^Undefined parameter|Transient op finished")
 
 
+KIT_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "ihp-sg13g2") / "libs.tech/ngspice/osdi"
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+def startup():
+    """ngspice commands that load the kit's compiled device models, as signoff's own runs do."""
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    for model in OSDI:
+        if not (KIT_MODELS / model).is_file():
+            raise SimulationError(f"no compiled model {KIT_MODELS / model}")
+        lines.append(f"osdi '{KIT_MODELS / model}'")
+    return lines
 
 
 class VectorInfo(ctypes.Structure):

@@ -35,3 +35,17 @@ def test_a_missing_vector_fails(session):
 def test_an_error_line_fails(session):
     with pytest.raises(SimulationError):
         session.command("source no_such_deck.sp")
+
+
+def test_startup_loads_the_kit_models():
+    from hamstim import ngspice
+    lines = ngspice.startup()
+    assert lines[0] == "set num_threads=1"
+    assert sum(line.startswith("osdi ") for line in lines) == len(ngspice.OSDI)
+
+
+def test_a_missing_kit_model_fails(tmp_path, monkeypatch):
+    from hamstim import ngspice
+    monkeypatch.setattr(ngspice, "KIT_MODELS", tmp_path)
+    with pytest.raises(SimulationError):
+        ngspice.startup()
