@@ -17,18 +17,20 @@ hamstim is a biphasic constant-current stimulator macro for the IHP SG13G2 proce
 
 ## Results
 
-Every circuit is transistor level and every figure below comes from the schematic: no block is drawn yet, and the model does not exist yet. The figures are from one whole-circuit run per corner, without mismatch, made by `signoff sim signoff/hamstim.toml BENCH --corner CORNER --samples 0` on 2026-12-24 (run names below), except the zero-amplitude currents, which need mismatch samples and come from samples 1 and 2 at 27 C (`--samples 2 --at temp=27`). The sign-off run in CI repeats all of them over the rows' samples and supplies, and prints its table.
+Every circuit is transistor level and every figure below comes from the schematic: no block is drawn yet, and the model does not exist yet. Two sets of runs made them. The nominal figures at each corner come from `signoff sim signoff/hamstim.toml pulse compliance quiescent --corner tt,slow_cold,fast_hot --samples 0` on 2026-12-25, with the bias generator as committed. The DNL and the zero-amplitude currents need mismatch samples; they are the worst of the 20 samples at each corner (and, for the zero-amplitude currents, of 0 and 70 C and 3.0 and 3.6 V) in the `signoff run signoff/hamstim.toml` of 2026-12-24, made before the bias generator's zero-current loop was removed (see doc/design_notes.rst). CI's sign-off run repeats all of them and prints its table.
 
-| figure | limit | tt | slow_cold | fast_hot | run |
+| figure | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| phase current error, full-scale biphasic pulse | 5 % | RESULT | RESULT | RESULT | pulse |
-| net charge before shorting | 2 % | RESULT | RESULT | RESULT | pulse |
-| rise time, 10 to 90 % | 2 us | RESULT | RESULT | RESULT | pulse |
-| full-scale error at 3.0 V, ELEC at RET -0.9 and +0.9 V | 5 % | RESULT | RESULT | RESULT | compliance |
-| amplitude DNL, worst polarity | 0.5 LSB | RESULT | RESULT | RESULT | linearity |
-| quiescent current, VDDA + VDDD + IREF | 25 uA | RESULT | | | quiescent |
-| zero-amplitude current before trim, 27 C, samples 1 and 2 | reported | RESULT | | | leakage |
-| zero-amplitude current after trim, 27 C, samples 1 and 2 | 100 nA | RESULT | | | leakage |
+| phase current error, full-scale biphasic pulse | 5 % | 0.52 % | 0.21 % | 0.87 % | pulse |
+| net charge before shorting | 2 % | 0.45 % | 0.34 % | 1.10 % | pulse |
+| rise time, 10 to 90 % | 2 us | 0.034 us | 0.024 us | 0.047 us | pulse |
+| full-scale error at 3.0 V, ELEC at RET -0.9 and +0.9 V | 5 % | 0.42 % | 0.16 % | 1.76 % | compliance |
+| quiescent current, VDDA + VDDD + IREF | 25 uA | 10.6 uA | 10.3 uA | 11.0 uA | quiescent |
+| amplitude DNL, worst polarity, worst of 20 samples | 0.5 LSB | 0.32 LSB | 0.32 LSB | 0.31 LSB | linearity |
+| zero-amplitude current before trim, worst of 80 runs | reported | 128 nA | 118 nA | 140 nA | leakage |
+| zero-amplitude current after trim, worst of the measured runs | 100 nA | 66 nA | 55 nA | 69 nA | leakage |
+
+The trimmed zero-amplitude current is not yet a met row: 9 of its 240 runs in that sign-off run failed to converge. The stretch row at 2.7 V is missed at slow_cold (7.0 % phase error) and met at the other corners.
 
 Figures still missed, and every part not built yet, are listed in signoff/pending with their reasons.
 
