@@ -21,7 +21,7 @@ Two block benches failed on the control language rather than on the circuit. An 
 Whole-circuit transients stopped by the simulator
 -------------------------------------------------
 
-Pulse and amplitude-walk transients of the whole circuit stopped with "timestep too small" within a few nanoseconds after a control edge, always naming node iref. The node named is only the first unknown of the matrix that failed the convergence test; holding IREF with an ideal source moves the report to the next node (amp5), so the whole solution was failing at that step. Tighter or looser tolerances, KLU, backward Euler, pivoting options, larger gmin and slower edges each moved the stop to another edge without removing it. Removing single blocks showed that the stop needs the DAC, the polarity pair and the push-pull output with its NMOS output cascode together; the cause inside the device evaluation was not found. The pulse bench runs to the end at all three corners with `method=gear reltol=1e-4 vntol=1e-5 rshunt=1e12` and a maximum step of 50 ns. The amplitude walk has 128 control edges, so the DNL bench restarts a stopped walk at the first unfinished step from a fresh operating point, in a new ngspice process on the same netlist and seed, and prints the number of restarts.
+Pulse and amplitude-walk transients of the whole circuit stopped with "timestep too small" within a few nanoseconds after a control edge, always naming node iref. The node named is only the first unknown of the matrix that failed the convergence test; holding IREF with an ideal source moves the report to the next node (amp5), so the whole solution was failing at that step. Tighter or looser tolerances, KLU, backward Euler, pivoting options, larger gmin and slower edges each moved the stop to another edge without removing it. Removing single blocks showed that the stop needs the DAC, the polarity pair and the push-pull output with its NMOS output cascode together; the cause inside the device evaluation was not found. With `method=gear reltol=1e-4 vntol=1e-5 rshunt=1e12` and a maximum step of 50 ns the pulse bench runs to the end at the three corners without mismatch, but in the sign-off run of 2026-12-24 17 of its 60 mismatch samples still stopped, so the charge_balance row stays open. The supply-loss bench, where the trip and the short switch within nanoseconds of each other, runs with backward Euler. The amplitude walk has 128 control edges, so the DNL bench restarts a stopped walk at the first unfinished step from a fresh operating point, in a new ngspice process on the same netlist and seed, and prints the number of restarts.
 
 DC sweep of the amplitude code
 ------------------------------

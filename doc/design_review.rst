@@ -18,25 +18,25 @@ The plan was reviewed before design work started, and a second reading of the pl
      - major
      - Every sampled row in the locked limits names tt, slow_cold and fast_hot.
      - Sign-off run: points at all three corners for each sampled row.
-     - Fixed in the limits. The sign-off run lists the three corners for zero_current_trimmed, charge_balance, dnl and full_scale_mismatch.
+     - Fixed in the limits. The CI sign-off run of 2026-12-25 has points at the three corners for zero_current_trimmed, charge_balance, dnl and full_scale_mismatch.
    * - F2
      - Output mirrors at 6.5 /V with a 3 nm length draw per instance give 0.6 to 0.8 % sigma; the worst of 20 samples misses the 2 % net charge.
      - major
      - NMOS input 280 um2 or more, PMOS 165 um2 or more, at least four instances a side, L at least 1.5 um, output in 32 or more instances; 1:1 mirror sized like the PMOS input.
      - Mirror bench at 250 uA with 300 samples (make target, recorded); charge_balance row.
-     - Sizes in place (pushpull: 4 x 36/2 um NMOS and 4 x 48/1.5 um PMOS input devices, 32 output instances; polarity: 12 x 40 um2 a side). The charge_balance row runs in the sign-off run. The 300-sample mirror bench is open and listed in signoff/pending.
+     - Sizes in place (pushpull: 4 x 36/2 um NMOS and 4 x 48/1.5 um PMOS input devices, 32 output instances; polarity: 12 x 40 um2 a side). In the CI sign-off run the measured charge_balance samples give at most 1.39 %, but 21 of 60 runs stopped in ngspice, so the row is open. The 300-sample mirror bench is open and listed in signoff/pending.
    * - F3
      - At slow_cold the cathodic phase ends at ELEC 0.58 V, below the full-scale test point, and a 1 % compliance loss there is a 1 % charge imbalance.
      - major
      - Output stacks hold 0.55 V with at most 0.2 % loss.
      - Pulse bench prints each phase's charge; compliance bench prints the loss at RET - 0.95 V.
-     - Compliance bench at tt, 3.0 V: loss 0.13 % at RET - 0.95 V. Covered at every corner by the sign-off run.
+     - Compliance bench at 3.0 V: loss 0.13 % (tt), 0.11 % (slow_cold) and 0.18 % (fast_hot) at RET - 0.95 V.
    * - F4
      - The zero-current budget had no supply term; uncascoded trim paths and bias feed move the offset by 60 to 75 nA over 3.0 to 3.6 V.
      - major
      - Trim paths and bias feed cascoded, X follows VDDA, trim unit copied from the bias branch; supply share 10 nA.
      - zero_current_trimmed at 3.0 and 3.6 V; a zero-amplitude VDDA sweep at typical (make target, recorded).
-     - Cascodes in place. The leakage bench measures both supplies in the sign-off run. The recorded VDDA sweep is open and listed.
+     - Cascodes in place. In the CI sign-off run the trimmed current is at most 68.7 nA over both supplies and temperatures (5 of 240 runs did not converge, so the row is open). The recorded VDDA sweep is open and listed.
    * - F5
      - Offset-binary trim puts zero on the 31 to 32 transition, where all six bits change; 80 nA steps need 300 um2 units, and reversal misleads the interpolation.
      - major
@@ -66,19 +66,19 @@ The plan was reviewed before design work started, and a second reading of the pl
      - critical
      - Guard gates S_A, S_C and eshort in the 3.3 V domain; both phases select neither, SHORT overrides both.
      - Own row control_misuse: both phases, and a phase with SHORT, at full scale and at zero, every corner.
-     - Guard built; the misuse bench runs in the sign-off run (row control_misuse, at most 1 uA change of the amplifier current).
+     - Met: at most 0.25 uA change of the amplifier current (fast_hot) against 1 uA, CI sign-off run.
    * - F10
      - With VDDD absent the shifters keep their last state, so a phase in progress keeps 2 mA flowing, and at power-up the latches settle at random.
      - critical
      - VDDD-present detector in the guard forces both phases off and the short on; all-zero trim is the untrimmed state.
      - Own rows vdddloss_trip and vdddloss_powerup: VDDD ramped to 0 in a cathodic phase, and VDDA ramped with VDDD at 0, every corner.
-     - Detector built (static trip 0.80 to 0.86 V at the corners in its block bench); the vdddloss bench runs in the sign-off run.
+     - Met: at most 0.012 nC after the trip and 0.005 nC at power-up (fast_hot) against 3 and 1 nC, CI sign-off run. The detector's margin at slow_cold's 1.08 V is open and listed.
    * - F11
      - At fast_hot the HV NMOS off current at X gives 13 nA at ELEC from 10 um of off switch width, over the leakage share.
      - major
      - Off-state leakage into X at most 1.2 nA at 70 C.
      - zero_current_trimmed at fast_hot, 70 C, 3.6 V.
-     - Polarity block bench: 0.12 nA into X at fast_hot. The row runs in the sign-off run.
+     - Polarity block bench: 0.12 nA into X at fast_hot. The row's fast_hot, 70 C, 3.6 V points give at most 68.7 nA in the CI sign-off run.
    * - F12
      - A single bias stack of level diode, NMOS replica, PMOS replica and current source does not fit in 3.0 V at slow_cold.
      - major
@@ -90,16 +90,16 @@ The plan was reviewed before design work started, and a second reading of the pl
      - major
      - 140 us pulse bench, a CPU time per bench, faults aimed at single-run rows.
      - CI's log prints the sign-off wall time and each bench's run time.
-     - Pulse 38 s, compliance 24 s, quiescent 10 s of CPU at tt. The leakage bench takes about 40 s against 15 s planned, because every operating point of the whole circuit needs gmin stepping, and the DNL walk takes minutes against 30 s planned (see the design notes). CI prints the wall time, which is over the 30 minute aim.
+     - Pulse 38 s, compliance 24 s, quiescent 10 s of CPU at tt. The leakage bench takes about 40 s against 15 s planned, because every operating point of the whole circuit needs gmin stepping, and the DNL walk takes minutes against 30 s planned (see the design notes). CI printed a sign-off wall time of 3299 s, over the 30 minute aim.
    * - R1
      - IREF is one LSB, so a single-unit DAC reference gives full scale a 1.5 % sigma that does not average out, and no full-scale row samples mismatch.
      - major
      - Reference as a 3 x 3 series-parallel array of unit devices (about 0.5 % sigma); a full-scale row with mismatch samples at every corner.
      - Own row full_scale_mismatch: compliance bench, 20 samples at each corner, 3.0 V.
-     - Fixed: the 3 x 3 reference gave 0.4 % sigma in the cdac block bench; full_scale_mismatch runs in the sign-off run.
+     - Fixed: the 3 x 3 reference gave 0.4 % sigma in the cdac block bench. full_scale_mismatch gives at most 3.07 % over 57 measured samples in the CI sign-off run; 3 runs gave no value, so the row is open.
    * - R2
      - No figure checks that SHORT shorts the electrode; a missing SHORT term or a switch of several kilohms passes every locked row.
      - major
      - A row at every corner with SHORT asserted and VDDD present, ELEC forced 50 mV above and below RET, worst on-resistance at most 200 ohm.
      - Own row short_resistance: shortres bench, every corner.
-     - Fixed: eshort block bench gave 110 ohm worst (slow_cold); the row runs in the sign-off run.
+     - Fixed and met: at most 95 ohm (slow_cold) in the CI sign-off run.

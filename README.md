@@ -17,7 +17,7 @@ hamstim is a biphasic constant-current stimulator macro for the IHP SG13G2 proce
 
 ## Results
 
-Every circuit is transistor level and every figure below comes from the schematic: no block is drawn yet, and the model does not exist yet. Two sets of runs made them. The nominal figures at each corner come from `signoff sim signoff/hamstim.toml pulse compliance quiescent --corner tt,slow_cold,fast_hot --samples 0` on 2026-12-25, with the bias generator as committed. The DNL and the zero-amplitude currents need mismatch samples; they are the worst of the 20 samples at each corner (and, for the zero-amplitude currents, of 0 and 70 C and 3.0 and 3.6 V) in the `signoff run signoff/hamstim.toml` of 2026-12-24, made before the bias generator's zero-current loop was removed (see doc/design_notes.rst). CI's sign-off run repeats all of them and prints its table.
+Every circuit is transistor level and every figure below comes from the schematic: no block is drawn yet, and the model does not exist yet. All figures are from the sign-off run that `bash .ci/run` made on a clean clone on 2026-12-25 (`signoff run signoff/hamstim.toml`, 55 minutes on 8 cores). The pulse, compliance and quiescent figures are the runs without mismatch at each corner. The DNL and the zero-amplitude currents are the worst of the mismatch samples at each corner (20 samples; for the zero-amplitude currents also 0 and 70 C and 3.0 and 3.6 V).
 
 | figure | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
@@ -25,12 +25,12 @@ Every circuit is transistor level and every figure below comes from the schemati
 | net charge before shorting | 2 % | 0.45 % | 0.34 % | 1.10 % | pulse |
 | rise time, 10 to 90 % | 2 us | 0.034 us | 0.024 us | 0.047 us | pulse |
 | full-scale error at 3.0 V, ELEC at RET -0.9 and +0.9 V | 5 % | 0.42 % | 0.16 % | 1.76 % | compliance |
-| quiescent current, VDDA + VDDD + IREF | 25 uA | 10.6 uA | 10.3 uA | 11.0 uA | quiescent |
-| amplitude DNL, worst polarity, worst of 20 samples | 0.5 LSB | 0.32 LSB | 0.32 LSB | 0.31 LSB | linearity |
-| zero-amplitude current before trim, worst of 80 runs | reported | 128 nA | 118 nA | 140 nA | leakage |
-| zero-amplitude current after trim, worst of the measured runs | 100 nA | 66 nA | 55 nA | 69 nA | leakage |
+| quiescent current, VDDA + VDDD + IREF | 25 uA | 10.6 uA | | | quiescent |
+| amplitude DNL, worst polarity, worst of 20 samples | 0.5 LSB | 0.32 LSB | 0.33 LSB | 0.31 LSB | linearity |
+| zero-amplitude current before trim, worst of the measured runs | reported | 129 nA | 118 nA | 140 nA | leakage |
+| zero-amplitude current after trim, worst of the measured runs | 100 nA | 67 nA | 68 nA | 69 nA | leakage |
 
-The trimmed zero-amplitude current is not yet a met row: 9 of its 240 runs in that sign-off run failed to converge. The stretch row at 2.7 V is missed at slow_cold (7.0 % phase error) and met at the other corners.
+Three sampled rows are not yet met, because some of their runs give no value: 5 of the 240 zero-amplitude runs fail to converge at their operating point, and 21 of the 60 mismatch pulses and 3 of the 60 full-scale mismatch runs stop in ngspice with 'timestep too small'. Their measured runs are within the limits (net charge at most 1.39 %, full scale at most 3.07 %). The stretch row at 2.7 V is missed at slow_cold (7.0 % phase error) and met at the other corners.
 
 Figures still missed, and every part not built yet, are listed in signoff/pending with their reasons.
 
@@ -40,7 +40,7 @@ Figures still missed, and every part not built yet, are listed in signoff/pendin
 |---|---|
 | `make pulse` | the main job: the whole-circuit full-scale biphasic pulse at the typical corner; prints its figures and writes doc/pulse.png |
 | `make check` | the test command that CI runs: the project's own tests, `signoff run` on every configuration in signoff/, then the pending list |
-| `make sim BENCH=pulse CORNER=tt` | one bench at one corner, nominal |
+| `make sim BENCH=pulse CORNER=tt` | one bench at one corner, nominal; the leakage bench has mismatch rows only, so it needs `SAMPLES=2` or more |
 | `make block BLOCK=cdac CORNER=tt` | one block's own bench, in build/block/ |
 
 ## Tools
