@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from hamstim import trim  # noqa: E402
-from hamstim.ngspice import Session, SimulationError, startup  # noqa: E402
+from hamstim.ngspice import Session, SimulationError, run_bench, startup  # noqa: E402
 
 TRIM_TEMP = 27
 TRIM_VDD = 3.3
@@ -94,8 +94,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, ValueError, KeyError) as error:
-        print(f"leakage bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("leakage", main)

@@ -1,6 +1,6 @@
 """Amplitude DNL over the 64 codes in both polarities, whole circuit, ELEC held at RET.
 
-One transient walks the codes in Gray order, a microsecond a code, cathodic then anodic, with the bench sources
+One transient walks the codes in Gray order, two microseconds a code, cathodic then anodic, with the bench sources
 driving AMP, CATH and ANOD into the level shifters. ngspice sometimes stops such a run with 'timestep too small'
 at a code edge; the bench then starts a new run at the first step that was not finished, from its own operating
 point, until every step is measured or the attempts run out. Every run is a separate ngspice process on the same
@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from hamstim import linearity  # noqa: E402
-from hamstim.ngspice import ERROR, SimulationError, startup  # noqa: E402
+from hamstim.ngspice import ERROR, SimulationError, run_bench, startup  # noqa: E402
 
 ATTEMPTS = 12
 STOPPED = re.compile(r"Timestep too small")
@@ -51,7 +51,7 @@ wrdata {data} i(ve)
 """
 
 
-class BenchError(RuntimeError):
+class BenchError(SimulationError):
     pass
 
 
@@ -118,8 +118,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, SimulationError, ValueError, KeyError, OSError) as error:
-        print(f"linearity bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("linearity", main)

@@ -9,7 +9,7 @@ XSC MIN SCB D VDDA sg13_hv_pmos w=30u l=0.5u ng=4 as=7.95p ad=5.7p ps=47.12u pd=
 * 1:1 mirror, input side
 * 12 x 40 um2 a side: 0.17 % sigma at 250 uA, length draw included
 * With S_C open the mirror gate floats up to VDDA, so the output carries only its
-* off current (0.12 nA at fast_hot) and needs no pull-up.
+* off current (at most 0.17 nA into X at fast_hot in its block bench) and needs no pull-up.
 XMIN0 NIN MIN VDDA VDDA sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 XMIN1 NIN MIN VDDA VDDA sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 XMIN2 NIN MIN VDDA VDDA sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started, and a second reading of the plan and the specification added two cases (R1 and R2). Each finding is listed with its failing case, its severity, the fix, the test or run that covers it and its status in the present first cut. Results name the run that made them; "sign-off run" means `signoff run signoff/hamstim.toml` as CI runs it.
+The plan was reviewed before design work started, and a second reading of the plan and the specification added two cases (R1 and R2). Each finding is listed with its failing case, its severity, the fix, the test or run that covers it and its status in the present first cut. Results name the run that made them. "CI sign-off run" means `signoff run signoff/hamstim.toml` as `bash .ci/run` ran it on a clean clone of commit 2a54d9d on 2026-12-25 (sign-off wall time 2654 s); the run of commit d958278 on the same day, with the same circuits and benches, gave the same figures. Block bench figures name their command (`tools/runblock.sh BLOCK CORNER [SEED]`, which `make block` calls).
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ The plan was reviewed before design work started, and a second reading of the pl
      - major
      - Every sampled row in the locked limits names tt, slow_cold and fast_hot.
      - Sign-off run: points at all three corners for each sampled row.
-     - Fixed in the limits. The CI sign-off run of 2026-12-25 has points at the three corners for zero_current_trimmed, charge_balance, dnl and full_scale_mismatch.
+     - Fixed in the limits. The CI sign-off run has points at the three corners for zero_current_trimmed, charge_balance, dnl and full_scale_mismatch.
    * - F2
      - Output mirrors at 6.5 /V with a 3 nm length draw per instance give 0.6 to 0.8 % sigma; the worst of 20 samples misses the 2 % net charge.
      - major
@@ -30,7 +30,7 @@ The plan was reviewed before design work started, and a second reading of the pl
      - major
      - Output stacks hold 0.55 V with at most 0.2 % loss.
      - Pulse bench prints each phase's charge; compliance bench prints the loss at RET - 0.95 V.
-     - Compliance bench at 3.0 V: loss 0.13 % (tt), 0.11 % (slow_cold) and 0.18 % (fast_hot) at RET - 0.95 V.
+     - Compliance bench at 3.0 V in the CI sign-off run: loss 0.13 % (tt), 0.11 % (slow_cold) and 0.18 % (fast_hot) at RET - 0.95 V.
    * - F4
      - The zero-current budget had no supply term; uncascoded trim paths and bias feed move the offset by 60 to 75 nA over 3.0 to 3.6 V.
      - major
@@ -42,25 +42,25 @@ The plan was reviewed before design work started, and a second reading of the pl
      - major
      - Sign-and-magnitude trim; step at most 80 nA within 8 codes of zero and monotonic; the picker checks the neighbours of its choice.
      - Trim-step sweep over all codes with 20 samples at each corner (own row); picker tests with offsets of both signs.
-     - Trim built as sign and magnitude; its block bench gave at most 73.6 nA a step within 8 codes over 13 seeds at tt, monotonic. Picker tests pass (tests/test_trim.py). The sampled trim-step row is open and listed.
+     - Trim built as sign and magnitude; its block bench gave at most 73.5 nA a step within 8 codes over seeds 1 to 13 at tt, monotonic in all 13 (`tools/runblock.sh trim tt SEED`). Picker tests pass (tests/test_trim.py). The sampled trim-step row is open and listed.
    * - F6
      - SHORT rose as ANOD fell, so the anodic turn-off tail was lost from the integration while the cathodic tail was counted: 0.63 % of the phase charge.
      - major
      - 5 us dead time before SHORT; charge integrated from 0 to the SHORT edge; effective phase widths differ by at most 50 ns.
      - Pulse bench prints both charges and effective widths.
-     - Pulse bench at tt: effective widths 50.065 and 50.097 us (32 ns apart), net charge 0.45 %.
+     - Pulse bench at tt in the CI sign-off run: effective widths 50.065 and 50.098 us (33 ns apart), net charge 0.45 %.
    * - F7
      - An IREF bench source without parallel resistance loses 1.5 to 21 % of full scale through the source alone.
      - major
      - IREF is 250/63 uA with 1 Gohm and 1 pF in parallel.
      - Compliance and quiescent benches print the IREF pin current.
-     - Both benches at tt: 3.970 uA at the pin.
+     - Both benches at tt in the CI sign-off run: 3.970 uA at the pin.
    * - F8
      - One non-inverting output per level shifter cannot turn the PMOS switches off, so S_C and the eshort PMOS conduct in the wrong phases.
      - critical
      - lvlshift has true and complementary outputs; PMOS switches take the complement.
      - biphasic_typical: 2 mA in both phases; switch gates printed in each phase.
-     - Pulse bench at tt: 2.0026 mA cathodic, 2.0103 mA anodic; S_A and S_C gates at their rails in each phase, eshort gates on only after SHORT.
+     - Pulse bench at tt in the CI sign-off run: 2.0026 mA cathodic, 2.0103 mA anodic; S_A and S_C gates at their rails in each phase, eshort gates on only after SHORT.
    * - F9
      - CATH and ANOD together close both steering switches and the amplifier sinks 0.8 to 2 mA at code 0.
      - critical
@@ -78,7 +78,7 @@ The plan was reviewed before design work started, and a second reading of the pl
      - major
      - Off-state leakage into X at most 1.2 nA at 70 C.
      - zero_current_trimmed at fast_hot, 70 C, 3.6 V.
-     - Polarity block bench: 0.12 nA into X at fast_hot. The row's fast_hot, 70 C, 3.6 V points give at most 68.7 nA in the CI sign-off run.
+     - Polarity block bench at fast_hot: at most 0.16 nA into X (`tools/runblock.sh polarity fast_hot`). The row's fast_hot, 70 C, 3.6 V points give at most 68.7 nA in the CI sign-off run.
    * - F12
      - A single bias stack of level diode, NMOS replica, PMOS replica and current source does not fit in 3.0 V at slow_cold.
      - major
@@ -89,14 +89,14 @@ The plan was reviewed before design work started, and a second reading of the pl
      - The pulse bench dominates CPU: 60 sampled runs at 3 to 8 minutes each take 24 to 64 minutes on 8 cores.
      - major
      - 140 us pulse bench, a CPU time per bench, faults aimed at single-run rows.
-     - CI's log prints the sign-off wall time and each bench's run time.
-     - Pulse 38 s, compliance 24 s, quiescent 10 s of CPU at tt. The leakage bench takes about 40 s against 15 s planned, because every operating point of the whole circuit needs gmin stepping, and the DNL walk takes minutes against 30 s planned (see the design notes). CI printed a sign-off wall time of 3299 s, over the 30 minute aim.
+     - CI's log prints the sign-off wall time; each ngspice run's log gives its own elapsed time.
+     - In the CI sign-off run, at tt: pulse 26 s, compliance 21 s, quiescent 5 s elapsed, from each run's ngspice log. The leakage bench took 34 s a run (median, from its files' times) against 15 s planned, because every operating point of the whole circuit needs gmin stepping, and the DNL walk 2.6 minutes against 30 s planned (see the design notes). The sign-off wall time was 2654 s (3299 s in the run of d958278), over the 30 minute aim; open and listed.
    * - R1
      - IREF is one LSB, so a single-unit DAC reference gives full scale a 1.5 % sigma that does not average out, and no full-scale row samples mismatch.
      - major
      - Reference as a 3 x 3 series-parallel array of unit devices (about 0.5 % sigma); a full-scale row with mismatch samples at every corner.
      - Own row full_scale_mismatch: compliance bench, 20 samples at each corner, 3.0 V.
-     - Fixed: the 3 x 3 reference gave 0.4 % sigma in the cdac block bench. full_scale_mismatch gives at most 3.07 % over 57 measured samples in the CI sign-off run; 3 runs gave no value, so the row is open.
+     - Fixed: with the 3 x 3 reference the DAC's full-scale current has 0.45 % sigma over seeds 1 to 20 at tt (`tools/runblock.sh cdac tt SEED`), reference and units together. full_scale_mismatch gives at most 3.07 % over 57 measured samples in the CI sign-off run; 3 runs gave no value, so the row is open.
    * - R2
      - No figure checks that SHORT shorts the electrode; a missing SHORT term or a switch of several kilohms passes every locked row.
      - major

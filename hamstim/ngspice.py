@@ -4,6 +4,7 @@ import ctypes
 import ctypes.util
 import os
 import re
+import sys
 from pathlib import Path
 
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|"
@@ -16,6 +17,15 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 class SimulationError(RuntimeError):
     pass
+
+
+def run_bench(name, main):
+    """Run a command bench: a simulator, parse or file fault ends it with one line on stderr and exit status 1."""
+    try:
+        main()
+    except (SimulationError, ValueError, KeyError, OSError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 def startup():

@@ -49,3 +49,20 @@ def test_a_missing_kit_model_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(ngspice, "KIT_MODELS", tmp_path)
     with pytest.raises(SimulationError):
         ngspice.startup()
+
+
+def test_a_failing_command_bench_exits_with_one_line(capsys):
+    from hamstim.ngspice import run_bench
+
+    def main():
+        raise SimulationError("Timestep too small")
+    with pytest.raises(SystemExit) as stop:
+        run_bench("pulse", main)
+    assert stop.value.code == 1
+    assert capsys.readouterr().err == "pulse bench failed: Timestep too small\n"
+
+
+def test_a_command_bench_that_ends_well_does_not_exit(capsys):
+    from hamstim.ngspice import run_bench
+    run_bench("pulse", lambda: print("figure = 1"))
+    assert capsys.readouterr().out == "figure = 1\n"

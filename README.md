@@ -17,7 +17,7 @@ hamstim is a biphasic constant-current stimulator macro for the IHP SG13G2 proce
 
 ## Results
 
-Every circuit is transistor level and every figure below comes from the schematic: no block is drawn yet, and the model does not exist yet. All figures are from the sign-off run that `bash .ci/run` made on a clean clone on 2026-12-25 (`signoff run signoff/hamstim.toml`, 55 minutes on 8 cores). The pulse, compliance and quiescent figures are the runs without mismatch at each corner. The DNL and the zero-amplitude currents are the worst of the mismatch samples at each corner (20 samples; for the zero-amplitude currents also 0 and 70 C and 3.0 and 3.6 V).
+Every circuit is transistor level and every figure below comes from the schematic: no block is drawn yet, and the model does not exist yet. All figures are from the CI sign-off run of commit 2a54d9d: `bash .ci/run` on a clean clone with an empty HOME on 2026-12-25, whose `signoff run signoff/hamstim.toml` took 2654 s (44 minutes) on 8 cores. The run of commit d958278 the same day, with the same circuits and benches, gave the same figures in 3299 s. The pulse, compliance and quiescent figures are the runs without mismatch at each corner. The DNL and the zero-amplitude currents are the worst of the mismatch samples at each corner (20 samples; for the zero-amplitude currents also 0 and 70 C and 3.0 and 3.6 V).
 
 | figure | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
