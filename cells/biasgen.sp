@@ -4,7 +4,7 @@
 * nmos replica gate and drain at vdda, so vbn is vdda itself
 XNR VDDA VDDA src VSS sg13_hv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 * pmos replica in its own well on its source, like the common-gate pmos on x
-XPR VBP VBP src src sg13_hv_pmos w=56u l=0.5u ng=8 as=12.74p ad=10.64p ps=73.64u pd=59.04u
+XPR VBP VBP src src sg13_hv_pmos w=112u l=0.5u ng=16 as=23.38p ad=21.28p ps=132.7u pd=118.1u
 
 * replica branch sink, 0.5 ua
 XNC1 VBP VCASN s1 VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u

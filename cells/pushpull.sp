@@ -4,7 +4,8 @@
 * nmos gate at vdda: 0.45 v overdrive at 250 ua keeps np above its drain saturation
 XNCG np VDDA X VSS sg13_hv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 * pmos in its own well on x, so it matches the replica without body effect
-XPCG nn VBP X X sg13_hv_pmos w=56u l=0.5u ng=8 as=12.74p ad=10.64p ps=73.64u pd=59.04u
+* twice the first width: x rises less in the cathodic phase, which the polarity mirror needs
+XPCG nn VBP X X sg13_hv_pmos w=112u l=0.5u ng=16 as=23.38p ad=21.28p ps=132.7u pd=118.1u
 
 * pmos source mirror 1:8, input side
 * 4 x 72 um2, l 1.5 um: 0.1 % sigma at 250 ua, 0.3 v overdrive
