@@ -7,11 +7,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from hamstim import trim  # noqa: E402
+from hamstim import nodeset, trim  # noqa: E402
 from hamstim.ngspice import Session, SimulationError, run_bench, startup  # noqa: E402
 
-TRIM_TEMP = 27
-TRIM_VDD = 3.3
+TRIM_TEMP = nodeset.TRIM_TEMP
+TRIM_VDD = nodeset.TRIM_VDD
+TYPICAL = ROOT / "benches" / "typical_op.csv"
 
 DECK = """* zero-amplitude electrode current
 .include {root}/cells/hamstim.sp
@@ -28,65 +29,97 @@ CDL ecap RET 1u
 RCT ecap RET 100k
 
 {controls}
+.include {guess}
 .end
 """
 
 INPUTS = [f"amp{bit}" for bit in range(5, -1, -1)] + [f"trim{bit}" for bit in range(5, -1, -1)] + ["cath", "anod", "short"]
 
 
-def deck(folder, header, netlist):
-    controls = "\n".join(f"V{name.upper()} s_{name} 0 0" for name in INPUTS)
+def deck(folder, header, netlist, code, vddd):
+    levels = dict.fromkeys(INPUTS, 0)
+    levels.update(nodeset.trim_inputs(code))
+    controls = "\n".join(f"V{name.upper()} s_{name} 0 {levels[name] * vddd:g}" for name in INPUTS)
     path = Path(folder) / "leakage.sp"
-    path.write_text(DECK.format(root=ROOT, header=header, netlist=netlist, controls=controls))
+    path.write_text(DECK.format(root=ROOT, header=header, netlist=netlist, controls=controls,
+                                guess=Path(folder) / "guess.inc"))
     return path
 
 
 class Bench:
-    def __init__(self, session, vddd):
-        self.session, self.vddd = session, vddd
+    """Every operating point is a fresh parse of the same deck with its own nodeset, because ngspice starts each
+    op from nothing but the nodesets. The netlist and seed stay, so every parse sees the same mismatch sample."""
 
-    def condition(self, vdd, temp):
+    def __init__(self, session, folder, typical, vddd):
+        self.session, self.folder, self.typical, self.vddd = session, Path(folder), typical, vddd
+        self.solved, self.currents = {}, {}
+        self.gmin_steps = 0
+
+    def solve(self, code, vdd, temp, guess):
+        (self.folder / "guess.inc").write_text(nodeset.deck_lines(guess))
+        path = deck(self.folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], code, self.vddd)
+        self.session.command(f"source {path}")
         self.session.command(f"alter VA dc={vdd}")
         self.session.command(f"alter VRET dc={vdd / 2}")
         self.session.command(f"option temp={temp}")
-        self.vdd = vdd
-
-    def current(self, code):
-        for name, level in zip([f"trim{bit}" for bit in range(5, -1, -1)], trim.bits(code)):
-            self.session.command(f"alter V{name.upper()} dc={level * self.vddd}")
+        start = len(self.session.lines)
         self.session.command("op")
-        self.check_latches(code)
-        return self.session.value("vie#branch")
+        self.gmin_steps += any("gmin stepping" in line for line in self.session.lines[start:])
+        self.check_latches(code, vdd)
+        nodes = self.session.nodes()
+        if set(nodes) != self.typical.nodes:
+            missing = sorted(set(nodes) - self.typical.nodes)
+            raise SimulationError(f"{TYPICAL.name} does not hold the nodes of this circuit ({len(missing)} missing, "
+                                  f"e.g. {missing[:3]}); write it again with tools/typical_op.py")
+        current = self.session.value("vie#branch")
+        self.solved[(code, vdd, temp)] = nodes
+        self.currents[(code, vdd, temp)] = current
+        return current
 
-    def check_latches(self, code):
+    def at_trim(self, code):
+        """Current at the trim condition, started from the solved code that shares most trim bits."""
+        if not self.solved:
+            return self.solve(code, TRIM_VDD, TRIM_TEMP,
+                              self.typical.start(TRIM_VDD, TRIM_TEMP, nodeset.trim_inputs(code), self.vddd))
+        nearest = min((entry for entry in self.solved if entry[1:] == (TRIM_VDD, TRIM_TEMP)),
+                      key=lambda entry: sum(a != b for a, b in zip(trim.bits(entry[0]), trim.bits(code))))
+        guess = self.typical.recode(self.solved[nearest], nearest[0], code, TRIM_VDD, self.vddd)
+        return self.solve(code, TRIM_VDD, TRIM_TEMP, guess)
+
+    def at_condition(self, code, vdd, temp):
+        """Current at a supply and temperature, started from the same code's solution at the trim condition."""
+        if (code, vdd, temp) in self.currents:
+            return self.currents[(code, vdd, temp)]
+        guess = self.typical.move(self.solved[(code, TRIM_VDD, TRIM_TEMP)], (TRIM_VDD, TRIM_TEMP), (vdd, temp))
+        return self.solve(code, vdd, temp, guess)
+
+    def check_latches(self, code, vdd):
         """An operating point that left a level shifter between its rails is no measurement."""
         for node, level in zip(["t5", "t4", "t3", "t2", "t1", "t0"], trim.bits(code)):
             volts = self.session.value(f"v(xdut.{node})")
-            if abs(volts - level * self.vdd) > 0.1 * self.vdd:
+            if abs(volts - level * vdd) > 0.1 * vdd:
                 raise SimulationError(f"trim latch {node} sits at {volts:.3f} V with code {code}")
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    path = deck(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     vdd, temp, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDDD"])
+    typical = nodeset.Typical(nodeset.read_table(TYPICAL.read_text()))
     os.chdir(folder)
     log = open(folder / "ngspice.log", "w")
     session = Session(echo=lambda line: print(line, file=log, flush=True))
     # a shared-library session reads no .spiceinit of signoff's
     for line in startup():
         session.command(line)
-    session.command(f"source {path}")
-    bench = Bench(session, vddd)
+    bench = Bench(session, folder, typical, vddd)
 
-    bench.condition(TRIM_VDD, TRIM_TEMP)
-    code, at_trim, seen = trim.pick(bench.current)
+    code, at_trim, seen = trim.pick(bench.at_trim)
     for measured in sorted(seen):
         print(f"* code {measured:+d}: {seen[measured] * 1e9:.2f} nA")
 
-    bench.condition(vdd, temp)
-    trimmed = bench.current(code)
-    untrimmed = bench.current(0)
+    trimmed = bench.at_condition(code, vdd, temp)
+    untrimmed = trimmed if code == 0 else bench.at_condition(0, vdd, temp)
+    print(f"* operating points: {len(bench.solved)}, of which {bench.gmin_steps} needed gmin stepping")
     print(f"trim_code = {code}")
     print(f"leak_at_trim_na = {abs(at_trim) * 1e9:.4f}")
     print(f"leak_trimmed_na = {abs(trimmed) * 1e9:.4f}")

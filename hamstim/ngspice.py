@@ -58,6 +58,9 @@ class Session:
         self.library.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
         self.library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         self.library.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self.library.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self.library.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
+        self.library.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
         # the callbacks must outlive the session, or ngspice calls freed code
         self.callbacks = (SEND_CHAR(self._output), SEND_STAT(lambda *_: 0), EXIT(self._exit), None, None, RUNNING(lambda *_: 0))
         if self.library.ngSpice_Init(*self.callbacks, None) != 0:
@@ -86,3 +89,16 @@ class Session:
         if not info or info.contents.length < 1:
             raise SimulationError(f"ngspice has no vector {name}")
         return info.contents.real[info.contents.length - 1]
+
+    def nodes(self):
+        """{node: volts} at the last point of the current plot, branch currents left out."""
+        names = self.library.ngSpice_AllVecs(self.library.ngSpice_CurPlot())
+        result, index = {}, 0
+        while names and names[index]:
+            name = names[index].decode()
+            index += 1
+            if "#" not in name and not name.endswith("-sweep"):
+                result[name] = self.value(name)
+        if not result:
+            raise SimulationError("ngspice has no node voltages in its current plot")
+        return result
