@@ -1,10 +1,10 @@
-.subckt biasgen IREF VBP VCASN VCASP ITB VDDA VSS
+.subckt biasgen IREF VBP VCASN VCASP VCASM ITB VDDA VSS
 
 * translinear replicas of the common-gate pair
 * nmos replica gate and drain at vdda, so vbn is vdda itself
 XNR VDDA VDDA src VSS sg13_hv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 * pmos replica in its own well on its source, like the common-gate pmos on x
-XPR VBP VBP src src sg13_hv_pmos w=112u l=0.5u ng=16 as=23.38p ad=21.28p ps=132.7u pd=118.1u
+XPR VBP VBP src src sg13_hv_pmos w=224u l=0.5u ng=32 as=44.66p ad=42.56p ps=250.8u pd=236.2u
 
 * replica branch sink, 0.5 ua
 XNC1 VBP VCASN s1 VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -20,9 +20,24 @@ XS2 s2 IREF VSS VSS stack8
 XPS VCASN VCASP VDDA VDDA sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XND VCASN VCASN VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* trim bias, half the vcasp branch: two long devices in series
-XPT1 pt VCASP VDDA VDDA sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPT2 ITB VCASP pt VDDA sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* trim bias, half the vcasp branch: the diode's width at twice its length
+XPT1 pt VCASP VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPT2 ITB VCASP pt VDDA sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* polarity mirror cascode bias: xr copies x at full scale, VCASM sits a weak-inversion
+* pmos gate-source voltage below it
+* feed of about 1 ua into xr; the VCASM sink takes 0.5 ua, the replica the rest
+XPM xr VCASP VDDA VDDA sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* replica of the common-gate pmos at about three times its full-scale density, own well on xr:
+* xr sits 0.1 v above x at full scale
+XPRM nr VBP xr xr sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNC3 nr VCASN s3 VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XS3 s3 IREF VSS VSS stack8
+* wide diode in weak inversion, own well on xr: tracks the cascode's threshold, so both devices
+* of the polarity output stack keep 75 mv or more above saturation at ff, 3.0 v, 70 c
+XPDM VCASM VCASM xr xr sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XNC4 VCASM VCASN s4 VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XS4 s4 IREF VSS VSS stack8
 .ends biasgen
 
 * eight dac unit devices in series: about an eighth of the unit current (a little more, as a stack conducts more than its length ratio)

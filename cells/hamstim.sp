@@ -17,12 +17,12 @@ XLT5 TRIM5 T5 T5B VDDD VDDA VSS lvlshift
 XLC CATH CH CHB VDDD VDDA VSS lvlshift
 XLN ANOD AH AHB VDDD VDDA VSS lvlshift
 XLS SHORT SH SHB VDDD VDDA VSS lvlshift
-XGUARD AH AHB CH CHB SH SHB VDDD SA SCB ESN ESP VDDA VSS guard
+XGUARD AH AHB CH CHB SH SHB A0 A1 A2 A3 A4 A5 VDDD SA SCB SDB ESN ESP G0 G1 G2 G3 G4 G5 VDDA VSS guard
 
 * current path
-XBIAS IREF VBP VCASN VCASP ITB VDDA VSS biasgen
-XDAC IREF D A0 A1 A2 A3 A4 A5 VCASN VSS cdac
-XPOL D X SA SCB VCASP VDDA VSS polarity
+XBIAS IREF VBP VCASN VCASP VCASM ITB VDDA VSS biasgen
+XDAC IREF D G0 G1 G2 G3 G4 G5 VCASN VSS cdac
+XPOL D X SA SCB SDB VCASM VDDA VSS polarity
 XCORE X ELEC VBP VCASN VCASP ITB T0 T1 T2 T3 T4 T5 T5B VDDA VSS core
 XSHORT ELEC RET ESN ESP VDDA VSS eshort
 
@@ -42,14 +42,22 @@ XWIR IREF VSS cparasitic c=60f
 * switch gates
 XWSA SA VSS cparasitic c=20f
 XWSC SCB VSS cparasitic c=20f
+XWSD SDB VSS cparasitic c=20f
+XWCM VCASM VDDA cparasitic c=40f
 XWEN ESN VSS cparasitic c=20f
 XWEP ESP VSS cparasitic c=20f
-XWA0 A0 VSS cparasitic c=15f
-XWA1 A1 VSS cparasitic c=15f
-XWA2 A2 VSS cparasitic c=15f
-XWA3 A3 VSS cparasitic c=15f
-XWA4 A4 VSS cparasitic c=15f
-XWA5 A5 VSS cparasitic c=15f
+XWA0 A0 VSS cparasitic c=5f
+XWG0 G0 VSS cparasitic c=15f
+XWA1 A1 VSS cparasitic c=5f
+XWG1 G1 VSS cparasitic c=15f
+XWA2 A2 VSS cparasitic c=5f
+XWG2 G2 VSS cparasitic c=15f
+XWA3 A3 VSS cparasitic c=5f
+XWG3 G3 VSS cparasitic c=15f
+XWA4 A4 VSS cparasitic c=5f
+XWG4 G4 VSS cparasitic c=15f
+XWA5 A5 VSS cparasitic c=5f
+XWG5 G5 VSS cparasitic c=15f
 XWT0 T0 VSS cparasitic c=15f
 XWT1 T1 VSS cparasitic c=15f
 XWT2 T2 VSS cparasitic c=15f

@@ -4,8 +4,9 @@
 * nmos gate at vdda: 0.45 v overdrive at 250 ua keeps np above its drain saturation
 XNCG np VDDA X VSS sg13_hv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 * pmos in its own well on x, so it matches the replica without body effect
-* twice the first width: x rises less in the cathodic phase, which the polarity mirror needs
-XPCG nn VBP X X sg13_hv_pmos w=112u l=0.5u ng=16 as=23.38p ad=21.28p ps=132.7u pd=118.1u
+* wide, so that x rises only 0.1 v from idle to cathodic full scale: leaves the polarity
+* mirror 0.47 v at ff, 3.0 v, 70 c
+XPCG nn VBP X X sg13_hv_pmos w=224u l=0.5u ng=32 as=44.66p ad=42.56p ps=250.8u pd=236.2u
 
 * pmos source mirror 1:8, input side
 * 4 x 72 um2, l 1.5 um: 0.1 % sigma at 250 ua, 0.3 v overdrive
