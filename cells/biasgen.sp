@@ -27,15 +27,19 @@ XPT2 ITB VCASP pt VDDA sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1
 * polarity mirror cascode bias: xr copies x at full scale, VCASM sits a weak-inversion
 * pmos gate-source voltage below it
 * feed of about 1 ua into xr; the VCASM sink takes 0.5 ua, the replica the rest
-XPM xr VCASP VDDA VDDA sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* a weak-inversion mirror, because xr leaves it only 0.37 v at ff, 3.0 v, where a copy of the
+* VCASP diode falls into triode
+XPF pf pf VDDA VDDA sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XNC5 pf VCASN s5 VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XS5 s5 IREF VSS VSS stack8
+XPM xr pf VDDA VDDA sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 * replica of the common-gate pmos at about three times its full-scale density, own well on xr:
 * xr sits 0.1 v above x at full scale
-XPRM nr VBP xr xr sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNC3 nr VCASN s3 VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XS3 s3 IREF VSS VSS stack8
+* drains to ground: it takes whatever the VCASM sink leaves, so no two sources fight over xr
+XPRM VSS VBP xr xr sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * wide diode in weak inversion, own well on xr: tracks the cascode's threshold, so both devices
-* of the polarity output stack keep 75 mv or more above saturation at ff, 3.0 v, 70 c
-XPDM VCASM VCASM xr xr sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+* of the polarity output stack keep about 70 mv or more above saturation at every corner
+XPDM VCASM VCASM xr xr sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XNC4 VCASM VCASN s4 VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XS4 s4 IREF VSS VSS stack8
 .ends biasgen

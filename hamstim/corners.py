@@ -16,8 +16,24 @@ def corners():
     return {entry["name"]: entry for entry in table["corner"]}
 
 
-def header(name, seed=None, vdd=None, temp=None):
-    corner = corners()[name]
+# runs outside CI only: each takes a corner and moves supply, temperature or passives to the other extreme
+CROSSINGS = {
+    "slow_cold_3v6": ("slow_cold", {"vdd": 3.6}),
+    "fast_hot_3v0": ("fast_hot", {"vdd": 3.0}),
+    "slow_cold_bcs": ("slow_cold", {"passives": "bcs"}),
+    "fast_hot_wcs": ("fast_hot", {"passives": "wcs"}),
+}
+
+
+def crossing(name, seed=None):
+    corner, moves = CROSSINGS[name]
+    return header(corner, seed, vdd=moves.get("vdd"), passives=moves.get("passives"))
+
+
+def header(name, seed=None, vdd=None, temp=None, passives=None):
+    corner = dict(corners()[name])
+    if passives:
+        corner.update(res=passives, cap=passives, hbt=passives)
     folder = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
     end = "_mismatch" if seed else ""
     process = corner["process"]
@@ -46,8 +62,11 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--temp", type=float)
     args = parser.parse_args(argv)
+    if args.corner in CROSSINGS:
+        sys.stdout.write(crossing(args.corner, args.seed))
+        return
     if args.corner not in corners():
-        parser.error(f"unknown corner {args.corner}; known: {', '.join(corners())}")
+        parser.error(f"unknown corner {args.corner}; known: {', '.join(list(corners()) + list(CROSSINGS))}")
     sys.stdout.write(header(args.corner, args.seed, args.vdd, args.temp))
 
 

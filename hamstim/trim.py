@@ -59,3 +59,45 @@ def pick(measure):
 
 def _best(seen):
     return min(sorted(seen), key=lambda code: (abs(seen[code]), abs(code)))
+
+
+MAGNITUDE_BITS = 5
+NEAR = 8
+
+
+def weight_codes():
+    """The single-bit codes whose currents give the trim's transfer: +1, +2, ... +16, then -1 ... -16."""
+    return [sign * (1 << bit) for sign in (1, -1) for bit in range(MAGNITUDE_BITS)]
+
+
+def transfer(currents):
+    """Electrode current at every code from -31 to 31, from the currents at code 0 and at each single-bit code.
+
+    The magnitude units are separate current sources, so a code's change from code 0 is the sum of its bits'
+    changes, taken on the side of its sign.
+    """
+    needed = [0] + weight_codes()
+    missing = [code for code in needed if code not in currents]
+    if missing:
+        raise ValueError(f"trim transfer: no current at codes {missing}")
+    for code in needed:
+        value = currents[code]
+        if not isinstance(value, float) or not math.isfinite(value):
+            raise ValueError(f"trim transfer: no current at code {code} ({value!r})")
+    zero = currents[0]
+    result = {}
+    for code in range(-FULL, FULL + 1):
+        sign = 1 if code >= 0 else -1
+        magnitude = abs(code)
+        result[code] = zero + sum(currents[sign * (1 << bit)] - zero
+                                  for bit in range(MAGNITUDE_BITS) if magnitude >> bit & 1)
+    return result
+
+
+def steps(currents):
+    """(largest step within NEAR codes of zero, smallest step over all codes), each as the change from a code
+    to the next one up, so a falling step is negative."""
+    transfer_ = transfer(currents)
+    rises = {code: transfer_[code + 1] - transfer_[code] for code in range(-FULL, FULL)}
+    near = [abs(rises[code]) for code in range(-NEAR, NEAR)]
+    return max(near), min(rises.values())

@@ -57,3 +57,56 @@ def test_bits_are_sign_and_magnitude(code, expected):
 def test_bits_refuse_codes_out_of_range(code):
     with pytest.raises(ValueError):
         trim.bits(code)
+
+
+def single_bits(step, zero=0.0, weights=None):
+    weights = weights or {}
+    currents = {0: zero}
+    for code in trim.weight_codes():
+        currents[code] = zero + weights.get(code, step * code)
+    return currents
+
+
+def test_steps_of_an_even_trim():
+    near, least = trim.steps(single_bits(64.5e-9, zero=-300e-9))
+    assert near == pytest.approx(64.5e-9)
+    assert least == pytest.approx(64.5e-9)
+
+
+def test_steps_see_a_bit_of_twice_its_weight():
+    near, least = trim.steps(single_bits(64.5e-9, weights={4: 8 * 64.5e-9}))
+    # 3 to 4 rises by 5 units, 7 to 8 falls back by 3
+    assert near == pytest.approx(5 * 64.5e-9)
+    assert least == pytest.approx(-3 * 64.5e-9)
+
+
+def test_steps_see_a_swapped_sign_mirror():
+    currents = single_bits(64.5e-9)
+    for code in trim.weight_codes():
+        if code < 0:
+            currents[code] = -currents[code]
+    near, least = trim.steps(currents)
+    assert least == pytest.approx(-64.5e-9)
+    assert near == pytest.approx(64.5e-9)
+
+
+def test_steps_of_unequal_sides_in_both_orders():
+    wide = single_bits(64.5e-9, weights={-1: -90e-9})
+    assert trim.steps(wide)[0] == pytest.approx(90e-9)
+    wide = single_bits(64.5e-9, weights={1: 90e-9})
+    assert trim.steps(wide)[0] == pytest.approx(90e-9)
+
+
+@pytest.mark.parametrize("bad", [math.nan, None, "64 nA"])
+def test_steps_fail_on_a_garbled_current(bad):
+    currents = single_bits(64.5e-9)
+    currents[-4] = bad
+    with pytest.raises(ValueError):
+        trim.steps(currents)
+
+
+def test_steps_fail_on_a_missing_bit():
+    currents = single_bits(64.5e-9)
+    del currents[16]
+    with pytest.raises(ValueError):
+        trim.steps(currents)

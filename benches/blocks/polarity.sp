@@ -1,94 +1,88 @@
-polarity block bench: anodic and cathodic X current, mirror gain, off-state leakage
+polarity block bench: output stack margins at cathodic full scale, D in every state, off-state current into X
 .include corner.spice
+.include @ROOT@/cells/pushpull.sp
+.include @ROOT@/cells/trim.sp
+.include @ROOT@/cells/core.sp
+.include @ROOT@/cells/cdac.sp
 .include @ROOT@/cells/polarity.sp
+.include @ROOT@/cells/biasgen.sp
+.include @ROOT@/cells/lvlshift.sp
+.include @ROOT@/cells/guard.sp
+.include @ROOT@/cells/eshort.sp
+.include @ROOT@/cells/hamstim.sp
+.include @ROOT@/benches/fixture.sp
 
-.option reltol=1e-5 abstol=1e-14
-
-VDDA vdda 0 {vdd}
-
-* cascode bias from the bias generator
-VCASP vcaspsrc 0 {vdd-1.3}
-RCASP vcaspsrc vcasp 10k
-
-* X held by a source
-VX xsrc 0 {vdd-1.6}
-RX xsrc x 10
-
-* DAC stand-in: 250 uA sink, and a hold source that is open unless altered
-ID d 0 250u
-VHOLD holdsrc 0 0
-RHOLD holdsrc d 1e15
-
-* phase controls, 3.3 V logic
-VSA sasrc 0 0
-VSCB scbsrc 0 {vdd}
-RSA sasrc sa 1k
-RSCB scbsrc scb 1k
-
-XPOL d x sa scb vcasp vdda 0 polarity
+* the polarity pair sees its real X, D and VCASM in the whole circuit
+VA VDDA 0 {vdd}
+VD VDDD 0 {vddd}
+VE ELEC 0 {vdd/2-0.9}
+VAMP5 s_amp5 0 {vddd}
+VAMP4 s_amp4 0 {vddd}
+VAMP3 s_amp3 0 {vddd}
+VAMP2 s_amp2 0 {vddd}
+VAMP1 s_amp1 0 {vddd}
+VAMP0 s_amp0 0 {vddd}
+VTRIM5 s_trim5 0 0
+VTRIM4 s_trim4 0 0
+VTRIM3 s_trim3 0 0
+VTRIM2 s_trim2 0 0
+VTRIM1 s_trim1 0 0
+VTRIM0 s_trim0 0 0
+VCATH s_cath 0 {vddd}
+VANOD s_anod 0 0
+VSHORT s_short 0 0
 
 .control
-setplot const
-let supply = @vdda[dc]
-let result = vector(8)
-let dvolt = vector(8)
-let mvolt = vector(8)
+set noaskquit
+let vd = @vd[dc]
 
-* anodic
-let level = supply - 1.6
-alter vx dc = $&level
-alter vsa dc = $&supply
-alter vscb dc = $&supply
+* cathodic full scale
 op
-let result[0] = -i(vx)
-let dvolt[0] = v(d)
-
-* cathodic, X at the top of its range and at its quiescent level
-alter vsa dc = 0
-alter vscb dc = 0
-let level = supply - 0.85
-alter vx dc = $&level
-op
-let result[1] = i(vx)
-let dvolt[1] = v(d)
-let mvolt[1] = v(xpol.min)
-let level = supply - 1.2
-alter vx dc = $&level
-op
-let result[2] = i(vx)
-
-* both switches open, X at its quiescent level, D held from 0 V to VDDA
-* The sweep bounds the floating case, which settles anywhere in this range
-* with only femtoamperes to define it.
-alter vscb dc = $&supply
-alter id dc = 0
-alter rhold = 10
-dc vhold 0 $&supply 0.05
-let leak = abs(i(vx))
-let result[3] = vecmax(leak)
-let result[4] = i(vx)[0]
-let result[5] = i(vx)[28]
-let x_anodic_ua = result[0] * 1e6
-let d_anodic_v = dvolt[0]
-let sa_drop_mv = (supply - 1.6 - dvolt[0]) * 1e3
-let x_cathodic_ua = result[1] * 1e6
-let mirror_gain_error_pct = (result[1] / 250u - 1) * 100
-let mirror_gain_error_quiescent_pct = (result[2] / 250u - 1) * 100
-let d_cathodic_v = dvolt[1]
-let mirror_input_v = mvolt[1]
-let x_leak_max_na = result[3] * 1e9
-let x_leak_d_at_0v_na = result[4] * 1e9
-let x_leak_d_at_1v4_na = result[5] * 1e9
-echo x_anodic_ua = $&x_anodic_ua
-echo d_anodic_v = $&d_anodic_v
-echo sa_drop_mv = $&sa_drop_mv
-echo x_cathodic_ua = $&x_cathodic_ua
-echo mirror_gain_error_pct = $&mirror_gain_error_pct
-echo mirror_gain_error_quiescent_pct = $&mirror_gain_error_quiescent_pct
+let mirror_margin_mv = (v(vdda) - v(xdut.xpol.nout) - abs(@n.xdut.xpol.xmout0.nsg13_hv_pmos[vdss]))*1e3
+let cascode_margin_mv = (v(xdut.xpol.nout) - v(xdut.x) - abs(@n.xdut.xpol.xcout.nsg13_hv_pmos[vdss]))*1e3
+let x_below_vdda_v = v(vdda) - v(xdut.x)
+let vcasm_below_x_v = v(xdut.x) - v(xdut.vcasm)
+let d_cathodic_v = v(xdut.d)
+let mirror_gain_error_pct = (@n.xdut.xpol.xcout.nsg13_hv_pmos[ids]/@n.xdut.xpol.xcin.nsg13_hv_pmos[ids] - 1)*100
+let i_cathodic_ma = -i(ve)*1e3
+echo mirror_margin_mv = $&mirror_margin_mv
+echo cascode_margin_mv = $&cascode_margin_mv
+echo x_below_vdda_v = $&x_below_vdda_v
+echo vcasm_below_x_v = $&vcasm_below_x_v
 echo d_cathodic_v = $&d_cathodic_v
-echo mirror_input_v = $&mirror_input_v
-echo x_leak_max_na = $&x_leak_max_na
-echo x_leak_d_at_0v_na = $&x_leak_d_at_0v_na
-echo x_leak_d_at_1v4_na = $&x_leak_d_at_1v4_na
+echo mirror_gain_error_pct = $&mirror_gain_error_pct
+echo i_cathodic_ma = $&i_cathodic_ma
+
+* full scale loaded, no phase: the dump holds D
+alter VCATH dc=0
+op
+let d_dump_v = v(xdut.d)
+let dump_ua = abs(@n.xdut.xpol.xdl.nsg13_hv_pmos[ids])*1e6
+echo d_dump_v = $&d_dump_v
+echo dump_ua = $&dump_ua
+
+* anodic full scale
+let ehi = v(vdda)/2 + 0.9
+alter VANOD dc=$&vd
+alter VE dc=$&ehi
+op
+let d_anodic_v = v(xdut.d)
+echo d_anodic_v = $&d_anodic_v
+
+* zero amplitude, no phase: what the mirror output leaves in X
+alter VANOD dc=0
+alter VAMP5 dc=0
+alter VAMP4 dc=0
+alter VAMP3 dc=0
+alter VAMP2 dc=0
+alter VAMP1 dc=0
+alter VAMP0 dc=0
+op
+let x_leak_na = abs(@n.xdut.xpol.xcout.nsg13_hv_pmos[ids])*1e9
+let sa_leak_na = abs(@n.xdut.xpol.xsa.nsg13_hv_nmos[ids])*1e9
+let d_idle_v = v(xdut.d)
+echo x_leak_na = $&x_leak_na
+echo sa_leak_na = $&sa_leak_na
+echo d_idle_v = $&d_idle_v
 .endc
 .end

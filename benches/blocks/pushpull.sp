@@ -14,7 +14,7 @@ XNT ITB ITB 0 0 sg13_hv_nmos w=5u l=10u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XNR IREF VCASN nr 0 sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XNU nr IREF 0 0 sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-XB IREF VBP VCASN VCASP ITB VDDA 0 biasgen
+XB IREF VBP VCASN VCASP VCASM ITB VDDA 0 biasgen
 XP X ELEC VBP VCASN VCASP VDDA 0 pushpull
 
 * input current into x, output held at mid-supply

@@ -1,0 +1,40 @@
+"""Trim step of the whole circuit at the corner's supply and temperature, from the current of each single bit."""
+
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches.leakage import Bench, deck  # noqa: E402
+from hamstim import trim  # noqa: E402
+from hamstim.ngspice import Session, run_bench, startup  # noqa: E402
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    path = deck(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    vdd, temp, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDDD"])
+    os.chdir(folder)
+    log = open(folder / "ngspice.log", "w")
+    session = Session(echo=lambda line: print(line, file=log, flush=True))
+    for line in startup():
+        session.command(line)
+    session.command(f"source {path}")
+    bench = Bench(session, vddd)
+    bench.condition(vdd, temp)
+
+    currents = {code: bench.current(code) for code in [0] + trim.weight_codes()}
+    for code, current in sorted(currents.items()):
+        print(f"* code {code:+d}: {current * 1e9:.2f} nA")
+    near, least = trim.steps(currents)
+    print(f"unit_pos_na = {(currents[1] - currents[0]) * 1e9:.3f}")
+    print(f"unit_neg_na = {(currents[0] - currents[-1]) * 1e9:.3f}")
+    print(f"step_near_max_na = {near * 1e9:.3f}")
+    print(f"step_min_na = {least * 1e9:.3f}")
+    print(f"monotonic = {int(least > 0)}")
+
+
+if __name__ == "__main__":
+    run_bench("trimstep", main)
