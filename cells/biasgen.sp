@@ -1,10 +1,10 @@
-.subckt biasgen IREF VBP VCASN VCASP ITB VDDA VSS
+.subckt biasgen IREF VBP VCASN VCASP VCASM ITB VDDA VSS
 
 * translinear replicas of the common-gate pair
 * nmos replica gate and drain at vdda, so vbn is vdda itself
 XNR VDDA VDDA src VSS sg13_hv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 * pmos replica in its own well on its source, like the common-gate pmos on x
-XPR VBP VBP src src sg13_hv_pmos w=112u l=0.5u ng=16 as=23.38p ad=21.28p ps=132.7u pd=118.1u
+XPR VBP VBP src src sg13_hv_pmos w=224u l=0.5u ng=32 as=44.66p ad=42.56p ps=250.8u pd=236.2u
 
 * replica branch sink, 0.5 ua
 XNC1 VBP VCASN s1 VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -20,9 +20,28 @@ XS2 s2 IREF VSS VSS stack8
 XPS VCASN VCASP VDDA VDDA sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XND VCASN VCASN VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* trim bias, half the vcasp branch: two long devices in series
-XPT1 pt VCASP VDDA VDDA sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPT2 ITB VCASP pt VDDA sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* trim bias, half the vcasp branch: the diode's width at twice its length
+XPT1 pt VCASP VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPT2 ITB VCASP pt VDDA sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* polarity mirror cascode bias: xr copies x at full scale, VCASM sits a weak-inversion
+* pmos gate-source voltage below it
+* feed of about 1 ua into xr; the VCASM sink takes 0.5 ua, the replica the rest
+* a weak-inversion mirror, because xr leaves it only 0.37 v at ff, 3.0 v, where a copy of the
+* VCASP diode falls into triode
+XPF pf pf VDDA VDDA sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XNC5 pf VCASN s5 VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XS5 s5 IREF VSS VSS stack8
+XPM xr pf VDDA VDDA sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+* replica of the common-gate pmos at about three times its full-scale density, own well on xr:
+* xr sits 0.1 v above x at full scale
+* drains to ground: it takes whatever the VCASM sink leaves, so no two sources fight over xr
+XPRM VSS VBP xr xr sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* wide diode in weak inversion, own well on xr: tracks the cascode's threshold, so both devices
+* of the polarity output stack keep about 70 mv or more above saturation at every corner
+XPDM VCASM VCASM xr xr sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XNC4 VCASM VCASN s4 VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XS4 s4 IREF VSS VSS stack8
 .ends biasgen
 
 * eight dac unit devices in series: about an eighth of the unit current (a little more, as a stack conducts more than its length ratio)
