@@ -76,22 +76,26 @@ class Bench:
         self.currents[(code, vdd, temp)] = current
         return current
 
-    def at_trim(self, code):
-        """Current at the trim condition, started from the solved code that shares most trim bits."""
-        if not self.solved:
-            return self.solve(code, TRIM_VDD, TRIM_TEMP,
-                              self.typical.start(TRIM_VDD, TRIM_TEMP, nodeset.trim_inputs(code), self.vddd))
-        nearest = min((entry for entry in self.solved if entry[1:] == (TRIM_VDD, TRIM_TEMP)),
-                      key=lambda entry: sum(a != b for a, b in zip(trim.bits(entry[0]), trim.bits(code))))
-        guess = self.typical.recode(self.solved[nearest], nearest[0], code, TRIM_VDD, self.vddd)
-        return self.solve(code, TRIM_VDD, TRIM_TEMP, guess)
-
-    def at_condition(self, code, vdd, temp):
-        """Current at a supply and temperature, started from the same code's solution at the trim condition."""
+    def current(self, code, vdd, temp):
+        """Electrode current at a code, supply and temperature. The first op starts from the typical solution;
+        later ones from the solved point nearest in condition, then in trim bits, moved to this one."""
         if (code, vdd, temp) in self.currents:
             return self.currents[(code, vdd, temp)]
-        guess = self.typical.move(self.solved[(code, TRIM_VDD, TRIM_TEMP)], (TRIM_VDD, TRIM_TEMP), (vdd, temp))
+        if not self.solved:
+            return self.solve(code, vdd, temp, self.typical.start(vdd, temp, nodeset.trim_inputs(code), self.vddd))
+
+        def distance(entry):
+            other, other_vdd, other_temp = entry
+            bits = sum(a != b for a, b in zip(trim.bits(other), trim.bits(code)))
+            return ((other_vdd, other_temp) != (vdd, temp), bits)
+
+        base = min(self.solved, key=distance)
+        guess = self.typical.move(self.solved[base], base[1:], (vdd, temp))
+        guess = self.typical.recode(guess, base[0], code, vdd, temp, self.vddd)
         return self.solve(code, vdd, temp, guess)
+
+    def at_trim(self, code):
+        return self.current(code, TRIM_VDD, TRIM_TEMP)
 
     def check_latches(self, code, vdd):
         """An operating point that left a level shifter between its rails is no measurement."""
@@ -101,9 +105,7 @@ class Bench:
                 raise SimulationError(f"trim latch {node} sits at {volts:.3f} V with code {code}")
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd, temp, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDDD"])
+def open_bench(folder, vddd):
     typical = nodeset.Typical(nodeset.read_table(TYPICAL.read_text()))
     os.chdir(folder)
     log = open(folder / "ngspice.log", "w")
@@ -111,14 +113,20 @@ def main():
     # a shared-library session reads no .spiceinit of signoff's
     for line in startup():
         session.command(line)
-    bench = Bench(session, folder, typical, vddd)
+    return Bench(session, folder, typical, vddd)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd, temp, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDDD"])
+    bench = open_bench(folder, vddd)
 
     code, at_trim, seen = trim.pick(bench.at_trim)
     for measured in sorted(seen):
         print(f"* code {measured:+d}: {seen[measured] * 1e9:.2f} nA")
 
-    trimmed = bench.at_condition(code, vdd, temp)
-    untrimmed = trimmed if code == 0 else bench.at_condition(0, vdd, temp)
+    trimmed = bench.current(code, vdd, temp)
+    untrimmed = bench.current(0, vdd, temp)
     print(f"* operating points: {len(bench.solved)}, of which {bench.gmin_steps} needed gmin stepping")
     print(f"trim_code = {code}")
     print(f"leak_at_trim_na = {abs(at_trim) * 1e9:.4f}")

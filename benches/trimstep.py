@@ -7,25 +7,17 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.leakage import Bench, deck  # noqa: E402
+from benches.leakage import open_bench  # noqa: E402
 from hamstim import trim  # noqa: E402
-from hamstim.ngspice import Session, run_bench, startup  # noqa: E402
+from hamstim.ngspice import run_bench  # noqa: E402
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    path = deck(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     vdd, temp, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDDD"])
-    os.chdir(folder)
-    log = open(folder / "ngspice.log", "w")
-    session = Session(echo=lambda line: print(line, file=log, flush=True))
-    for line in startup():
-        session.command(line)
-    session.command(f"source {path}")
-    bench = Bench(session, vddd)
-    bench.condition(vdd, temp)
+    bench = open_bench(folder, vddd)
 
-    currents = {code: bench.current(code) for code in [0] + trim.weight_codes()}
+    currents = {code: bench.current(code, vdd, temp) for code in [0] + trim.weight_codes()}
     for code, current in sorted(currents.items()):
         print(f"* code {code:+d}: {current * 1e9:.2f} nA")
     near, least = trim.steps(currents)
@@ -34,6 +26,7 @@ def main():
     print(f"step_near_max_na = {near * 1e9:.3f}")
     print(f"step_min_na = {least * 1e9:.3f}")
     print(f"monotonic = {int(least > 0)}")
+    print(f"* operating points: {len(bench.solved)}, of which {bench.gmin_steps} needed gmin stepping")
 
 
 if __name__ == "__main__":

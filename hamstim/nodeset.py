@@ -143,13 +143,15 @@ class Typical:
     def start(self, vdd, temp, inputs, vddd):
         return logic(self.at(vdd, temp), inputs, vdd, vddd)
 
-    def recode(self, nodes, old, new, vdda, vddd):
-        """A solution at trim code old, moved to code new: logic levels, and trim-array nodes whose state changed."""
-        result = logic(nodes, trim_inputs(new), vdda, vddd)
+    def recode(self, nodes, old, new, vdd, temp, vddd):
+        """A solution at trim code old, moved to code new: logic levels, and trim-array nodes whose state changed,
+        from the typical solution in that state, moved to the condition by the typical change at code 0."""
+        result = logic(nodes, trim_inputs(new), vdd, vddd)
+        here, there = self.at(TRIM_VDD, TRIM_TEMP), self.at(vdd, temp)
         for node in nodes:
             state = trim_state(node, new)
             if state is not None and state != trim_state(node, old):
-                result[node] = self.template(node, state)
+                result[node] = self.template(node, state) + there[node] - here[node]
         return result
 
     def move(self, nodes, old, new):

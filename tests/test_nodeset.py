@@ -59,13 +59,14 @@ def test_logic_levels_of_a_negative_trim_code():
 
 def test_a_code_change_takes_the_switched_units_from_the_typical_state(typical):
     sample = {node: volts + 0.01 for node, volts in solution(3.3, 27.0).items()}
-    positive = typical.recode(sample, 0, 16, 3.3, 1.2)
-    assert positive["xdut.xcore.xtrim.unit4"] == 0.70 and positive["xdut.xcore.xtrim.mag"] == 2.15
+    positive = typical.recode(sample, 0, 16, 3.3, 27.0, 1.2)
+    assert positive["xdut.xcore.xtrim.unit4"] == pytest.approx(0.70)
+    assert positive["xdut.xcore.xtrim.mag"] == pytest.approx(2.15)
     assert positive["xdut.x"] == sample["xdut.x"]
-    negative = typical.recode(sample, 0, -16, 3.3, 1.2)
-    assert negative["xdut.xcore.xtrim.mag"] == 2.5
+    negative = typical.recode(sample, 0, -16, 3.3, 27.0, 1.2)
+    assert negative["xdut.xcore.xtrim.mag"] == pytest.approx(2.5)
     # a unit that stays off keeps the sample's own value
-    assert typical.recode(sample, 0, 5, 3.3, 1.2)["xdut.xcore.xtrim.unit4"] == sample["xdut.xcore.xtrim.unit4"]
+    assert typical.recode(sample, 0, 5, 3.3, 27.0, 1.2)["xdut.xcore.xtrim.unit4"] == sample["xdut.xcore.xtrim.unit4"]
 
 
 def test_nodeset_lines():
