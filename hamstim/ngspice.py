@@ -26,6 +26,14 @@ def run_bench(name, main):
     except (SimulationError, ValueError, KeyError, OSError) as error:
         print(f"{name} bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        print(f"* cpu time: {cpu_seconds():.1f} s", flush=True)
+
+
+def cpu_seconds():
+    """User and system time of this process and of the simulators it waited for."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
 
 
 def startup():
