@@ -1,4 +1,7 @@
 import os
+import re
+import subprocess
+import sys
 import textwrap
 
 import pytest
@@ -65,4 +68,13 @@ def test_a_failing_command_bench_exits_with_one_line(capsys):
 def test_a_command_bench_that_ends_well_does_not_exit(capsys):
     from hamstim.ngspice import run_bench
     run_bench("pulse", lambda: print("figure = 1"))
-    assert capsys.readouterr().out == "figure = 1\n"
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "figure = 1"
+    assert re.fullmatch(r"\* cpu time: \d+\.\d s", lines[1]) and len(lines) == 2
+
+
+def test_the_cpu_time_counts_the_simulators_a_bench_waited_for():
+    from hamstim.ngspice import cpu_seconds
+    before = cpu_seconds()
+    subprocess.run([sys.executable, "-c", "sum(range(3_000_000))"], check=True)
+    assert cpu_seconds() - before > 0.02
