@@ -41,8 +41,8 @@ VTRIM1 s_trim1 0 0
 VTRIM0 s_trim0 0 0
 VSHORT s_short 0 0
 
-* the code edges, not the settled windows, take most time points: looser truncation limits cut them to a
-* third and move the settled currents by under 0.001 LSB
+* the code edges, not the settled windows, take most time points: looser truncation limits cut them to about
+* a third, and moved the DNL of two tt samples by 0.004 LSB
 .option trtol=40 chgtol=1e-13
 
 .control
