@@ -6,7 +6,7 @@ CORNER ?= tt
 BLOCK ?= pushpull
 SAMPLES ?= 0
 
-.PHONY: check test signoff pending sim block pulse clean
+.PHONY: check test signoff pending sim block pulse clean mirrors vdda-sweep biasgen-margins crossings low-codes
 
 check: test signoff pending
 
@@ -32,6 +32,9 @@ block:
 
 pulse:
 	python3 tools/pulse.py
+
+mirrors vdda-sweep biasgen-margins crossings low-codes:
+	python3 tools/records.py $@
 
 clean:
 	rm -rf build

@@ -52,3 +52,28 @@ Kit models from the shell's process kit
 ---------------------------------------
 
 The command benches load the kit's compiled device models themselves, and took the kit's folder from $PDK. On this machine $PDK names another kit, so the benches found no models. The models are now taken from ihp-sg13g2 under $PDK_ROOT whatever $PDK says, and a missing model file fails the bench (tests/test_ngspice.py).
+
+DAC output left open between phases
+-----------------------------------
+
+With AMP loaded and no phase selected, D had no path but the DAC, so it fell to a few tens of millivolts and every DAC unit and cascode left saturation. Each phase start then recharged D and the DAC through the steering switch, and the electrode current overshot to 2.61 mA (cathodic) and 2.83 mA (anodic) in the first cut. A dump switch S_D now ties D to a diode-connected PMOS load whenever neither phase switch is closed. The guard drives it make-before-break: the dump select has strong pull-downs and a weak pull-up, and the phase switch drivers turn their switches off through weak devices, so the dump closes before a phase switch opens and opens about 10 ns after one has closed. In the pulse bench at tt (`signoff sim signoff/hamstim.toml pulse --corner tt --samples 0`, present cells) the overshoot is 0.44 % and the current is within 0.5 % of its settled value 1 us after each phase edge. With AMP at 63 and no phase the supply current is 263 uA (quiescent bench, loaded_ua), because the dump carries the DAC current, so the amplitude code must be loaded only around a pulse.
+
+Name clash in the guard
+-----------------------
+
+The first cut of the AMP gating in the guard named its inputs A0 to A5, which were already the internal nodes of the anodic NAND stack. ngspice joined them without a warning, and the anodic phase delivered no current (pulse bench at tt: 0.1 uA anodic). The inputs are now AM0 to AM5.
+
+Polarity mirror output stack at ff, 3.0 V, 70 C
+-----------------------------------------------
+
+In the cathodic phase X rises with the PMOS common-gate current, and the polarity mirror's output device and cascode must both stay in saturation between VDDA and X. With the first-cut common-gate device the stack had about 0.30 V at ff, 3.0 V, 70 C, and its cascode, biased from VCASP, sat 9 to 44 mV above its drain at tt. The kit's model puts the saturation voltage of these devices at 0.15 to 0.22 V (PSP's vdss at 250 uA), even near weak inversion, so the stack needs about 0.45 V. The common-gate device and its replica were widened four times (224/0.5 um), which leaves 0.47 V at that crossing; the mirror devices became 80/1 um and the cascodes 480/0.5 um. The cascodes take a separate bias VCASM from a replica of the common-gate device at about three times its full-scale current density, less a weak-inversion PMOS diode, so VCASM follows the threshold of the cascode and the level of X. The polarity block bench gives both devices at least 69 mV above saturation at tt, slow_cold, fast_hot, ff at 3.0 V and ss at 3.6 V (`tools/runblock.sh polarity CORNER`).
+
+Two current sources on one node
+-------------------------------
+
+The first VCASM generator fed its replica node from a copy of the VCASP diode and took current out of it through two cascoded sinks, the replica's and the diode's. The feed has the VCASP diode's 0.6 V overdrive, more than the 0.37 V it gets at ff, 3.0 V, so it fell into triode there and the two sinks decided the node between them (biasgen block bench at fast_hot_3v0: feed 174 mV below saturation, the replica sink's cascode 433 mV below at slow_cold). The replica now drains to ground and takes whatever the diode's sink leaves, and the feed is a weak-inversion mirror of its own diode: at least 180 mV of margin on every bias device at ff, 3.0 V (`tools/runblock.sh biasgen fast_hot_3v0`). The bias generator now draws 3.8 uA, against 3.5 uA in the plan's budget; the quiescent row has 13 uA to spare.
+
+Trim unit at the full branch current
+------------------------------------
+
+The trim reference ITB was two 1/10 um PMOS devices in series, which is the W/L of the VCASP diode, so it carried the whole 0.5 uA branch and one trim code moved the electrode current by 117 to 131 nA. The two devices are now 0.5/10 um, half the diode's W/L, and ITB is 258 nA (biasgen block bench at tt). The trim-step bench gives 66 to 69 nA a code at the electrode at tt (two mismatch samples, `signoff sim signoff/hamstim.toml trimstep --corner tt --samples 2`).
