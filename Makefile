@@ -5,8 +5,9 @@ BENCH ?= pulse
 CORNER ?= tt
 BLOCK ?= pushpull
 SAMPLES ?= 0
+PYTHON_EXE ?= python3
 
-.PHONY: check test signoff pending sim block pulse clean
+.PHONY: check test signoff pending sim block pulse layout clean
 
 check: test signoff pending
 
@@ -32,6 +33,9 @@ block:
 
 pulse:
 	python3 tools/pulse.py
+
+layout:
+	$(PYTHON_EXE) layout/core.py
 
 clean:
 	rm -rf build

@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 import klayout.db as db
+import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = [ROOT / "cells" / name for name in ("core.sp", "pushpull.sp", "trim.sp")]
@@ -544,9 +545,22 @@ def main():
 
     GDS.parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(str(GDS))
+    render(GDS, PNG)
     box = drawing.top.dbbox()
     print(f"core: {box.width():.1f} x {box.height():.1f} um, {len(devices)} devices, {len(tracks)} tracks")
     return drawing
+
+
+def render(gds, png):
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.load_layout(str(gds), 0)
+    view.load_layer_props(str(KIT / "tech" / "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(png), 640, 800)
 
 
 def band_nets(band):
