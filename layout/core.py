@@ -100,10 +100,17 @@ def core_devices():
         raise SystemExit(f"core ports changed: {ports}")
     devices = {}
     flatten(subckts, "core", ports, "", devices)
-    # internal nets keep their leaf names; they are unique in this core
+
+    # inner nets go by their leaf names, which must stay unique in the core
+    leaves = {}
     for device in devices.values():
         for pin in "dgsb":
-            device[pin] = device[pin].split("_")[-1] if device[pin] not in ports else device[pin]
+            net = device[pin]
+            if net not in ports:
+                leaf = net.split("_")[-1]
+                if leaves.setdefault(leaf, net) != net:
+                    raise SystemExit(f"nets {net} and {leaves[leaf]} share the name {leaf}")
+                device[pin] = leaf
     return devices
 
 
@@ -112,6 +119,9 @@ def core_devices():
 class Element:
     def __init__(self, kind, finger_width, length, stripes, gates, names):
         assert len(stripes) == len(gates) + 1
+        # the kit's pcells leave out the contacts of narrow fingers off the 10 nm grid
+        if finger_width < 0.3 or abs(finger_width * 100 - round(finger_width * 100)) > 1e-6:
+            raise SystemExit(f"finger width {finger_width} um of {names} would draw a broken device")
         self.kind, self.finger_width, self.length = kind, finger_width, length
         self.stripes, self.gates, self.names = stripes, gates, names
         self.pitch = length + 0.38
@@ -185,19 +195,32 @@ def centroid_rows(inputs, outputs, rows, columns):
     return grid
 
 
-def spread(groups, rows, columns):
-    """Each group's units spread over the array's radii, the outermost slots left as dummies."""
+def spread(groups, single, rows, columns):
+    """Binary groups in point-symmetric pairs of slots, interleaved from the centre out.
+
+    The pair nearest the centre holds the one odd unit and one of the odd group; the outermost pairs
+    that are left over become dummies.
+    """
     middle_row, middle_column = (rows - 1) / 2, (columns - 1) / 2
-    slots = sorted(((row, column) for row in range(rows) for column in range(columns)),
-                   key=lambda p: ((p[0] - middle_row) ** 2 + (2.0 * (p[1] - middle_column)) ** 2, p))
-    total = sum(len(names) for names in groups.values())
+    pairs = [((row, column), (rows - 1 - row, columns - 1 - column))
+             for row in range(rows) for column in range(columns)
+             if (row, column) < (rows - 1 - row, columns - 1 - column)]
+    pairs.sort(key=lambda pair: ((pair[0][0] - middle_row) ** 2 + (pair[0][1] - middle_column) ** 2, pair))
     pending = {net: list(names) for net, names in groups.items()}
     grid = [[None] * columns for _ in range(rows)]
-    given = {net: 0 for net in groups}
-    for index, (row, column) in enumerate(slots[:total]):
-        net = max((net for net in pending if pending[net]),
-                  key=lambda n: (len(groups[n]) * (index + 1) / total - given[n], len(groups[n])))
-        grid[row][column] = pending[net].pop(0)
+    (first, second), rest = pairs[0], pairs[1:]
+    odd = [net for net, names in pending.items() if len(names) % 2 and net != single]
+    assert len(odd) == 1 and len(pending[single]) == 1
+    grid[first[0]][first[1]] = pending[single].pop()
+    grid[second[0]][second[1]] = pending[odd[0]].pop()
+    count = {net: len(names) // 2 for net, names in pending.items()}
+    total = sum(count.values())
+    given = dict.fromkeys(count, 0)
+    for index, pair in enumerate(rest[:total]):
+        net = max((n for n in count if given[n] < count[n]),
+                  key=lambda n: (count[n] * (index + 1) / total - given[n], count[n]))
+        for row, column in pair:
+            grid[row][column] = pending[net].pop()
         given[net] += 1
     return grid
 
@@ -265,9 +288,8 @@ class Band:
         bottom = -1.1
         self.gate_straps = {}
         for net in self.gate_nets:
-            width = STRAP_WIDTH.get(net, STRAP) if net == tie else STRAP
-            self.gate_straps[net] = [bottom - width, bottom]
-            bottom -= width + STRAP_GAP
+            self.gate_straps[net] = [bottom - STRAP, bottom]
+            bottom -= STRAP + STRAP_GAP
         self.tie_y = bottom - 0.6 - 1.0
         self.bottom = self.tie_y - (1.5 if kind == "p" else 0.5)
         self.y = 0.0
@@ -373,14 +395,11 @@ def bands(devices):
     for bit in range(5):
         units[f"unit{bit}"] = sorted((n for n in devices if n.startswith(trim + f"XMU{bit}_")),
                                      key=lambda n: int(n.split("_")[-1]))
-    grid = spread(units, 6, 11)
+    grid = spread(units, "unit0", 6, 11)
 
-    result = []
-    for index, row in enumerate(grid):
-        names = []
-        for name in row:
-            names.append(name)
-        result.append(Band(f"units{index}", "n", [unit_row(devices, used, names)], "VSS"))
+    result = [Band(f"units{index}", "n", [unit_row(devices, used, row)], "VSS")
+              for index, row in enumerate(grid)]
+    assert sum(row.count(trim + "XMREF") for row in grid) == reference["m"]
 
     # reference cascode, unit cascodes, switches and sign steering
     small = [single(devices, used, trim + "XMREFC")]
@@ -422,7 +441,8 @@ def unit_row(devices, used, names):
             stripes += ["VSS", "VSS"]
             gates += ["VSS", "VSS"]
             continue
-        if name not in used or not name.endswith("XMREF"):
+        # the reference is one instance with m copies, each drawn as a unit of its own
+        if name not in used or devices[name]["m"] == 1:
             take(devices, used, name)
         device = devices[name]
         assert device["l"] == sample["l"] and device["w"] / device["ng"] == sample["w"] / sample["ng"]
