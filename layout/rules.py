@@ -1,7 +1,4 @@
-"""Substrate-tie distance (LU.b) and wide-metal spacing of a drawn GDS, measured apart from the kit's deck.
-
-Prints lub_max_um and wide_space_margin_um; exits non-zero when the file, its top cell or a layer is missing.
-"""
+"""Substrate-tie distance (LU.b) and wide-metal spacing of a drawn GDS, apart from the kit's deck."""
 
 import argparse
 import math

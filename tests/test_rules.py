@@ -157,3 +157,19 @@ def test_missing_layer_fails(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert "Metal3" in done.stderr
+
+
+def test_netlist_must_hold_the_drawn_cell(tmp_path):
+    path = write(tmp_path / "clean.gds", base())
+    good = tmp_path / "good.spice"
+    good.write_text(".subckt top A B\n.ends top\n")
+    wrong = tmp_path / "wrong.spice"
+    wrong.write_text(".subckt other A B\n.ends other\n")
+    script = str(ROOT / "layout" / "rules.py")
+    done = subprocess.run([sys.executable, script, str(path), "--netlist", str(good)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    for netlist in (wrong, tmp_path / "absent.spice"):
+        done = subprocess.run([sys.executable, script, str(path), "--netlist", str(netlist)],
+                              capture_output=True, text=True)
+        assert done.returncode != 0
+        assert "lub_max_um" not in done.stdout
