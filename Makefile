@@ -14,7 +14,7 @@ check: test signoff pending
 test:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  $(SIGNOFF) run $$config || exit 1; \
