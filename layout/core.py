@@ -502,18 +502,17 @@ def main():
         y += band.top
         previous = band
 
-    # one vertical metal3 track for each net that joins bands or is a port
+    # one vertical metal3 track for each net with more than one strap, and for every port
     where = {}
     for band in rows:
-        for net, place, *_ in band_nets(band):
-            where.setdefault(net, set()).add(band.name)
+        for net, place in band_nets(band):
+            where.setdefault(net, set()).add((band.name, place))
     order = [net for net in where if len(where[net]) > 1 or net in PORTS]
     tracks, x = {}, 1.0
     for net in order:
         width = TRACK_WIDTH.get(net, TRACK)
         tracks[net] = (x, x + width)
         x += width + TRACK_GAP
-    width = max(x, max(band.length for band in rows))
 
     drawing = Drawing()
     for band in rows:
@@ -542,6 +541,7 @@ def main():
             drawing.box("NWell", -1.0, band.y + band.bottom + 0.3,
                         band.length + 1.0, band.y + max(e.finger_width for e in band.elements) + 0.7)
     joined = [band for band in rows if band.kind == "p" and band.well == "VDDA"]
+    assert rows.index(joined[-1]) - rows.index(joined[0]) == len(joined) - 1, "VDDA wells apart"
     drawing.box("NWell", -1.0, joined[0].y + joined[0].bottom + 0.3,
                 max(b.length for b in joined) + 1.0, joined[-1].y + max(e.finger_width for e in joined[-1].elements) + 0.7)
     for band in rows:
