@@ -36,6 +36,8 @@ pulse:
 
 layout:
 	$(PYTHON_EXE) layout/core.py
+	$(SIGNOFF) extract signoff/core.toml core
+	python3 layout/pexmerge.py build/extracted/core.spice build/extracted/core_merged.spice cells/core.sp cells/pushpull.sp cells/trim.sp
 
 mirrors vdda-sweep biasgen-margins crossings low-codes:
 	python3 tools/records.py $@

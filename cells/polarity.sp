@@ -9,8 +9,8 @@ XSC MIN SCB D VDDA sg13_hv_pmos w=30u l=0.5u ng=4 as=7.95p ad=5.7p ps=47.12u pd=
 * dump switch and load while no phase is selected
 * D stays near its cathodic level, so the dac units never leave saturation between phases
 XSD DL SDB D VDDA sg13_hv_pmos w=30u l=0.5u ng=4 as=7.95p ad=5.7p ps=47.12u pd=31.52u
-* an eighth of the mirror input's w/l: D a little below its cathodic level at full scale
-XDL DL DL VDDA VDDA sg13_hv_pmos w=120u l=1u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u
+* half the mirror input's w/l: D close to its cathodic level at every code
+XDL DL DL VDDA VDDA sg13_hv_pmos w=480u l=1u ng=48 as=94.2p ad=91.2p ps=518.8u pd=498.2u
 
 * 1:1 mirror, input side
 * 12 x 80 um2 a side: 0.12 % sigma at 250 uA, length draw included
