@@ -76,8 +76,9 @@ def mirrors(workers, samples=300):
 def table(name, text, jobs, workers):
     results = parallel(jobs, workers)
     lines = header(name, text)
-    for (bench, corner, *_), (figures, failure) in zip(jobs, results):
-        lines.append(f"[{bench} {corner}] " + (f"FAILED: {failure}" if failure else ""))
+    for (bench, corner, *seed), (figures, failure) in zip(jobs, results):
+        label = f"{bench} {corner}" + (f" seed {seed[0]}" if seed else "")
+        lines.append(f"[{label}] " + (f"FAILED: {failure}" if failure else ""))
         lines += [f"  {key} = {value:.6g}" for key, value in figures.items()]
     return lines
 

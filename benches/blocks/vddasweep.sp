@@ -42,8 +42,9 @@ foreach supply 3.0 3.1 3.2 3.3 3.4 3.5 3.6
   alter VRET dc=$&half
   op
   let supplies[k] = $supply
-  let currents[k] = i(ve)*1e9
-  echo elec_na_at_{$supply} = $&currents[k]
+  let now = i(ve)*1e9
+  let currents[k] = now
+  echo elec_na_at_{$supply} = $&now
   let k = k + 1
 end
 let spread_na = vecmax(currents) - vecmin(currents)
