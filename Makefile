@@ -5,15 +5,16 @@ BENCH ?= pulse
 CORNER ?= tt
 BLOCK ?= pushpull
 SAMPLES ?= 0
+PYTHON_EXE ?= python3
 
-.PHONY: check test signoff pending sim block pulse clean
+.PHONY: check test signoff pending sim block pulse layout clean mirrors vdda-sweep biasgen-margins crossings low-codes
 
 check: test signoff pending
 
 test:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -32,6 +33,14 @@ block:
 
 pulse:
 	python3 tools/pulse.py
+
+layout:
+	$(PYTHON_EXE) layout/core.py
+	$(SIGNOFF) extract signoff/core.toml core
+	python3 layout/pexmerge.py build/extracted/core.spice build/extracted/core_merged.spice cells/core.sp cells/pushpull.sp cells/trim.sp
+
+mirrors vdda-sweep biasgen-margins crossings low-codes:
+	python3 tools/records.py $@
 
 clean:
 	rm -rf build
