@@ -53,7 +53,7 @@ class Bench:
     def __init__(self, session, folder, typical, vddd):
         self.session, self.folder, self.typical, self.vddd = session, Path(folder), typical, vddd
         self.solved, self.currents = {}, {}
-        self.gmin_steps = 0
+        self.gmin_steps, self.missing = 0, None
 
     def solve(self, code, vdd, temp, guess):
         (self.folder / "guess.inc").write_text(nodeset.deck_lines(guess))
@@ -67,10 +67,12 @@ class Bench:
         self.gmin_steps += any("gmin stepping" in line for line in self.session.lines[start:])
         self.check_latches(code, vdd)
         nodes = self.session.nodes()
-        if set(nodes) != self.typical.nodes:
-            missing = sorted(set(nodes) - self.typical.nodes)
-            raise SimulationError(f"{TYPICAL.name} does not hold the nodes of this circuit ({len(missing)} missing, "
-                                  f"e.g. {missing[:3]}); write it again with tools/typical_op.py")
+        if set(nodes) != self.typical.nodes and self.missing is None:
+            # a stale table still gives valid operating points, only slower ones: say so once
+            self.missing = sorted(set(nodes) - self.typical.nodes)
+            print(f"* {TYPICAL.name} lacks {len(self.missing)} of the circuit's {len(nodes)} nodes "
+                  f"(e.g. {self.missing[:3]}) and holds {len(self.typical.nodes - set(nodes))} it does not have; "
+                  f"write it again with tools/typical_op.py")
         current = self.session.value("vie#branch")
         self.solved[(code, vdd, temp)] = nodes
         self.currents[(code, vdd, temp)] = current

@@ -20,8 +20,9 @@ SHIFTERS = {f"amp{bit}": (f"xla{bit}", f"a{bit}") for bit in range(6)}
 SHIFTERS.update({f"trim{bit}": (f"xlt{bit}", f"t{bit}") for bit in range(6)})
 SHIFTERS.update({"cath": ("xlc", "ch"), "anod": ("xln", "ah"), "short": ("xls", "sh")})
 
-TRIM_UNIT = re.compile(r"^xdut\.xcore\.xtrim\.(unit|casc)(\d)$")
-TRIM_SIGN = re.compile(r"^xdut\.xcore\.xtrim\.(mag|diode|pin|pout)$")
+# schematic names (xtrim.unit4) or the extracted core's flat ones (xtrim_unit4)
+TRIM_UNIT = re.compile(r"^xdut\.xcore\.xtrim[._](unit|casc)(\d)$")
+TRIM_SIGN = re.compile(r"^xdut\.xcore\.xtrim[._](mag|diode|pin|pout)$")
 
 
 class TableError(ValueError):
@@ -150,7 +151,7 @@ class Typical:
         here, there = self.at(TRIM_VDD, TRIM_TEMP), self.at(vdd, temp)
         for node in nodes:
             state = trim_state(node, new)
-            if state is not None and state != trim_state(node, old):
+            if node in self.nodes and state is not None and state != trim_state(node, old):
                 result[node] = self.template(node, state) + there[node] - here[node]
         return result
 

@@ -106,5 +106,20 @@ def test_the_committed_table_is_complete():
     from pathlib import Path
     path = Path(__file__).resolve().parent.parent / "benches" / "typical_op.csv"
     typical = nodeset.Typical(nodeset.read_table(path.read_text()))
-    assert {"vdda", "xdut.x", "xdut.d", "xdut.vcasn", "xdut.xcore.xtrim.mag"} <= typical.nodes
+    assert {"vdda", "xdut.x", "xdut.d", "xdut.vcasn"} <= typical.nodes
+    assert sum(nodeset.trim_state(node, -31) is not None for node in typical.nodes) == 14
     assert typical.at(3.3, 27.0)["vdda"] == pytest.approx(3.3)
+
+
+def test_a_node_the_table_lacks_keeps_the_sample_value(typical):
+    sample = dict(solution(3.3, 27.0), **{"xdut.xcore.xtrim.unit3": 0.01})
+    assert typical.recode(sample, 0, 8, 3.3, 27.0, 1.2)["xdut.xcore.xtrim.unit3"] == 0.01
+    assert typical.move(sample, (3.3, 27.0), (3.0, 0.0))["xdut.xcore.xtrim.unit3"] == 0.01
+
+
+def test_the_extracted_core_names_of_the_trim_array_have_their_states():
+    assert nodeset.trim_state("xdut.xcore.xtrim_unit4", 16) == ("on", False)
+    assert nodeset.trim_state("xdut.xcore.xtrim_casc2", -4) == ("on", True)
+    assert nodeset.trim_state("xdut.xcore.xtrim_mag", -4) == (True, True)
+    assert nodeset.trim_state("xdut.xcore.xtrim_unit0", 16) == ("off",)
+    assert nodeset.trim_state("xdut.xcore.xamp_nno", 16) is None

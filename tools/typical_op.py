@@ -22,10 +22,15 @@ VDDD = 1.2
 
 
 def netlist(folder):
-    """The leaf cells of the leakage bench, as signoff lists them."""
+    """The leaf cells of the leakage bench as signoff simulates them: a drawn cell's extracted netlist, else its
+    schematic, so that the table holds the node names of the sign-off's own runs."""
     config = tomllib.loads((ROOT / "signoff" / "hamstim.toml").read_text())
     bench = next(entry for entry in config["bench"] if entry["name"] == "leakage")
-    files = {cell["name"]: cell["schematic"] for cell in config["cell"]}
+    files = {cell["name"]: [cell["extracted"]] if cell.get("layout") and cell.get("extracted") else cell["schematic"]
+             for cell in config["cell"]}
+    missing = [path for name in bench["cell"] for path in files[name] if not (ROOT / path).is_file()]
+    if missing:
+        sys.exit(f"no {', '.join(missing)}: run make layout first")
     text = "".join((ROOT / path).read_text() + "\n" for name in bench["cell"] for path in files[name])
     path = Path(folder) / "cells.spice"
     path.write_text(text)
