@@ -7,7 +7,7 @@ BLOCK ?= pushpull
 SAMPLES ?= 0
 PYTHON_EXE ?= python3
 
-.PHONY: check test signoff pending sim block pulse layout clean mirrors vdda-sweep biasgen-margins crossings low-codes
+.PHONY: check test signoff pending sim block pulse layout typical-op bench-cpu clean mirrors vdda-sweep biasgen-margins crossings low-codes
 
 check: test signoff pending
 
@@ -33,6 +33,14 @@ block:
 
 pulse:
 	python3 tools/pulse.py
+
+# the leakage bench's starting points, written again after any change to the cells or the layout
+typical-op: layout
+	python3 tools/typical_op.py
+
+bench-cpu:
+	python3 tools/benchcpu.py --runs signoff/hamstim.toml
+	python3 tools/benchcpu.py build/signoff/hamstim
 
 layout:
 	$(PYTHON_EXE) layout/core.py
