@@ -2,6 +2,9 @@ vddd detector trip points against the lowest vddd at which the level shifters ch
 .include ../cells/hamstim.sp
 .include fixture.sp
 
+* starting values of the operating point: without them 5 of 20 slow_cold samples reach it only through the transient fallback
+.include detector.nodeset
+
 .param half={vdd/2}
 .param vlow=0.4
 .param hold=0.025
