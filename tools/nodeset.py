@@ -17,16 +17,20 @@ sys.path.insert(0, str(ROOT))
 from hamstim.corners import corners, header  # noqa: E402
 from hamstim.ngspice import KIT_MODELS, OSDI  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "tools"))
+import typical_op  # noqa: E402
+
 CORNERS = ["slow_cold", "tt", "fast_hot"]
-CELLS = ["lvlshift", "guard", "biasgen", "cdac", "polarity", "pushpull", "trim", "core", "eshort"]
 
 
-def deck_for(bench, corner):
+def deck_for(bench, corner, cells):
     text = bench.read_text().splitlines()
-    body = [text[0], header(corner)]
-    body += [f".include {ROOT / 'cells' / name}.sp" for name in CELLS]
+    body = [text[0], header(corner), f".include {cells}"]
     for line in text[1:]:
         include = re.match(r"\.include\s+(\S+)", line, re.I)
+        if include and include.group(1).endswith(".nodeset"):
+            # the bench's own starting points are what this writes: they may name nodes of another netlist
+            continue
         if include:
             line = f".include {(bench.parent / include.group(1)).resolve()}"
         elif re.match(r"\.(tran|meas|save|end)\b", line, re.I):
@@ -40,13 +44,26 @@ def operating_point(bench, corner, folder):
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
                                        + "".join(f"osdi {KIT_MODELS / model}\n" for model in OSDI))
     deck = folder / f"{corner}.sp"
-    deck.write_text(deck_for(bench, corner))
+    # the leaf cells as signoff simulates them, so the nodes carry the names of the sign-off's runs
+    deck.write_text(deck_for(bench, corner, typical_op.netlist(folder)))
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2")
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True)
+    if "Transient op" in run.stdout and not run.returncode:
+        # the fallback's solution is only a guess: solve again from it, and keep the answer only if that converges
+        guess = "".join(f".nodeset v({node})={volts:.6g}\n" for node, volts in node_table(run.stdout).items())
+        deck.write_text(deck.read_text().replace(".op\n", guess + ".op\n"))
+        run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True)
     if "Transient op" in run.stdout or run.returncode:
         raise SystemExit(f"no operating point at {corner}: see {deck}")
+    values = node_table(run.stdout)
+    if not values:
+        raise SystemExit(f"no node voltages in the operating point at {corner}")
+    return values
+
+
+def node_table(text):
     values, table = {}, False
-    for line in run.stdout.splitlines():
+    for line in text.splitlines():
         if re.match(r"\s*Node\s+Voltage", line):
             table = True
         elif table and re.match(r"\s*Source\s+Current", line):
@@ -55,8 +72,6 @@ def operating_point(bench, corner, folder):
             parts = line.split()
             if len(parts) == 2 and parts[0].startswith("xdut.") and "#" not in parts[0]:
                 values[parts[0]] = float(parts[1])
-    if not values:
-        raise SystemExit(f"no node voltages in the operating point at {corner}")
     return values
 
 

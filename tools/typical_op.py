@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from hamstim import corners, nodeset, trim  # noqa: E402
-from hamstim.ngspice import Session, startup  # noqa: E402
+from hamstim.ngspice import Session, SimulationError, startup  # noqa: E402
 import leakage  # noqa: E402
 
 VDDS = (3.0, 3.3, 3.6)
@@ -49,11 +49,22 @@ def solve(point):
     session = Session(echo=lambda line: print(line, file=log, flush=True))
     for line in startup():
         session.command(line)
-    session.command(f"source {path}")
-    session.command(f"alter VA dc={vdd}")
-    session.command(f"alter VRET dc={vdd / 2}")
-    session.command(f"option temp={temp}")
-    session.command("op")
+    def run():
+        session.command(f"source {path}")
+        session.command(f"alter VA dc={vdd}")
+        session.command(f"alter VRET dc={vdd / 2}")
+        session.command(f"option temp={temp}")
+        session.command("op")
+
+    try:
+        run()
+    except SimulationError as error:
+        # a point reached only through the transient fallback is taken as a guess and solved again from it,
+        # so that the table holds only true operating points
+        if "Transient op" not in str(error):
+            raise
+        (folder / "guess.inc").write_text(nodeset.deck_lines(session.nodes()))
+        run()
     return point, session.nodes()
 
 

@@ -26,11 +26,17 @@ rchb chbsrc chb 1k
 rsh shsrc sh 1k
 rshb shbsrc shb 1k
 
-x1 ah ahb ch chb sh shb vddd sa scb esn esp vdda 0 guard
+* amplitude bits held high: the guard must pass them only while VDDD is present
+bam amsrc 0 v = 'v(vdda)'
+ram amsrc am 1k
+
+x1 ah ahb ch chb sh shb am am am am am am vddd sa scb sdb esn esp g0 g1 g2 g3 g4 g5 vdda 0 guard
 
 * loads: switch gates and the real electrode short
 csa sa 0 0.3p
 cscb scb 0 0.3p
+csdb sdb 0 0.3p
+cg5 g5 0 0.1p
 bret retsrc 0 v = 'v(vdda) / 2'
 rret retsrc ret 10
 relec elec ret 10k
@@ -63,6 +69,8 @@ foreach name $names
   echo "scb_{$name}_v = $&q_scb"
   echo "esn_{$name}_v = $&q_esn"
   echo "esp_{$name}_v = $&q_esp"
+  meas tran q_sdb find v(sdb) at=t2
+  echo "sdb_{$name}_v = $&q_sdb"
   if q_idd > $static
     set static = "$&q_idd"
   end
@@ -84,6 +92,12 @@ meas tran q_esn_up find v(esn) at=89.9u
 meas tran q_esp_up find v(esp) at=89.9u
 meas tran q_sa_peak max v(sa) from=75u to=89.9u
 meas tran q_vrise find v(vddd) when v(sa)=$half rise=1 from=90u
+
+* amplitude gating: a bit passes with VDDD present and is forced off without it
+meas tran q_g5_present find v(g5) at=30u
+meas tran q_g5_absent find v(g5) at=58u
+echo "g5_present_v = $&q_g5_present"
+echo "g5_absent_v = $&q_g5_absent"
 
 echo "idda_static_na = $static"
 echo "sa_off_after_0v6_us = $&q_sa_us"
