@@ -3,7 +3,7 @@
 One transient walks the codes in Gray order, two microseconds a code, cathodic then anodic, with the bench sources
 driving AMP, CATH and ANOD into the level shifters. ngspice sometimes stops such a run with 'timestep too small'
 at a code edge; the bench then starts a new run at the first step that was not finished, from its own operating
-point, until every step is measured or the attempts run out. Every run is a separate ngspice process on the same
+point at code 0 held for one step, until every step is measured or the attempts run out. Every run is a separate ngspice process on the same
 header and netlist, so every run sees the same mismatch sample.
 """
 
@@ -63,13 +63,13 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(startup()) + "\n")
 
 
-def run(folder, first, vddd, attempt):
+def run(folder, first, vddd, attempt, lead=0.0):
     name = f"steps_{attempt:02d}"
     deck = folder / f"{name}.sp"
     data = folder / f"{name}.txt"
     deck.write_text(DECK.format(first=first, root=ROOT, netlist=os.environ["SIGNOFF_NETLIST"],
-                                header=os.environ["SIGNOFF_HEADER"], sources="\n".join(linearity.sources(first, vddd)),
-                                stop=(linearity.STEPS - first) * linearity.STEP, data=data.name))
+                                header=os.environ["SIGNOFF_HEADER"], sources="\n".join(linearity.sources(first, vddd, lead)),
+                                stop=lead + (linearity.STEPS - first) * linearity.STEP, data=data.name))
     log = folder / f"{name}.log"
     with open(log, "w") as out:
         subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT, check=False)
@@ -84,7 +84,7 @@ def run(folder, first, vddd, attempt):
     if not data.is_file():
         raise BenchError(f"{log.name}: ngspice wrote no waveform")
     times, values = linearity.read_waveform(data.read_text())
-    steps = linearity.measured_steps(first, times, values)
+    steps = linearity.measured_steps(first, times, values, lead)
     # the steps of a run are judged on step numbers counted from the start of the whole walk
     steps = {first + offset: current for offset, current in enumerate(steps.values())}
     if not stopped and len(steps) != linearity.STEPS - first:
@@ -101,7 +101,9 @@ def main():
     # sample's mismatch
     steps, restarts, first = {}, 0, 0
     for attempt in range(ATTEMPTS):
-        found, stopped = run(folder, first, vddd, attempt)
+        # a restart holds code 0 for one step first: the operating point at code 0 converges, while at other codes
+        # with a phase on it is found only through ngspice's transient fallback, which is no start
+        found, stopped = run(folder, first, vddd, attempt, lead=linearity.STEP if restarts else 0.0)
         steps.update(found)
         if not stopped:
             break

@@ -30,16 +30,22 @@ def _pwl(points):
     return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
-def sources(first, vddd):
-    """Bench sources for steps first to 127, as deck lines: AMP5..AMP0, CATH and ANOD with 10 ns edges."""
+def sources(first, vddd, lead=0.0):
+    """Bench sources for steps first to 127, as deck lines: AMP5..AMP0, CATH and ANOD with 10 ns edges.
+
+    With a lead, the run holds the amplitude code at 0 in the phase of step first for that long before step first
+    begins, so that it starts from the operating point at code 0.
+    """
     lines = []
     for bit in range(5, -1, -1):
         level = (code(first) >> bit) & 1
         points = [(0.0, level * vddd)]
+        if lead:
+            points = [(0.0, 0.0), (lead, 0.0), (lead + EDGE, level * vddd)]
         for step in range(first + 1, STEPS):
             new = (code(step) >> bit) & 1
             if new != level:
-                t = (step - first) * STEP
+                t = lead + (step - first) * STEP
                 points += [(t, level * vddd), (t + EDGE, new * vddd)]
                 level = new
         lines.append(f"VAMP{bit} s_amp{bit} 0 {_pwl(points)}")
@@ -47,7 +53,7 @@ def sources(first, vddd):
         lines.append(f"VCATH s_cath 0 0")
         lines.append(f"VANOD s_anod 0 {vddd:.6g}")
     else:
-        t64 = (64 - first) * STEP
+        t64 = lead + (64 - first) * STEP
         lines.append(f"VCATH s_cath 0 {_pwl([(0.0, vddd), (t64 - CATH_OFF, vddd), (t64 - CATH_OFF + EDGE, 0.0)])}")
         lines.append(f"VANOD s_anod 0 {_pwl([(0.0, 0.0), (t64 - DEAD, 0.0), (t64 - DEAD + EDGE, vddd)])}")
     return lines
@@ -75,11 +81,11 @@ def window_mean(times, values, start, stop):
     return area / (stop - start)
 
 
-def measured_steps(first, times, values):
+def measured_steps(first, times, values, lead=0.0):
     """{step: signed electrode current} for every step of a run from `first` whose window the waveform covers."""
     result = {}
     for step in range(first, STEPS):
-        start = (step - first) * STEP
+        start = lead + (step - first) * STEP
         if not times or start + WINDOW[1] > times[-1]:
             break
         result[step] = window_mean(times, values, start + WINDOW[0], start + WINDOW[1])

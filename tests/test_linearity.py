@@ -115,3 +115,23 @@ def test_read_waveform():
 def test_a_garbled_waveform_fails(text):
     with pytest.raises(ValueError):
         linearity.read_waveform(text)
+
+
+def test_a_lead_holds_code_0_then_shifts_every_edge():
+    plain = linearity.sources(70, 1.2)
+    led = linearity.sources(70, 1.2, lead=linearity.STEP)
+    amp0 = next(line for line in led if line.startswith("VAMP0"))
+    # code(70) = 69 has bit 0 set: 0 V until the lead ends, then high
+    assert amp0.startswith("VAMP0 s_amp0 0 pwl(0 0 2e-06 0 2.01e-06 1.2")
+    # the first edge of bit 1 comes one step later, after the three points of the lead
+    first_edge = next(line for line in plain if line.startswith("VAMP1")).split()[5]
+    assert float(next(line for line in led if line.startswith("VAMP1")).split()[9]) == pytest.approx(
+        float(first_edge) + linearity.STEP)
+
+
+def test_measured_steps_after_a_lead_skip_it():
+    times = [i * 1e-8 for i in range(0, 1001)]
+    values = [1.0 if t < linearity.STEP else 2.0 for t in times]
+    found = linearity.measured_steps(10, times, values, lead=linearity.STEP)
+    assert found[10] == pytest.approx(2.0)
+    assert found[10] != pytest.approx(linearity.measured_steps(10, times, values)[10])

@@ -84,7 +84,7 @@ def table(name, text, jobs, workers):
 
 
 def low_codes(samples=20):
-    command = ["signoff", "sim", "signoff/hamstim.toml", "pulse", "--corner", "tt", "--samples", str(samples),
+    command = ["signoff", "sim", "signoff/hamstim.toml", "pulse", "--corner", "tt", "--samples", str(samples), "-j", "3",
                "--at", "code=4,16"]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     lines = header("low-codes", f"`{' '.join(command)}`, the pulse bench at amplitude codes 4 and 16 (schematic)")
