@@ -1,6 +1,7 @@
 full-scale current at the edges of the output range
 .include ../cells/hamstim.sp
 .include fixture.sp
+.include compliance.nodeset
 
 VA VDDA 0 {vdd}
 VD VDDD 0 {vddd}
@@ -8,12 +9,13 @@ VD VDDD 0 {vddd}
 * elec held at ret -0.9 v in the cathodic phase, +0.9 v in the anodic, then -0.95 v
 VE ELEC 0 pwl(0 {vdd/2} 4u {vdd/2} 5u {vdd/2-0.9} 27u {vdd/2-0.9} 28u {vdd/2+0.9} 52u {vdd/2+0.9} 53u {vdd/2-0.95})
 
-VAMP5 s_amp5 0 {vddd}
-VAMP4 s_amp4 0 {vddd}
-VAMP3 s_amp3 0 {vddd}
-VAMP2 s_amp2 0 {vddd}
-VAMP1 s_amp1 0 {vddd}
-VAMP0 s_amp0 0 {vddd}
+* full scale loaded 2 us before the first phase, so the run starts from the idle operating point
+VAMP5 s_amp5 0 pwl(0 0 3u 0 3.01u {vddd})
+VAMP4 s_amp4 0 pwl(0 0 3u 0 3.01u {vddd})
+VAMP3 s_amp3 0 pwl(0 0 3u 0 3.01u {vddd})
+VAMP2 s_amp2 0 pwl(0 0 3u 0 3.01u {vddd})
+VAMP1 s_amp1 0 pwl(0 0 3u 0 3.01u {vddd})
+VAMP0 s_amp0 0 pwl(0 0 3u 0 3.01u {vddd})
 VTRIM5 s_trim5 0 0
 VTRIM4 s_trim4 0 0
 VTRIM3 s_trim3 0 0

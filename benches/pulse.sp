@@ -1,6 +1,7 @@
 full-scale biphasic pulse into the electrode model
 .include ../cells/hamstim.sp
 .include fixture.sp
+.include pulse.nodeset
 
 VA VDDA 0 {vdd}
 VD VDDD 0 {vddd}
@@ -11,15 +12,16 @@ RS el ecap 400
 CDL ecap RET 1u
 RCT ecap RET 100k
 
-* amplitude code, full scale unless a row sets it; no trim
+* amplitude code, full scale unless a row sets it, loaded 2 us before the cathodic phase as the sequencer
+* does, so the run starts from the idle operating point; no trim
 .param code=63
 .param full='2m*code/63'
-VAMP5 s_amp5 0 {vddd*floor(code/32)}
-VAMP4 s_amp4 0 {vddd*(floor(code/16)-2*floor(code/32))}
-VAMP3 s_amp3 0 {vddd*(floor(code/8)-2*floor(code/16))}
-VAMP2 s_amp2 0 {vddd*(floor(code/4)-2*floor(code/8))}
-VAMP1 s_amp1 0 {vddd*(floor(code/2)-2*floor(code/4))}
-VAMP0 s_amp0 0 {vddd*(code-2*floor(code/2))}
+VAMP5 s_amp5 0 pwl(0 0 3u 0 3.01u {vddd*floor(code/32)})
+VAMP4 s_amp4 0 pwl(0 0 3u 0 3.01u {vddd*(floor(code/16)-2*floor(code/32))})
+VAMP3 s_amp3 0 pwl(0 0 3u 0 3.01u {vddd*(floor(code/8)-2*floor(code/16))})
+VAMP2 s_amp2 0 pwl(0 0 3u 0 3.01u {vddd*(floor(code/4)-2*floor(code/8))})
+VAMP1 s_amp1 0 pwl(0 0 3u 0 3.01u {vddd*(floor(code/2)-2*floor(code/4))})
+VAMP0 s_amp0 0 pwl(0 0 3u 0 3.01u {vddd*(code-2*floor(code/2))})
 VTRIM5 s_trim5 0 0
 VTRIM4 s_trim4 0 0
 VTRIM3 s_trim3 0 0

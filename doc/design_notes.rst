@@ -77,3 +77,58 @@ Trim unit at the full branch current
 ------------------------------------
 
 The trim reference ITB was two 1/10 um PMOS devices in series, which is the W/L of the VCASP diode, so it carried the whole 0.5 uA branch and one trim code moved the electrode current by 117 to 131 nA. The two devices are now 0.5/10 um, half the diode's W/L, and ITB is 258 nA (biasgen block bench at tt). The trim-step bench gives 66 to 69 nA a code at the electrode at tt (two mismatch samples, `signoff sim signoff/hamstim.toml trimstep --corner tt --samples 2`).
+
+Level shifters and VDDD detector at low VDDD
+--------------------------------------------
+
+The first-cut shifter changed state down to 0.75 V of VDDD at ss, 0 C, 3.6 V, while the detector reported VDDD lost at 0.73 to 0.79 V in the guard block bench's fast ramp, at or below the shifters. The latch PMOS was lengthened from 2 to 6 um, so the shifters flip down to 0.70 V at ss, 0 C and 0.50 V at ff, 70 C, and their falling delay with 0.5 pF grew from 6 to 15 ns at slow_cold. The detector now compares 26 series units of the shifter pull-down, gated by VDDD, against two copies of the latch PMOS mirrored from a 60-device reference at full gate drive, so its trip follows the shifters. Units of the pull-down's own 0.45 um length were needed: one long device's current per square varied 3.6 times against the short one's across the corners. In the detector bench the falling trip lies 77 to 181 mV above the highest shifter flip over 20 samples at each corner and at ss, 0 C, 3.6 V, and VDDD is reported present at 0.92 V at worst (`signoff sim signoff/hamstim.toml detector --corner CORNER --samples 20`, schematic core, before the guard's AMP gating was added).
+
+Detector bench stopped at the trip
+----------------------------------
+
+The first detector bench stopped with "timestep too small" where the trip opened S_A and closed the short together (slow_cold, no mismatch). As in the supply-loss bench, it runs with backward Euler. Under backward Euler each of its four switching events takes 150 to 450 time points within 50 ns, also in a deck of the shifters, guard and eshort alone, so a run takes 45 to 49 s against about 10 s planned. This stays open in signoff/pending.
+
+Operating points of the whole circuit from nodesets
+---------------------------------------------------
+
+An operating point of the whole circuit reached from nothing needed dynamic gmin stepping, 2224 Newton iterations and 7.7 s at slow_cold mismatch sample 6, 3.3 V, 27 C, and the leakage bench needed six of them a run (52 to 57 s a run). Started from a nodeset of all nodes of a tt solution, the same point converged in 19 iterations and 0.37 s to the same -89.46 nA. A nodeset of only the bias and latch nodes was slower than none (12.7 and 32 s). ngspice starts every op from the nodesets alone, also after `reset`, so each op of the leakage and trim-step benches is a fresh parse of the deck with its own complete nodeset (1.1 to 1.4 s). The switched units of the trim array must start in the state of the new code, or a code change falls back to gmin stepping. The typical solutions are in benches/typical_op.csv, written by tools/typical_op.py (`make typical-op`), and the detector bench's starting points in benches/detector.nodeset, written by tools/nodeset.py. Both must be written again after any change of the cells or the layout: when the netlist gained the guard's new nodes, the detector's old file named nodes of the schematic core, which ngspice refused with a syntax error once the core was simulated from its extraction. Where a point of these generators is reached only through the transient fallback, the generator solves it again from that point and keeps it only if that op converges.
+
+Truncation limits of the amplitude walk
+---------------------------------------
+
+Of about 122 time points in each 2 us code step of the DNL walk, 78 fell within the first 10 ns of the code edge and fewer than 10 in the settled window (tt, seed 1). With `trtol=40 chgtol=1e-13` a step takes about 39 points, the settled currents of 16 steps moved by under 0.001 LSB, and the DNL of tt samples 1 and 2 by 0.004 LSB (`signoff sim signoff/hamstim.toml linearity --corner tt --samples 2`).
+
+Stops at the third time point of a control edge
+-----------------------------------------------
+
+Every stop of the amplitude walk fell on the third time point after a control edge began, after steps of a tenth and a fifth of the edge: 3 ns into a 10 ns edge and 6 ns into a 20 ns edge, rising or falling. Gear, trapezoidal and backward Euler stopped alike, and so did a run with the truncation test switched off (trtol=1e6), so Newton fails from that point at every step down to 2.5e-19 s. At the last accepted point only the switching level shifter had moved, and no device's operating point at that point holds a NaN (`show all` after a transient to 16.0029 us, tt seed 1). With the dump switch the pulse bench no longer stops in the runs made here, but the walk still does, and abstol, gmin or reltol changes move its stops without removing them. The device behind it is not found.
+
+Restarts of the amplitude walk
+------------------------------
+
+After a stop the walk starts a new run at the first unfinished step, from its own operating point. With the present circuit that operating point, at a nonzero code with a phase on, was found only through ngspice's transient fallback (tt samples 1 and 2 at steps 84 and 40, and at each of the three steps before them), which the bench refuses. Starting the restart from the state of the stopped run, as a complete nodeset, did no better. A restarted run now holds code 0 for one step in the phase of its first step, where the operating point converges as it does at the start of the walk, and then applies the code. Both samples then gave their DNL, 0.127 and 0.131 LSB, with one restart each (`signoff sim signoff/hamstim.toml linearity --corner tt --samples 2`), at 307 to 316 s a run on a machine loaded with other runs.
+
+Overshoot at low codes
+----------------------
+
+At code 16 the cathodic phase starts with a 10.7 % overshoot (tt, pulse bench at code=16), against 0.5 % at full scale. While S_C is open the polarity mirror's output node NOUT floats up towards VDDA, and when the phase starts its charge runs through the 480 um output cascode into X and is copied eight times to the electrode. At full scale that charge is small against the phase current. The low-code rows gate nothing, and the net charge at code 16 is 0.14 % at tt.
+
+Finger-level extraction too slow for the whole-circuit benches
+--------------------------------------------------------------
+
+Magic extracts every finger of the core as a device of its own: 787 MOS devices against 129 in the schematic, plus 228 wiring capacitors. The pulse bench at tt took 3 min 22 s with that netlist against 1 min 17 s on the schematic. layout/pexmerge.py sums the fingers that share their four nets, length and finger width back into the schematic's devices, each with the schematic's finger count and the sum of the drawn junction areas and perimeters, and keeps every capacitor. Fingers that the schematic does not have must be shorted dummies, or the merge fails. signoff/hamstim.toml simulates that netlist (`extracted`), and the pulse bench at tt took 63 s a run with it.
+
+Bench values lost between operating points
+------------------------------------------
+
+The first core gain bench printed no figure, because each `op` in ngspice's control language starts a new plot, so a vector computed after one operating point is gone after the next. Each gain is now kept in a control variable with `set`. The mirror and bias generator block benches make their vectors before the first analysis, so that they land in the constant plot.
+
+Geometric bench without a netlist
+---------------------------------
+
+The first rule bench of signoff/core.toml gave no value, because a command bench that never reads $SIGNOFF_NETLIST is taken as not measuring the circuit. layout/rules.py now takes `--netlist $SIGNOFF_NETLIST` and fails unless that netlist defines the GDS's top cell.
+
+Trim units clustered by group
+-----------------------------
+
+The first placement of the 62 trim units went out from the centre by radius and filled each slot with the group furthest behind its share. Most of the reference copies ended up on one side and most of bit 4 on the other, so the groups did not share a centroid. Units now take point-symmetric pairs of slots, so every group's centroid is at the array's centre.

@@ -19,6 +19,7 @@ def run(folder):
     folder.mkdir(parents=True, exist_ok=True)
     bench = (ROOT / "benches/pulse.sp").read_text().split("\n", 1)[1]
     bench = bench.replace(".include ../cells/hamstim.sp", "").replace(".include fixture.sp", f".include {ROOT}/benches/fixture.sp")
+    bench = bench.replace(".include pulse.nodeset", f".include {ROOT}/benches/pulse.nodeset")
     lines = ["* hamstim pulse at tt", corners.header("tt")]
     lines += [f".include {ROOT}/cells/{name}.sp" for name in CELLS]
     lines.append(bench.replace(".end\n", ""))

@@ -83,14 +83,29 @@ def table(name, text, jobs, workers):
     return lines
 
 
-def low_codes(samples=20):
+def low_codes(samples=20, rerun=True):
     command = ["signoff", "sim", "signoff/hamstim.toml", "pulse", "--corner", "tt", "--samples", str(samples), "-j", "3",
                "--at", "code=4,16"]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    lines = header("low-codes", f"`{' '.join(command)}`, the pulse bench at amplitude codes 4 and 16 (schematic)")
-    lines += [line for line in done.stdout.splitlines() if line.startswith(("pulse", "row"))]
-    if done.returncode != 0 or not any(line.startswith("row low_code_charge") for line in lines):
-        lines.append(f"FAILED: exit {done.returncode}, no low_code_charge row read")
+    output = ROOT / "build/low-codes.log"
+    if rerun:
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        output.write_text(done.stdout)
+    lines = header("low-codes", f"`{' '.join(command)}`, the pulse bench at amplitude codes 4 and 16 (core extracted)")
+    lines += [line for line in output.read_text().splitlines() if line.startswith(("pulse", "row"))]
+    runs = ROOT / "build/signoff/hamstim.sim.pulse/spec/pulse"
+    lines += ["", f"net charge of each mismatch sample, from the run logs in {runs.relative_to(ROOT)}:"]
+    for code in (4, 16):
+        measured, missing = [], []
+        for folder in sorted(runs.glob(f"tt_code_{code}.0_sample_*")):
+            found = re.findall(r"(?m)^net_charge_pct\s*=\s*(\S+)", (folder / "run.log").read_text(errors="replace"))
+            if found:
+                measured.append(float(found[-1]))
+            else:
+                missing.append(folder.name.rsplit("_", 1)[-1])
+        lines.append(stats(f"code {code} net_charge_pct", measured))
+        lines.append(f"code {code} samples without a value: {len(missing)} {sorted(missing, key=int)}")
+    if not any(line.startswith("row low_code_charge") for line in lines):
+        lines.append("FAILED: the run printed no low_code_charge row")
     return lines
 
 
@@ -98,6 +113,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="recorded sweeps outside CI")
     parser.add_argument("record", choices=["mirrors", "vdda-sweep", "biasgen-margins", "crossings", "low-codes"])
     parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--summary-only", action="store_true",
+                        help="low-codes: summarise the last run's folders and build/low-codes.log without running again")
     args = parser.parse_args(argv)
     if args.record == "mirrors":
         lines = mirrors(args.workers)
@@ -109,7 +126,7 @@ def main(argv=None):
         lines = table(args.record, "benches/blocks/biasgen.sp, saturation margin (vds - vdss) of each branch device",
                       [("biasgen", corner) for corner in ["slow_cold"] + CROSSINGS], args.workers)
     elif args.record == "low-codes":
-        lines = low_codes()
+        lines = low_codes(rerun=not args.summary_only)
     else:
         lines = table(args.record, "every block bench of benches/blocks at each crossing, nominal",
                       [(bench, corner) for corner in CROSSINGS for bench in BLOCKS], args.workers)
