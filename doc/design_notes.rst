@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was built and simulated, with its cause and the fix. Figures name the run that made them; "the CI sign-off run" is `signoff run signoff/hamstim.toml` as `bash .ci/run` ran it on a clean clone of commit 2a54d9d on 2026-12-25, and block bench figures come from `tools/runblock.sh BLOCK CORNER [SEED]` (what `make block` calls) on the present cells.
+Each entry is a failure met while the circuit was built and simulated, with its cause and the fix. Figures name the run that made them. In the entries on the first cut, "the CI sign-off run" is `signoff run signoff/hamstim.toml` as `bash .ci/run` ran it on a clean clone of commit 2a54d9d on 2026-12-25; in the later entries and the CPU table it is the run of commit c57e8d5 on the same day. Block bench figures come from `tools/runblock.sh BLOCK CORNER [SEED]` (what `make block` calls); `signoff sim` figures from runs in the work area, whose cells were those of the entry's own fix.
 
 Cascode bias too low for the output mirrors
 -------------------------------------------
@@ -101,7 +101,7 @@ Of about 122 time points in each 2 us code step of the DNL walk, 78 fell within 
 Stops at the third time point of a control edge
 -----------------------------------------------
 
-Every stop of the amplitude walk fell on the third time point after a control edge began, after steps of a tenth and a fifth of the edge: 3 ns into a 10 ns edge and 6 ns into a 20 ns edge, rising or falling. Gear, trapezoidal and backward Euler stopped alike, and so did a run with the truncation test switched off (trtol=1e6), so Newton fails from that point at every step down to 2.5e-19 s. At the last accepted point only the switching level shifter had moved, and no device's operating point at that point holds a NaN (`show all` after a transient to 16.0029 us, tt seed 1). With the dump switch the pulse bench no longer stops in the runs made here, but the walk still does, and abstol, gmin or reltol changes move its stops without removing them. The device behind it is not found.
+Every stop of the amplitude walk fell on the third time point after a control edge began, after steps of a tenth and a fifth of the edge: 3 ns into a 10 ns edge and 6 ns into a 20 ns edge, rising or falling. Gear, trapezoidal and backward Euler stopped alike, and so did a run with the truncation test switched off (trtol=1e6), so Newton fails from that point at every step down to 2.5e-19 s. At the last accepted point only the switching level shifter had moved, and no device's operating point at that point holds a NaN (`show all` after a transient to 16.0029 us, tt seed 1). With the dump switch the pulse bench no longer stops in the runs made here, but the walk still does, and abstol, gmin or reltol changes move its stops without removing them. With `set ngdebug` the failing step reports "non-convergence, node iref is nan" at every try (pulse bench, tt sample 1, stopping 3 ns into the amplitude-load edge at 3 us), so the solution itself turns to NaN: some device evaluation returns NaN or infinity at a Newton trial point, and the first node of the matrix carries it. Splitting the 10 ns edge into two 5 ns segments, or making it 13 ns, let the same sample through, so the stop follows the time-step sequence and not an input level. The device behind it is not found.
 
 Restarts of the amplitude walk
 ------------------------------
