@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 from hamstim import linearity  # noqa: E402
 from hamstim.ngspice import ERROR, SimulationError, run_bench, startup  # noqa: E402
 
-ATTEMPTS = 12
+ATTEMPTS = 4
 STOPPED = re.compile(r"Timestep too small")
 
 DECK = """* amplitude transfer from step {first}
@@ -107,6 +107,9 @@ def main():
         steps.update(found)
         if not stopped:
             break
+        if restarts and not found:
+            # a restart that stops again before its first step is measured will do so every time
+            raise BenchError(f"run {attempt} stopped again before step {first} was measured")
         restarts += 1
         first = first + len(found)
         print(f"* run {attempt} stopped by the simulator; going on from step {first}")
