@@ -106,7 +106,7 @@ Every stop of the amplitude walk fell on the third time point after a control ed
 Restarts of the amplitude walk
 ------------------------------
 
-After a stop the walk starts a new run at the first unfinished step, from its own operating point. With the present circuit that operating point, at a nonzero code with a phase on, was found only through ngspice's transient fallback (tt samples 1 and 2 at steps 84 and 40, and at each of the three steps before them), which the bench refuses. Starting the restart from the state of the stopped run, as a complete nodeset, did no better. A restarted run now holds code 0 for one step in the phase of its first step, where the operating point converges as it does at the start of the walk, and then applies the code. Both samples then gave their DNL, 0.127 and 0.131 LSB, with one restart each (`signoff sim signoff/hamstim.toml linearity --corner tt --samples 2`), at 307 to 316 s a run on a machine loaded with other runs.
+After a stop the walk starts a new run at the first unfinished step, from its own operating point. With the present circuit that operating point, at a nonzero code with a phase on, was found only through ngspice's transient fallback (tt samples 1 and 2 at steps 84 and 40, and at each of the three steps before them), which the bench refuses. Starting the restart from the state of the stopped run, as a complete nodeset, did no better. A restarted run now holds code 0 for one step in the phase of its first step, where the operating point converges as it does at the start of the walk, and then applies the code. Both samples then gave their DNL, 0.127 and 0.131 LSB, with one restart each (`signoff sim signoff/hamstim.toml linearity --corner tt --samples 2`), at 307 to 316 s a run on a machine loaded with other runs. In the CI sign-off run of c57e8d5 that was not enough: of the first 20 tt samples 11 gave no value, some because a restarted walk stopped again at the same code edge until its twelve attempts were used up, some because the very first operating point at code 0 came only through the transient fallback. The walk now gives up after four runs, or at once when a restart stops before its first step is measured, and the DNL row stays open.
 
 Overshoot at low codes
 ----------------------
@@ -132,3 +132,50 @@ Trim units clustered by group
 -----------------------------
 
 The first placement of the 62 trim units went out from the centre by radius and filled each slot with the group furthest behind its share. Most of the reference copies ended up on one side and most of bit 4 on the other, so the groups did not share a centroid. Units now take point-symmetric pairs of slots, so every group's centroid is at the array's centre.
+
+Sign-off CPU time
+-----------------
+
+The whole sign-off must take at most 200 core-minutes. The table gives each bench's runs in a whole `signoff run` (tools/benchcpu.py --runs) and its CPU a run. Pulse, leakage and linearity figures are medians over the CI sign-off run's folders of commit c57e8d5 as far as that run had got when this was written (tools/benchcpu.py on its build/signoff/hamstim), on 8 cores with other work beside it, so they read high; the others are from work-area runs named in the entries above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - CPU a run
+     - core-minutes
+   * - pulse
+     - 72
+     - 84 s (63 runs)
+     - 101
+   * - leakage
+     - 240
+     - 21 s (240 runs)
+     - 85
+   * - linearity
+     - 60
+     - 400 s (20 runs, some with 12 restarts)
+     - 400
+   * - compliance
+     - 63 and 3 fault reruns
+     - 80 s (3 nominal runs)
+     - 88
+   * - trimstep
+     - 60
+     - 25 s
+     - 25
+   * - detector
+     - 61
+     - 47 s
+     - 48
+   * - misuse, vdddloss, shortres, quiescent
+     - 10
+     - 24 to 155 s
+     - 10
+   * - total
+     -
+     -
+     - about 760
+
+The DNL walk is the largest share: its runs stop and restart, and a restart that stops again used up all twelve attempts. The walk now gives up after four runs, or at once when a restart stops before its first step, which bounds a failing run at about four run lengths; the DNL row is open all the same. The plan's 200 core-minutes are not reached, and the item stays in signoff/pending.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started, and a second reading of the plan and the specification added two cases (R1 and R2). Each finding is listed with its failing case, its severity, the fix, the test or run that covers it and its status in the present first cut. Results name the run that made them. "CI sign-off run" means `signoff run signoff/hamstim.toml` as `bash .ci/run` ran it on a clean clone of commit 2a54d9d on 2026-12-25 (sign-off wall time 2654 s); the run of commit d958278 on the same day, with the same circuits and benches, gave the same figures. Block bench figures name their command (`tools/runblock.sh BLOCK CORNER [SEED]`, which `make block` calls).
+The plan was reviewed before design work started, a second reading added two cases (R1 and R2), and a review of the first whole circuit added F14 to F20. Each finding is listed with its failing case, its severity, the fix, the test or run that covers it and its status. Results name the run that made them. "CI sign-off run" means `signoff run signoff/hamstim.toml` as `bash .ci/run` ran it on a clean clone of commit c57e8d5 on 2026-12-25 (core configuration 54 s; the hamstim configuration had not finished when this table was written, and its rows named below are those it had measured), with the core simulated from its drawn layout (Magic's capacitance extraction, fingers merged by layout/pexmerge.py) and every other block as schematic. Block bench figures name their command (`tools/runblock.sh BLOCK CORNER [SEED]`, which `make block` calls) and are schematic. Recorded sweeps are in doc/records/, each with the command that wrote it.
 
 .. list-table::
    :header-rows: 1
@@ -18,88 +18,130 @@ The plan was reviewed before design work started, and a second reading of the pl
      - major
      - Every sampled row in the locked limits names tt, slow_cold and fast_hot.
      - Sign-off run: points at all three corners for each sampled row.
-     - Fixed in the limits. The CI sign-off run has points at the three corners for zero_current_trimmed, charge_balance, dnl and full_scale_mismatch.
+     - Fixed in the limits. The CI sign-off run has points at the three corners for every sampled row.
    * - F2
      - Output mirrors at 6.5 /V with a 3 nm length draw per instance give 0.6 to 0.8 % sigma; the worst of 20 samples misses the 2 % net charge.
      - major
      - NMOS input 280 um2 or more, PMOS 165 um2 or more, at least four instances a side, L at least 1.5 um, output in 32 or more instances; 1:1 mirror sized like the PMOS input.
      - Mirror bench at 250 uA with 300 samples (make target, recorded); charge_balance row.
-     - Sizes in place (pushpull: 4 x 36/2 um NMOS and 4 x 48/1.5 um PMOS input devices, 32 output instances; polarity: 12 x 40 um2 a side). In the CI sign-off run the measured charge_balance samples give at most 1.39 %, but 21 of 60 runs stopped in ngspice, so the row is open. The 300-sample mirror bench is open and listed in signoff/pending.
+     - Sizes in place; the polarity mirror is now 12 x 80/1 um a side. `make mirrors` (doc/records/mirrors.txt, 300 samples at tt): cathodic against anodic gain 0.49 % sigma, worst -1.19 and +1.40 %. In the CI sign-off run charge_balance has 49 of 60 samples measured, at most 1.10 % (tt), and 11 stopped in ngspice, so the row is open and listed.
    * - F3
      - At slow_cold the cathodic phase ends at ELEC 0.58 V, below the full-scale test point, and a 1 % compliance loss there is a 1 % charge imbalance.
      - major
      - Output stacks hold 0.55 V with at most 0.2 % loss.
      - Pulse bench prints each phase's charge; compliance bench prints the loss at RET - 0.95 V.
-     - Compliance bench at 3.0 V in the CI sign-off run: loss 0.13 % (tt), 0.11 % (slow_cold) and 0.18 % (fast_hot) at RET - 0.95 V.
+     - Compliance bench at 3.0 V in the CI sign-off run: loss at RET - 0.95 V 0.13 % (tt), 0.11 % (slow_cold) and 0.18 % (fast_hot).
    * - F4
      - The zero-current budget had no supply term; uncascoded trim paths and bias feed move the offset by 60 to 75 nA over 3.0 to 3.6 V.
      - major
      - Trim paths and bias feed cascoded, X follows VDDA, trim unit copied from the bias branch; supply share 10 nA.
      - zero_current_trimmed at 3.0 and 3.6 V; a zero-amplitude VDDA sweep at typical (make target, recorded).
-     - Cascodes in place. In the CI sign-off run the trimmed current is at most 68.7 nA over both supplies and temperatures (5 of 240 runs did not converge, so the row is open). The recorded VDDA sweep is open and listed.
+     - `make vdda-sweep` (doc/records/vdda-sweep.txt): the zero-amplitude current moves by at most 2.35 nA from 3.0 to 3.6 V at tt, nominal and seeds 1 to 5. zero_current_trimmed is met in the CI sign-off run: all 240 runs measured, at most 49.3 nA (tt), 45.7 nA (slow_cold) and 45.4 nA (fast_hot) over both supplies and temperatures, no operating point through the transient fallback.
    * - F5
      - Offset-binary trim puts zero on the 31 to 32 transition, where all six bits change; 80 nA steps need 300 um2 units, and reversal misleads the interpolation.
      - major
      - Sign-and-magnitude trim; step at most 80 nA within 8 codes of zero and monotonic; the picker checks the neighbours of its choice.
-     - Trim-step sweep over all codes with 20 samples at each corner (own row); picker tests with offsets of both signs.
-     - Trim built as sign and magnitude; its block bench gave at most 73.5 nA a step within 8 codes over seeds 1 to 13 at tt, monotonic in all 13 (`tools/runblock.sh trim tt SEED`). Picker tests pass (tests/test_trim.py). The sampled trim-step row is open and listed.
+     - Own rows trim_step and trim_monotonic, 20 samples at each corner; picker tests with offsets of both signs.
+     - trim_step and trim_monotonic in work-area runs (`signoff sim signoff/hamstim.toml trimstep --corner CORNER --samples N`, the cells of commit c57e8d5): 69.3 to 70.0 nA at tt (2 samples), 69.0 to 70.6 nA at slow_cold and 69.5 to 70.3 nA at fast_hot (4 samples each), monotonic in every one; the CI run's 60 had not finished when written. Picker tests pass (tests/test_trim.py).
    * - F6
      - SHORT rose as ANOD fell, so the anodic turn-off tail was lost from the integration while the cathodic tail was counted: 0.63 % of the phase charge.
      - major
      - 5 us dead time before SHORT; charge integrated from 0 to the SHORT edge; effective phase widths differ by at most 50 ns.
      - Pulse bench prints both charges and effective widths.
-     - Pulse bench at tt in the CI sign-off run: effective widths 50.065 and 50.098 us (33 ns apart), net charge 0.45 %.
+     - Pulse bench at tt in the CI sign-off run: effective widths 49.97 and 50.00 us, net charge 0.075 %.
    * - F7
      - An IREF bench source without parallel resistance loses 1.5 to 21 % of full scale through the source alone.
      - major
      - IREF is 250/63 uA with 1 Gohm and 1 pF in parallel.
      - Compliance and quiescent benches print the IREF pin current.
-     - Both benches at tt in the CI sign-off run: 3.970 uA at the pin.
+     - Compliance bench in the CI sign-off run: 3.970 uA at the pin at every corner.
    * - F8
      - One non-inverting output per level shifter cannot turn the PMOS switches off, so S_C and the eshort PMOS conduct in the wrong phases.
      - critical
      - lvlshift has true and complementary outputs; PMOS switches take the complement.
      - biphasic_typical: 2 mA in both phases; switch gates printed in each phase.
-     - Pulse bench at tt in the CI sign-off run: 2.0026 mA cathodic, 2.0103 mA anodic; S_A and S_C gates at their rails in each phase, eshort gates on only after SHORT.
+     - Pulse bench in the CI sign-off run: 2.010 and 2.010 mA (tt), 2.002 and 2.004 mA (slow_cold), 2.018 and 2.017 mA (fast_hot), cathodic and anodic; S_A and S_C gates at their rails in each phase, eshort on only after SHORT.
    * - F9
      - CATH and ANOD together close both steering switches and the amplifier sinks 0.8 to 2 mA at code 0.
      - critical
      - Guard gates S_A, S_C and eshort in the 3.3 V domain; both phases select neither, SHORT overrides both.
      - Own row control_misuse: both phases, and a phase with SHORT, at full scale and at zero, every corner.
-     - Met: at most 0.25 uA change of the amplifier current (fast_hot) against 1 uA, CI sign-off run.
+     - Met in the previous CI run (0.25 uA); on the present circuit 0.51 uA at tt in a work-area run before the detector change (`signoff sim signoff/hamstim.toml misuse --corner tt`). The CI run's figures had not finished when written.
    * - F10
      - With VDDD absent the shifters keep their last state, so a phase in progress keeps 2 mA flowing, and at power-up the latches settle at random.
      - critical
      - VDDD-present detector in the guard forces both phases off and the short on; all-zero trim is the untrimmed state.
-     - Own rows vdddloss_trip and vdddloss_powerup: VDDD ramped to 0 in a cathodic phase, and VDDA ramped with VDDD at 0, every corner.
-     - Met: at most 0.012 nC after the trip and 0.005 nC at power-up (fast_hot) against 3 and 1 nC, CI sign-off run. The detector's margin at slow_cold's 1.08 V is open and listed.
+     - Own rows vdddloss_trip and vdddloss_powerup, every corner.
+     - Met in the previous CI run; on the present circuit 0.0056 nC after the trip and 0.0026 nC at power-up at slow_cold (`signoff sim signoff/hamstim.toml vdddloss --corner slow_cold`, detector branch). The CI run's figures had not finished when written.
    * - F11
      - At fast_hot the HV NMOS off current at X gives 13 nA at ELEC from 10 um of off switch width, over the leakage share.
      - major
      - Off-state leakage into X at most 1.2 nA at 70 C.
      - zero_current_trimmed at fast_hot, 70 C, 3.6 V.
-     - Polarity block bench at fast_hot: at most 0.16 nA into X (`tools/runblock.sh polarity fast_hot`). The row's fast_hot, 70 C, 3.6 V points give at most 68.7 nA in the CI sign-off run.
+     - Polarity block bench at fast_hot: 0.85 nA from the polarity mirror's output into X and no measurable current through S_A (`tools/runblock.sh polarity fast_hot`); at the crossing ff, 70 C, 3.0 V 0.83 nA (doc/records/crossings.txt). The row's fast_hot points give at most 45.4 nA after trim in the CI sign-off run.
    * - F12
      - A single bias stack of level diode, NMOS replica, PMOS replica and current source does not fit in 3.0 V at slow_cold.
      - major
      - VBN at VDDA, the stack hangs from VDDA, PMOS replica in its own well, cascoded NMOS sink at the bottom; X follows VDDA.
      - The biasgen's shortest bench at slow_cold 3.0 V and the crossings prints each device's saturation margin.
-     - Built as fixed; the biasgen margin bench and the crossing runs are open and listed.
+     - Met: `make biasgen-margins` (doc/records/biasgen-margins.txt), every one of the 18 bias devices at least 322 mV above saturation at slow_cold, 3.0 V and at least 180 mV at the crossings (ff, 70 C, 3.0 V, the VCASM feed).
    * - F13
      - The pulse bench dominates CPU: 60 sampled runs at 3 to 8 minutes each take 24 to 64 minutes on 8 cores.
      - major
      - 140 us pulse bench, a CPU time per bench, faults aimed at single-run rows.
-     - CI's log prints the sign-off wall time; each ngspice run's log gives its own elapsed time.
-     - In the CI sign-off run, at tt: pulse 26 s, compliance 21 s, quiescent 5 s elapsed, from each run's ngspice log. The leakage bench took 34 s a run (median, from its files' times) against 15 s planned, because every operating point of the whole circuit needs gmin stepping, and the DNL walk 2.6 minutes against 30 s planned (see the design notes). The sign-off wall time was 2654 s (3299 s in the run of d958278), over the 30 minute aim; open and listed.
+     - CI's log prints the sign-off wall time; the design notes' CPU table.
+     - See F19.
+   * - F14
+     - The trim unit is 15.5 nA at X, because ITB carries the whole bias branch, so one code moves the electrode current by 117 to 131 nA and quantisation alone is 62 nA.
+     - major
+     - ITB is half a branch (250 nA); step 64.5 nA at the electrode.
+     - Own rows trim_step (at most 80 nA within 8 codes of zero) and trim_monotonic, 20 samples at each corner.
+     - Fixed: ITB is 258 nA (biasgen block bench at tt). trim_step and trim_monotonic in work-area runs (`signoff sim signoff/hamstim.toml trimstep --corner CORNER --samples N`, the cells of commit c57e8d5): 69.3 to 70.0 nA at tt (2 samples), 69.0 to 70.6 nA at slow_cold and 69.5 to 70.3 nA at fast_hot (4 samples each), monotonic in every one; the CI run's 60 had not finished when written.
+   * - F15
+     - With no phase D is left to the DAC, so every phase start recharges the DAC: 2.61 and 2.83 mA peaks, settling to 0.5 % after 0.86 and 0.70 us; with VDDD absent the shifters hold a random code.
+     - major
+     - Dump switch S_D to a diode load, make-before-break; AMP loaded 2 us ahead of the pulse; AMP bits forced off while VDDD is absent.
+     - Own row phase_start_overshoot (pulse bench); vdddloss rows; idle current with AMP held at 63, reported.
+     - Fixed: dump switch and load in the polarity block, make-before-break drive and AMP gating in the guard. phase_start_overshoot met in the CI sign-off run: 0.47 % (tt), 0.25 % (slow_cold), 1.10 % (fast_hot), against 30 % and 41 % in the first cut; within 0.5 % of the settled current 1 us after each phase edge (0.13 and 0.23 % at tt). With AMP at 63 and no phase the supply current is 263 uA at tt (quiescent bench, loaded_ua, work-area run), so the amplitude must be loaded only around a pulse.
+   * - F16
+     - The polarity mirror's output cascode has 9 to 44 mV at full scale (tt), and at ff, 3.0 V, 70 C the cathodic copy loses 1 to 3 %.
+     - major
+     - Common-gate PMOS and its replica widened; VCASM from X's level; short, wide mirror.
+     - Polarity block bench printing both devices' saturation margins at every corner and at ff, 3.0 V, 70 C; full_scale and charge_balance.
+     - Fixed: common-gate PMOS and replica 224/0.5 um (four times the first cut), mirror 80/1 um, cascodes 480/0.5 um on VCASM. Both devices at least 69 mV above PSP's saturation voltage at tt, slow_cold, fast_hot, ff 3.0 V and ss 3.6 V (`tools/runblock.sh polarity CORNER`); at the other two crossings the bench found no operating point (listed). full_scale met in the CI sign-off run: 0.42 % (tt), 0.16 % (slow_cold), 0.71 % (fast_hot).
+   * - F17
+     - The shifters stop changing state below about 1.0 V of VDDD while the detector reports VDDD present down to 0.73 to 0.79 V.
+     - major
+     - Weaker latch PMOS; detector built from copies of a shifter pull-down and latch, present from 1.0 V, absent wherever a shifter could fail.
+     - Own rows vddd_present_level, vddd_detector_margin (20 samples at each corner), vddd_sag_cathodic_release (slow_cold, 3.0 and 3.6 V).
+     - Fixed: shifters change state down to 0.70 V of VDDD at ss, 0 C (0.50 V at ff, 70 C); the detector reports VDDD present at 0.92 V at worst (ss, 0 C, 3.6 V) and its falling trip lies 77 to 181 mV above the highest shifter flip over 20 samples at each corner and at ss 3.6 V; S_C opened in every sample of the release case (`signoff sim signoff/hamstim.toml detector --corner CORNER --samples 20`, before the guard's AMP gating was merged). With the gating merged, tt: present at 0.80 V, margin 121 mV (2 samples). Sample 19 at tt and slow_cold reaches its operating point only through the transient fallback (listed).
+   * - F18
+     - Pulses stop deterministically 3 ns into a control edge, option changes move the stops, and operating points fail or come only through the transient fallback.
+     - major
+     - Settings over every sample at every corner; operating points from nodesets of every node.
+     - Every sampled run of every row gives its value; no run's log holds 'Transient op'.
+     - Open. zero_current_trimmed gives all 240 values with no operating point through the fallback, and no nominal run of the CI sign-off run stopped. In the same run 11 of 60 mismatch pulses stopped 3 ns into a control edge, where the solution turns to NaN (design notes), and some first operating points of the DNL walk and of the sampled compliance runs come only through the fallback, so charge_balance, dnl and full_scale_mismatch are listed. The device behind the NaN is not found.
+   * - F19
+     - The first cut's sign-off took 340 to 440 core-minutes, so CI on 2 cores would pass its two hours.
+     - major
+     - 200 core-minutes for the whole sign-off, a CPU time a run for every bench, a CPU table in the design notes.
+     - CI prints the sign-off wall time; the design notes' CPU table.
+     - Open and listed: the CI sign-off run was still running 45 minutes after it started, with the DNL walk at 400 s a run (median, loaded machine) and stops that repeat after a restart; the design notes give the CPU table.
+   * - F20
+     - At codes 4 and 16 the mirrors work near weak inversion: net charge sigma about 1.1 % at code 4, so the worst of 20 samples passes 2 %.
+     - minor
+     - Reported, not bound, until the gain-asymmetry trim of later work.
+     - Own stretch row low_code_charge (nominal, every corner); `make low-codes`, 20 samples at tt.
+     - `make low-codes` (doc/records/low-codes.txt, tt, 20 samples, extracted core): net charge sigma 0.77 % at code 4 (worst 2.71 %, 18 of 20 measured) and 0.43 % at code 16 (worst 1.39 %, 16 of 20); nominal at tt 0.48 % and 0.14 % (work-area pulse run). Reported, gates nothing.
    * - R1
      - IREF is one LSB, so a single-unit DAC reference gives full scale a 1.5 % sigma that does not average out, and no full-scale row samples mismatch.
      - major
-     - Reference as a 3 x 3 series-parallel array of unit devices (about 0.5 % sigma); a full-scale row with mismatch samples at every corner.
+     - Reference as a 3 x 3 series-parallel array of unit devices; a full-scale row with mismatch samples at every corner.
      - Own row full_scale_mismatch: compliance bench, 20 samples at each corner, 3.0 V.
-     - Fixed: with the 3 x 3 reference the DAC's full-scale current has 0.45 % sigma over seeds 1 to 20 at tt (`tools/runblock.sh cdac tt SEED`), reference and units together. full_scale_mismatch gives at most 3.07 % over 57 measured samples in the CI sign-off run; 3 runs gave no value, so the row is open.
+     - Fix in place (DAC full-scale sigma 0.45 % over seeds 1 to 20, `tools/runblock.sh cdac tt SEED`; DAC full scale at the crossings within 0.54 %, doc/records/crossings.txt). full_scale_mismatch is open: sampled compliance runs reach their operating point only through the transient fallback (8 of 20 at tt in a work-area run), listed.
    * - R2
      - No figure checks that SHORT shorts the electrode; a missing SHORT term or a switch of several kilohms passes every locked row.
      - major
      - A row at every corner with SHORT asserted and VDDD present, ELEC forced 50 mV above and below RET, worst on-resistance at most 200 ohm.
      - Own row short_resistance: shortres bench, every corner.
-     - Fixed and met: at most 95 ohm (slow_cold) in the CI sign-off run.
+     - Met in the previous CI run (95 ohm worst); at the crossings the eshort block bench gives at most 110 ohm (ss, 0 C, 3.0 V with best-case passives; doc/records/crossings.txt). The CI run's figure had not finished when written.

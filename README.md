@@ -7,8 +7,9 @@ hamstim is a biphasic constant-current stimulator macro for the IHP SG13G2 proce
  IREF ──► cdac ──D──► polarity ──► X ◄── trim (sign and magnitude)      VDDA 3.3 V
  (1 LSB)   6 bit      S_A: D─X       │                                  VDDD 1.2 V
            NMOS       S_C: D─pmirror─┘                                  VSS
+                      S_D: D─dump load (no phase)
                                      │
- biasgen ── VBP VCASN VCASP ITB ──► pushpull ──► ELEC ──► electrode ──► RET
+ biasgen ── VBP VCASN VCASP VCASM ITB ──► pushpull ──► ELEC ──► electrode ──► RET
                                      NMOS CG ─► PMOS 1:8 mirror (anodic)
                                      PMOS CG ─► NMOS 1:8 mirror (cathodic)
  AMP[5:0] TRIM[5:0] CATH ANOD SHORT (1.2 V) ──► lvlshift x15 ──► guard ──► switch gates (3.3 V)
@@ -17,22 +18,25 @@ hamstim is a biphasic constant-current stimulator macro for the IHP SG13G2 proce
 
 ## Results
 
-Every circuit is transistor level and every figure below comes from the schematic: no block is drawn yet, and the model does not exist yet. All figures are from the CI sign-off run of commit 2a54d9d: `bash .ci/run` on a clean clone with an empty HOME on 2026-12-25, whose `signoff run signoff/hamstim.toml` took 2654 s (44 minutes) on 8 cores. The run of commit d958278 the same day, with the same circuits and benches, gave the same figures in 3299 s. The pulse, compliance and quiescent figures are the runs without mismatch at each corner. The DNL and the zero-amplitude currents are the worst of the mismatch samples at each corner (20 samples; for the zero-amplitude currents also 0 and 70 C and 3.0 and 3.6 V).
+The core (push-pull amplifier, trim array and output mirrors) is drawn by layout/core.py: 272 x 324 um, zero errors in the kit's KLayout DRC deck, LVS matched, and the project's own rule script gives 13.5 um at most from N+ to a substrate tie (LU.b, 20 um) and 0.16 um to spare beside wide metal (signoff/core.toml, SIGNOFF PASS). Every whole-circuit figure below simulates the core from its extraction (capacitance, fingers merged back into the schematic's devices) and every other block as schematic. The figures are from the CI sign-off run of commit c57e8d5: `bash .ci/run` on a clean clone with an empty HOME on 2026-12-25. Later commits change the documents, the pending list, the planted circuit fault and the DNL walk's limit on restarts, none of which moves these figures. Nominal figures are the runs without mismatch; sampled figures are the worst of 20 mismatch samples at each corner, and for the zero-amplitude currents also of 0 and 70 C and 3.0 and 3.6 V.
 
-| figure | limit | tt | slow_cold | fast_hot | bench |
+![core layout](doc/core_layout.png)
+
+| figure | limit | tt | slow_cold | fast_hot | bench, view |
 |---|---|---|---|---|---|
-| phase current error, full-scale biphasic pulse | 5 % | 0.52 % | 0.21 % | 0.87 % | pulse |
-| net charge before shorting | 2 % | 0.45 % | 0.34 % | 1.10 % | pulse |
-| rise time, 10 to 90 % | 2 us | 0.034 us | 0.024 us | 0.047 us | pulse |
-| full-scale error at 3.0 V, ELEC at RET -0.9 and +0.9 V | 5 % | 0.42 % | 0.16 % | 1.76 % | compliance |
-| quiescent current, VDDA + VDDD + IREF | 25 uA | 10.6 uA | | | quiescent |
-| amplitude DNL, worst polarity, worst of 20 samples | 0.5 LSB | 0.32 LSB | 0.33 LSB | 0.31 LSB | linearity |
-| zero-amplitude current before trim, worst of the measured runs | reported | 129 nA | 118 nA | 140 nA | leakage |
-| zero-amplitude current after trim, worst of the measured runs | 100 nA | 67 nA | 68 nA | 69 nA | leakage |
+| phase current error, full-scale biphasic pulse, nominal | 5 % | 0.51 % | 0.21 % | 0.90 % | pulse, extracted core |
+| net charge before shorting, nominal | 2 % | 0.075 % | 0.12 % | 0.071 % | pulse, extracted core |
+| net charge, worst measured mismatch sample | 2 % | 1.10 % (15 of 20 measured) | 1.03 % (20 of 20) | 1.08 % (14 of 20) | pulse, extracted core |
+| rise time, 10 to 90 % | 2 us | 0.080 us | 0.063 us | 0.100 us | pulse, extracted core |
+| phase-start overshoot | 5 % (own row) | 0.47 % | 0.25 % | 1.10 % | pulse, extracted core |
+| full-scale error at 3.0 V, ELEC at RET -0.9 and +0.9 V | 5 % | 0.42 % | 0.16 % | 0.71 % | compliance, extracted core |
+| zero-amplitude current before trim | reported | 197 nA | 183 nA | 213 nA | leakage, extracted core |
+| zero-amplitude current after trim | 100 nA | 49.3 nA | 45.7 nA | 45.4 nA | leakage, extracted core |
+| amplitude DNL, worst measured mismatch sample | 0.5 LSB | 0.35 LSB (9 of 20) | | | linearity, extracted core |
 
-Three sampled rows are not yet met, because some of their runs give no value: 5 of the 240 zero-amplitude runs fail to converge at their operating point, and 21 of the 60 mismatch pulses and 3 of the 60 full-scale mismatch runs stop in ngspice with 'timestep too small'. Their measured runs are within the limits (net charge at most 1.39 %, full scale at most 3.07 %). The stretch row at 2.7 V is missed at slow_cold (7.0 % phase error) and met at the other corners.
+The CI run's remaining rows (the DNL at slow_cold and fast_hot, full scale with mismatch, quiescent current, trim step, control misuse, VDDD loss, short resistance and the VDDD detector) had not finished when this table was written. Work-area runs of the same benches, named in doc/design_notes.rst and doc/design_review.rst, give a trim step of 69 to 71 nA a code at the three corners (2 to 4 samples each, monotonic) and the VDDD detector reporting VDDD present at 0.80 V at tt with its falling trip 121 mV above the shifters (2 samples); the nominal full-scale rows above are from the CI run.
 
-Figures still missed, and every part not built yet, are listed in signoff/pending with their reasons.
+The sampled rows charge_balance, full_scale_mismatch and dnl are not met, because some of their runs give no value: ngspice stops some pulses a few nanoseconds into a control edge, and some operating points are found only through its transient fallback, which the benches refuse. Their measured runs are within the limits. They, every part not built yet and the sign-off's CPU time are listed in signoff/pending with their reasons. The recorded sweeps (mirror mismatch, VDDA sweep, bias margins, crossings, low codes) are in doc/records/.
 
 ## Use
 
@@ -42,10 +46,14 @@ Figures still missed, and every part not built yet, are listed in signoff/pendin
 | `make check` | the test command that CI runs: the project's own tests, `signoff run` on every configuration in signoff/, then the pending list |
 | `make sim BENCH=pulse CORNER=tt` | one bench at one corner, nominal; the leakage bench has mismatch rows only, so it needs `SAMPLES=2` or more |
 | `make block BLOCK=cdac CORNER=tt` | one block's own bench, in build/block/ |
+| `make layout` | draws the core (build/layout/core.gds, doc/core_layout.png), extracts it and merges its fingers (build/extracted/core_merged.spice) |
+| `make typical-op` | writes benches/typical_op.csv again, the starting points of the leakage and trim-step benches; run it after any change of the cells or the layout, with `python3 tools/nodeset.py benches/BENCH.sp` for the detector, pulse and compliance benches |
+| `make mirrors`, `make vdda-sweep`, `make biasgen-margins`, `make crossings`, `make low-codes` | the recorded sweeps too long for CI, written to doc/records/ |
+| `make bench-cpu` | the runs of a whole sign-off, bench by bench; `python3 tools/benchcpu.py build/signoff/hamstim` gives the CPU a run of a sign-off's folders |
 
 ## Tools
 
-The project needs ngspice 45 with its shared library, the IHP SG13G2 kit under $PDK_ROOT (models compiled for ngspice), Python 3.11 with pytest, numpy and matplotlib, GNU make and patch, and `signoff`, the sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45 with its shared library, the IHP SG13G2 kit under $PDK_ROOT (models compiled for ngspice, KLayout PCells and DRC deck), KLayout's Python module (for the layout script, from $PYTHON_EXE or the klayout package), Magic and Netgen (which `signoff extract` runs), Python 3.11 with pytest, numpy and matplotlib, GNU make and patch, and `signoff`, the sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Layout of the repository
 
@@ -54,7 +62,9 @@ The project needs ngspice 45 with its shared library, the IHP SG13G2 kit under $
 | cells/ | one hand-written SPICE subcircuit a block, and the top level cells/hamstim.sp |
 | benches/ | the whole-circuit testbenches (ngspice decks, and Python command benches for the trim search and the DNL walk) |
 | benches/blocks/ | each block's own testbench |
-| hamstim/ | Python: trim picker, DNL measurement, ngspice session, corner headers |
+| hamstim/ | Python: trim picker and trim-step transfer, DNL measurement, ngspice session, nodesets, corner and crossing headers |
+| layout/ | the core's layout script, the project's own rule script and the finger merge of the extraction |
+| tools/ | block bench runner, recorded sweeps, nodeset and typical-point generators, CPU table |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | tests of the Python code, and the planted circuit faults in tests/faults/ |
-| doc/ | design review table, design notes, plots |
+| doc/ | design review table, design notes, plots, recorded sweeps (doc/records/) |
