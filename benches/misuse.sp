@@ -1,6 +1,7 @@
 control misuse: both phases, or a phase with short, at full scale and at zero
 .include ../cells/hamstim.sp
 .include fixture.sp
+.include misuse.nodeset
 
 VA VDDA 0 {vdd}
 VD VDDD 0 {vddd}
@@ -14,13 +15,13 @@ RCT ecap RET 100k
 BAMP iamp 0 v='i(vie)+i(vir)'
 RAMPSENSE iamp 0 1g
 
-* full scale until 60 us, then zero
-VAMP5 s_amp5 0 pwl(0 {vddd} 60u {vddd} 60.01u 0)
-VAMP4 s_amp4 0 pwl(0 {vddd} 60u {vddd} 60.01u 0)
-VAMP3 s_amp3 0 pwl(0 {vddd} 60u {vddd} 60.01u 0)
-VAMP2 s_amp2 0 pwl(0 {vddd} 60u {vddd} 60.01u 0)
-VAMP1 s_amp1 0 pwl(0 {vddd} 60u {vddd} 60.01u 0)
-VAMP0 s_amp0 0 pwl(0 {vddd} 60u {vddd} 60.01u 0)
+* full scale from 1 us, so the run starts from the idle operating point, until 60 us, then zero
+VAMP5 s_amp5 0 pwl(0 0 1u 0 1.01u {vddd} 60u {vddd} 60.01u 0)
+VAMP4 s_amp4 0 pwl(0 0 1u 0 1.01u {vddd} 60u {vddd} 60.01u 0)
+VAMP3 s_amp3 0 pwl(0 0 1u 0 1.01u {vddd} 60u {vddd} 60.01u 0)
+VAMP2 s_amp2 0 pwl(0 0 1u 0 1.01u {vddd} 60u {vddd} 60.01u 0)
+VAMP1 s_amp1 0 pwl(0 0 1u 0 1.01u {vddd} 60u {vddd} 60.01u 0)
+VAMP0 s_amp0 0 pwl(0 0 1u 0 1.01u {vddd} 60u {vddd} 60.01u 0)
 VTRIM5 s_trim5 0 0
 VTRIM4 s_trim4 0 0
 VTRIM3 s_trim3 0 0
@@ -35,7 +36,7 @@ VSHORT s_short 0 pwl(0 0 25u 0 25.01u {vddd} 40u {vddd} 40.01u 0 45u 0 45.01u {v
 
 .tran 20n 85u
 
-.meas tran idle_full avg v(iamp) from=2u to=5u
+.meas tran idle_full avg v(iamp) from=3u to=5u
 .meas tran idle_zero avg v(iamp) from=62u to=65u
 .meas tran both_full avg v(iamp) from=10u to=20u
 .meas tran short_anod avg v(iamp) from=30u to=40u
