@@ -179,3 +179,8 @@ The whole sign-off must take at most 200 core-minutes. The table gives each benc
      - about 760
 
 The DNL walk is the largest share: its runs stop and restart, and a restart that stops again used up all twelve attempts. The walk now gives up after four runs, or at once when a restart stops before its first step, which bounds a failing run at about four run lengths; the DNL row is open all the same. The plan's 200 core-minutes are not reached, and the item stays in signoff/pending.
+
+Operating points with the amplitude loaded
+------------------------------------------
+
+With the dump load in place, an operating point with the amplitude code loaded and no phase selected is hard to find: in the CI sign-off run of c57e8d5 the first operating points of the pulse bench came only through the transient fallback or not at all in several samples, and in work-area runs the misuse and supply-loss benches found none at fast_hot. The pulse, compliance and misuse benches now load the amplitude 1 to 2 us after the start, as the sequencer will, and start from nodesets written by tools/nodeset.py; the pulse bench's nominal runs and the misuse bench at tt and fast_hot then run to the end. The supply-loss bench could not be treated the same way in time, because the nodeset generator found no operating point of its idle state at tt, so its fast_hot rows are open.

@@ -66,13 +66,13 @@ The plan was reviewed before design work started, a second reading added two cas
      - critical
      - Guard gates S_A, S_C and eshort in the 3.3 V domain; both phases select neither, SHORT overrides both.
      - Own row control_misuse: both phases, and a phase with SHORT, at full scale and at zero, every corner.
-     - Met in the previous CI run (0.25 uA); on the present circuit 0.51 uA at tt in a work-area run before the detector change (`signoff sim signoff/hamstim.toml misuse --corner tt`). The CI run's figures had not finished when written.
+     - control_misuse on the present circuit, work-area runs of commit 4bce2cc's bench: 0.55 uA (tt) and 0.70 uA (fast_hot); 0.47 uA at slow_cold with the bench before the amplitude was loaded after the start. The misuse bench now loads the amplitude at 1 us, because at fast_hot its first operating point with the amplitude loaded was not found.
    * - F10
      - With VDDD absent the shifters keep their last state, so a phase in progress keeps 2 mA flowing, and at power-up the latches settle at random.
      - critical
      - VDDD-present detector in the guard forces both phases off and the short on; all-zero trim is the untrimmed state.
      - Own rows vdddloss_trip and vdddloss_powerup, every corner.
-     - Met in the previous CI run; on the present circuit 0.0056 nC after the trip and 0.0026 nC at power-up at slow_cold (`signoff sim signoff/hamstim.toml vdddloss --corner slow_cold`, detector branch). The CI run's figures had not finished when written.
+     - On the present circuit (work-area runs): trip charge 0.013 nC (tt) and 0.008 nC (slow_cold), power-up charge 0.0048 and 0.0037 nC. At fast_hot the supply-loss bench finds no operating point, so vdddloss_trip and vdddloss_powerup are open and listed.
    * - F11
      - At fast_hot the HV NMOS off current at X gives 13 nA at ELEC from 10 um of off switch width, over the leakage share.
      - major
