@@ -18,7 +18,7 @@ hamstim is a biphasic constant-current stimulator macro for the IHP SG13G2 proce
 
 ## Results
 
-The core (push-pull amplifier, trim array and output mirrors) is drawn by layout/core.py: 272 x 324 um, zero errors in the kit's KLayout DRC deck, LVS matched, and the project's own rule script gives 13.5 um at most from N+ to a substrate tie (LU.b, 20 um) and 0.16 um to spare beside wide metal (signoff/core.toml, SIGNOFF PASS). Every whole-circuit figure below simulates the core from its extraction (capacitance, fingers merged back into the schematic's devices) and every other block as schematic. The figures are from the CI sign-off run of commit c57e8d5: `bash .ci/run` on a clean clone with an empty HOME on 2026-12-25. Later commits change the documents, the pending list, the planted circuit fault and the DNL walk's limit on restarts, none of which moves these figures. Nominal figures are the runs without mismatch; sampled figures are the worst of 20 mismatch samples at each corner, and for the zero-amplitude currents also of 0 and 70 C and 3.0 and 3.6 V.
+The core (push-pull amplifier, trim array and output mirrors) is drawn by layout/core.py: 272 x 324 um, zero errors in the kit's KLayout DRC deck, LVS matched, and the project's own rule script gives 13.5 um at most from N+ to a substrate tie (LU.b, 20 um) and 0.16 um to spare beside wide metal (signoff/core.toml, SIGNOFF PASS). Every whole-circuit figure below simulates the core from its extraction (capacitance, fingers merged back into the schematic's devices) and every other block as schematic. The figures are from the CI sign-off run of commit c57e8d5: `bash .ci/run` on a clean clone with an empty HOME on 2026-12-25. Later commits change the documents, the pending list, the planted circuit fault, the DNL walk's limit on restarts and the misuse bench's start, none of which moves these figures. Nominal figures are the runs without mismatch; sampled figures are the worst of 20 mismatch samples at each corner, and for the zero-amplitude currents also of 0 and 70 C and 3.0 and 3.6 V.
 
 ![core layout](doc/core_layout.png)
 
