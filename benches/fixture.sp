@@ -31,3 +31,13 @@ VIR RETPIN RET 0
 
 XDUT VDDA VDDD 0 IREF ELEC RETPIN AMP5 AMP4 AMP3 AMP2 AMP1 AMP0
 + TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CATH ANOD SHORT hamstim
+
+* time-step pacing after a control edge: a corner every 2 ns for 32 ns from t0
+* The kit's MOS models have no voltage limiting, and ngspice restarts a rejected step from the diverged
+* Newton iterate, so one failed step across a gate that switches stops the run. Corners keep the step short
+* while the shifters and gates switch.
+.subckt pace t0=0
+V1 p 0 pwl(0 0 {t0} 0 {t0+2n} 1m {t0+4n} 0 {t0+6n} 1m {t0+8n} 0 {t0+10n} 1m {t0+12n} 0 {t0+14n} 1m
++ {t0+16n} 0 {t0+18n} 1m {t0+20n} 0 {t0+22n} 1m {t0+24n} 0 {t0+26n} 1m {t0+28n} 0 {t0+30n} 1m {t0+32n} 0)
+R1 p 0 1g
+.ends pace

@@ -34,6 +34,17 @@ VCATH s_cath 0 pwl(0 0 5u 0 5.01u {vddd} 20u {vddd} 20.01u 0 45u 0 45.01u {vddd}
 VANOD s_anod 0 pwl(0 0 5u 0 5.01u {vddd} 20u {vddd} 20.01u 0 25u 0 25.01u {vddd} 40u {vddd} 40.01u 0 65u 0 65.01u {vddd} 80u {vddd} 80.01u 0)
 VSHORT s_short 0 pwl(0 0 25u 0 25.01u {vddd} 40u {vddd} 40.01u 0 45u 0 45.01u {vddd} 60u {vddd} 60.01u 0)
 
+* step pacing at every control edge
+XPACE1 pace t0=1u
+XPACE2 pace t0=5u
+XPACE3 pace t0=20u
+XPACE4 pace t0=25u
+XPACE5 pace t0=40u
+XPACE6 pace t0=45u
+XPACE7 pace t0=60u
+XPACE8 pace t0=65u
+XPACE9 pace t0=80u
+
 .tran 20n 85u
 
 .meas tran idle_full avg v(iamp) from=3u to=5u

@@ -34,7 +34,15 @@ VCATH s_cath 0 pwl(0 0 5u 0 5.01u {vddd} 55u {vddd} 55.01u 0)
 VANOD s_anod 0 pwl(0 0 65u 0 65.01u {vddd} 115u {vddd} 115.01u 0)
 VSHORT s_short 0 pwl(0 0 120u 0 120.01u {vddd} 140u {vddd})
 
-.tran 20n 140u 0 50n
+* step pacing at every control edge
+XPACE1 pace t0=3u
+XPACE2 pace t0=5u
+XPACE3 pace t0=55u
+XPACE4 pace t0=65u
+XPACE5 pace t0=115u
+XPACE6 pace t0=120u
+
+.tran 20n 140u 0 200n
 
 * phase currents, settled part of each phase
 .meas tran i_cath_signed avg i(vie) from=15u to=55u

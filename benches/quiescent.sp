@@ -27,6 +27,9 @@ VCATH s_cath 0 0
 VANOD s_anod 0 0
 VSHORT s_short 0 0
 
+* step pacing at every control edge
+XPACE1 pace t0=40u
+
 .tran 100n 60u 0 200n
 
 * vdda carries the iref source too

@@ -24,6 +24,9 @@ VCATH s_cath 0 0
 VANOD s_anod 0 0
 VSHORT s_short 0 pwl(0 0 2u 0 2.01u {vddd})
 
+* step pacing at every control edge
+XPACE1 pace t0=2u
+
 .tran 20n 15u
 
 .meas tran i_above avg i(vir) from=8u to=10u

@@ -13,38 +13,17 @@ XSD DL SDB D VDDA sg13_hv_pmos w=30u l=0.5u ng=4 as=7.95p ad=5.7p ps=47.12u pd=3
 XDL DL DL VDDA VDDA sg13_hv_pmos w=480u l=1u ng=48 as=94.2p ad=91.2p ps=518.8u pd=498.2u
 
 * 1:1 mirror, input side
-* 12 x 80 um2 a side: 0.12 % sigma at 250 uA, length draw included
+* 12 x 80 um2 a side: 0.12 % sigma at 250 uA, length draw included; m=12 on the kit device draws the
+* mismatch of twelve devices in parallel
 * short and wide (80/1 um), near weak inversion, for a low saturation voltage in the cathodic phase
 * With S_C open the mirror gate floats up to VDDA, so the output carries only its
 * off current (at most 0.17 nA into X at fast_hot in its block bench) and needs no pull-up.
-XMIN0 NIN MIN VDDA VDDA sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
-XMIN1 NIN MIN VDDA VDDA sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
-XMIN2 NIN MIN VDDA VDDA sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
-XMIN3 NIN MIN VDDA VDDA sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
-XMIN4 NIN MIN VDDA VDDA sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
-XMIN5 NIN MIN VDDA VDDA sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
-XMIN6 NIN MIN VDDA VDDA sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
-XMIN7 NIN MIN VDDA VDDA sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
-XMIN8 NIN MIN VDDA VDDA sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
-XMIN9 NIN MIN VDDA VDDA sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
-XMIN10 NIN MIN VDDA VDDA sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
-XMIN11 NIN MIN VDDA VDDA sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
+XMIN NIN MIN VDDA VDDA sg13_hv_pmos w=80u l=1u ng=8 m=12 as=18.2p ad=15.2p ps=103.6u pd=83.04u
 * cascodes in their own wells, no body effect; wide for a low saturation voltage
 * VCASM tracks x at full scale, so the output cascode keeps its margin as x rises
 XCIN MIN VCASM NIN NIN sg13_hv_pmos w=480u l=0.5u ng=48 as=94.2p ad=91.2p ps=518.8u pd=498.2u
 
 * 1:1 mirror, output side
-XMOUT0 NOUT MIN VDDA VDDA sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
-XMOUT1 NOUT MIN VDDA VDDA sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
-XMOUT2 NOUT MIN VDDA VDDA sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
-XMOUT3 NOUT MIN VDDA VDDA sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
-XMOUT4 NOUT MIN VDDA VDDA sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
-XMOUT5 NOUT MIN VDDA VDDA sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
-XMOUT6 NOUT MIN VDDA VDDA sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
-XMOUT7 NOUT MIN VDDA VDDA sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
-XMOUT8 NOUT MIN VDDA VDDA sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
-XMOUT9 NOUT MIN VDDA VDDA sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
-XMOUT10 NOUT MIN VDDA VDDA sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
-XMOUT11 NOUT MIN VDDA VDDA sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
+XMOUT NOUT MIN VDDA VDDA sg13_hv_pmos w=80u l=1u ng=8 m=12 as=18.2p ad=15.2p ps=103.6u pd=83.04u
 XCOUT X VCASM NOUT NOUT sg13_hv_pmos w=480u l=0.5u ng=48 as=94.2p ad=91.2p ps=518.8u pd=498.2u
 .ends polarity

@@ -38,7 +38,7 @@ let vd = @vd[dc]
 
 * cathodic full scale
 op
-let mirror_margin_mv = (v(vdda) - v(xdut.xpol.nout) - abs(@n.xdut.xpol.xmout0.nsg13_hv_pmos[vdss]))*1e3
+let mirror_margin_mv = (v(vdda) - v(xdut.xpol.nout) - abs(@n.xdut.xpol.xmout.nsg13_hv_pmos[vdss]))*1e3
 let cascode_margin_mv = (v(xdut.xpol.nout) - v(xdut.x) - abs(@n.xdut.xpol.xcout.nsg13_hv_pmos[vdss]))*1e3
 let x_below_vdda_v = v(vdda) - v(xdut.x)
 let vcasm_below_x_v = v(xdut.x) - v(xdut.vcasm)
