@@ -7,7 +7,7 @@ BLOCK ?= pushpull
 SAMPLES ?= 0
 PYTHON_EXE ?= python3
 
-.PHONY: check test signoff pending sim block pulse layout typical-op bench-cpu clean mirrors vdda-sweep biasgen-margins crossings low-codes
+.PHONY: check test signoff pending sim block pulse layout typical-op nodesets bench-cpu clean mirrors vdda-sweep biasgen-margins crossings low-codes
 
 check: test signoff pending
 
@@ -34,9 +34,14 @@ block:
 pulse:
 	python3 tools/pulse.py
 
-# the leakage bench's starting points, written again after any change to the cells or the layout
+# the benches' starting points, written again after any change to the cells or the layout
+NODESET_BENCHES = pulse compliance misuse vdddloss detector
+
 typical-op: layout
 	python3 tools/typical_op.py
+
+nodesets: typical-op
+	@for bench in $(NODESET_BENCHES); do python3 tools/nodeset.py -j 2 benches/$$bench.sp || exit 1; done
 
 bench-cpu:
 	python3 tools/benchcpu.py --runs signoff/hamstim.toml

@@ -103,6 +103,13 @@ Stops at the third time point of a control edge
 
 Every stop of the amplitude walk fell on the third time point after a control edge began, after steps of a tenth and a fifth of the edge: 3 ns into a 10 ns edge and 6 ns into a 20 ns edge, rising or falling. Gear, trapezoidal and backward Euler stopped alike, and so did a run with the truncation test switched off (trtol=1e6), so Newton fails from that point at every step down to 2.5e-19 s. At the last accepted point only the switching level shifter had moved, and no device's operating point at that point holds a NaN (`show all` after a transient to 16.0029 us, tt seed 1). With the dump switch the pulse bench no longer stops in the runs made here, but the walk still does, and abstol, gmin or reltol changes move its stops without removing them. With `set ngdebug` the failing step reports "non-convergence, node iref is nan" at every try (pulse bench, tt sample 1, stopping 3 ns into the amplitude-load edge at 3 us), so the solution itself turns to NaN: some device evaluation returns NaN or infinity at a Newton trial point, and the first node of the matrix carries it. Splitting the 10 ns edge into two 5 ns segments, or making it 13 ns, let the same sample through, so the stop follows the time-step sequence and not an input level. The device behind it is not found.
 
+Cause of the stops: a diverged Newton iterate reused
+----------------------------------------------------
+
+The stops were traced with a copy of the kit's PSP model source, compiled with OpenVAF outside the project with print statements for non-finite results and for terminal voltages near the failing edge, in the pulse bench's run of tt sample 1 (stop at 3.003 us, 3 ns into the amplitude-load edge). The accepted point at 3.003 us is clean. The next step, 4 ns long, takes the amplitude shifters through their flip, and the guard's amplitude gate then turns the DAC bits on while the dump diode still carries a few picoamperes. Newton's iterates stay within microvolts for four iterations while the latch regenerates, then the NAND output of bit 4 jumps to -4.5 V and D to -14 V, and within a few more iterations nodes reach tens of volts. The kit's MOS models have no voltage limiting, unlike ngspice's built-in models, and ngspice's iteration limit in transient is at least 100, so the failed step ends with node voltages of kilovolts. ngspice then cuts the step by 8 and starts again from that last iterate, because its OSDI interface evaluates the devices at the previous iterate and not at a prediction from the accepted points, as the built-in models do on a new step. Junction currents at kilovolts overflow to NaN, and every smaller step starts from NaN down to the minimum step. This is why the stops followed the time-step sequence and why no option moved them for good.
+
+The fix keeps every step short while gates switch. The fixture has a subcircuit, pace, whose source places a breakpoint every 2 ns for 32 ns after a given time, and every bench places one at each control edge. The four pulse samples that stopped at tt in a `signoff sim` of 20 samples on commit 3ceb232 (1, 6, 15 and 17) run to the end with it and give 0.11 to 0.54 % net charge. With the steps at the edges bounded, the maximum step of the pulse bench went from 50 to 200 ns, which changed no figure of sample 1 by more than 0.001 percentage points and took its CPU from 72 to 46 s.
+
 Restarts of the amplitude walk
 ------------------------------
 
@@ -183,4 +190,29 @@ The DNL walk is the largest share: its runs stop and restart, and a restart that
 Operating points with the amplitude loaded
 ------------------------------------------
 
-With the dump load in place, an operating point with the amplitude code loaded and no phase selected is hard to find: in the CI sign-off run of c57e8d5 the first operating points of the pulse bench came only through the transient fallback or not at all in several samples, and in work-area runs the misuse and supply-loss benches found none at fast_hot. The pulse, compliance and misuse benches now load the amplitude 1 to 2 us after the start, as the sequencer will, and start from nodesets written by tools/nodeset.py; the pulse bench's nominal runs and the misuse bench at tt and fast_hot then run to the end. The supply-loss bench could not be treated the same way in time, because the nodeset generator found no operating point of its idle state at tt, so its fast_hot rows are open.
+With the dump load in place, an operating point with the amplitude code loaded and no phase selected is hard to find: in the CI sign-off run of c57e8d5 the first operating points of the pulse bench came only through the transient fallback or not at all in several samples, and in work-area runs the misuse and supply-loss benches found none at fast_hot. The pulse, compliance and misuse benches now load the amplitude 1 to 2 us after the start, as the sequencer will, and start from nodesets written by tools/nodeset.py; the pulse bench's nominal runs and the misuse bench at tt and fast_hot then run to the end. The supply-loss bench now does the same: it loads the amplitude at 3 us, 2 us before the phase, from a generated nodeset, and at fast_hot it gives 0.022 nC after the trip and 0.006 nC at power-up (`signoff sim signoff/hamstim.toml vdddloss --corner fast_hot --samples 0` on the cells of commit 5b6a17e). It keeps backward Euler, because with gear2 it still stops at the trip (25.1 us at fast_hot): the trip follows a slow VDDD ramp, so no pacing source can sit at a known time, and backward Euler's larger error estimate keeps the steps short there. A run takes about 210 s.
+
+Operating points away from the corners' own supplies
+----------------------------------------------------
+
+The nodesets of tools/nodeset.py were a quadratic in VDDA through the three corners, so at tt with VDDA at 3.0 V (the full-scale rows) they gave the slow_cold solution. The compliance bench's operating point then failed gmin stepping and needed source stepping, about 25 s of its 56 s a run. The generator now solves each bench at the three corners and at 3.0, 3.3 and 3.6 V each, and writes every node as a quadratic in VDDA whose coefficients are quadratics in VDDD, which tells the corners apart. The same compliance run at tt, 3.0 V converges at once and takes 35 s (`signoff sim signoff/hamstim.toml compliance --corner tt --samples 0`).
+
+Shorter compliance run
+----------------------
+
+The compliance bench holds ELEC with a source, so the phase current settles within about a microsecond, not within the electrode model's time constants. Its phases were 20 us long. They are now 6 us, measured over their last 3 us, with the same sequence (amplitude, cathodic at -0.9 V, anodic at +0.9 V, cathodic at -0.95 V), and the run is 25 us instead of 75 us. At tt, 3.0 V, nominal, the full-scale error is 0.408 % against 0.407 % before.
+
+Parallel devices as kit multiples
+---------------------------------
+
+The DAC's units (63), its reference strings (three of three) and the polarity mirror's two arrays (12 each) were separate instances, so that each drew its own mismatch. The kit's MOS subcircuit scales its threshold and current-factor mismatch by 1/sqrt(m), which is the spread of m independent devices in parallel, so each group is now one kit device with m (a bit of 2^k units, the reference string with m=3 on each device, the mirror sides with m=12). Only the small absolute width and length draws (3 nm) are not averaged, which makes the groups slightly more pessimistic. The whole circuit lost 85 of its 590 MOS instances, and every whole-circuit run its share of load time. The planted fault of the polarity mirror now sets m=11 on the output side.
+
+Polarity block bench at the crossings
+-------------------------------------
+
+The polarity block bench took its figures from operating points at cathodic full scale, anodic full scale and idle. At slow_cold with 3.6 V and at fast_hot with the passives at their worst case, no operating point was found at full scale. The bench is now one transient from the idle operating point through the same states (amplitude at 1 us, cathodic, dump, anodic, idle), with step pacing at each edge, and reads its figures at the end of each state. At those two crossings the output cascode keeps 70 and 78 mV above saturation (`tools/runblock.sh polarity slow_cold_3v6` and `fast_hot_wcs`). The off-state current into X is read 10 us after the amplitude is cleared, while the mirror gate is still rising, so it reads 10 to 14 nA there, not the settled value of an operating point.
+
+Parse time of the operating-point benches
+-----------------------------------------
+
+The leakage and trim-step benches need one parse of the deck for every operating point, because ngspice starts each op from the nodesets alone and a trim code change must bring its latch states with it. Profiling a leakage run at tt (sample 1, 0 C, 3.0 V) and a trim-step run (sample 1) in scratch copies of their `signoff sim` folders gave 1.5 to 1.7 s a parse on a quiet machine (3.0 s under load) against 0.55 to 0.86 s an op of 13 to 18 Newton iterations. The expanded deck has 68,722 lines, because every instance of the kit's MOS subcircuit brings the kit's parameter file with it. Several ways to reuse a solution were tried: a second op in one session (3,100 to 6,500 iterations), a `dc` sweep continued with `alter` and `resume` across a trim code change (gmin or source stepping at each change), nodesets left off the trim-dependent nodes, and several circuits loaded at once (the second load drops the first one's paused sweep). None was faster than a fresh parse, so a leakage run takes 13 to 15 s and a trim-step run about 23 s, which is what keeps these benches above their share of the CPU budget.

@@ -1,7 +1,9 @@
-"""Write a bench's .nodeset file from its operating points at tt, slow_cold and fast_hot.
+"""Write a bench's .nodeset file from its operating points at tt, slow_cold and fast_hot, each at VDDA 3.0, 3.3
+and 3.6 V.
 
-Each node's starting value is the quadratic in vdd through the three corners, so a run at any corner,
-sample or supply starts near its own solution: python3 tools/nodeset.py benches/detector.sp
+Each node's starting value is the quadratic in vdd and vddd through the nine points (vddd tells the corners
+apart), so a run at any corner, sample or supply starts near its own solution:
+python3 tools/nodeset.py benches/detector.sp
 """
 
 import argparse
@@ -10,6 +12,7 @@ import re
 import subprocess
 import sys
 import tempfile
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,11 +24,12 @@ sys.path.insert(0, str(ROOT / "tools"))
 import typical_op  # noqa: E402
 
 CORNERS = ["slow_cold", "tt", "fast_hot"]
+SUPPLIES = [3.0, 3.3, 3.6]
 
 
-def deck_for(bench, corner, cells):
+def deck_for(bench, corner, cells, vdd=None):
     text = bench.read_text().splitlines()
-    body = [text[0], header(corner), f".include {cells}"]
+    body = [text[0], header(corner, vdd=vdd), f".include {cells}"]
     for line in text[1:]:
         include = re.match(r"\.include\s+(\S+)", line, re.I)
         if include and include.group(1).endswith(".nodeset"):
@@ -40,12 +44,13 @@ def deck_for(bench, corner, cells):
     return "\n".join(body) + "\n"
 
 
-def operating_point(bench, corner, folder):
+def operating_point(bench, corner, vdd, folder):
+    folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
                                        + "".join(f"osdi {KIT_MODELS / model}\n" for model in OSDI))
-    deck = folder / f"{corner}.sp"
+    deck = folder / f"{corner}_{vdd}.sp"
     # the leaf cells as signoff simulates them, so the nodes carry the names of the sign-off's runs
-    deck.write_text(deck_for(bench, corner, typical_op.netlist(folder)))
+    deck.write_text(deck_for(bench, corner, typical_op.netlist(folder), vdd))
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2")
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True)
     if "Transient op" in run.stdout and not run.returncode:
@@ -54,10 +59,10 @@ def operating_point(bench, corner, folder):
         deck.write_text(deck.read_text().replace(".op\n", guess + ".op\n"))
         run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True)
     if "Transient op" in run.stdout or run.returncode:
-        raise SystemExit(f"no operating point at {corner}: see {deck}")
+        raise SystemExit(f"no operating point at {corner}, vdd {vdd}: see {deck}")
     values = node_table(run.stdout)
     if not values:
-        raise SystemExit(f"no node voltages in the operating point at {corner}")
+        raise SystemExit(f"no node voltages in the operating point at {corner}, vdd {vdd}")
     return values
 
 
@@ -75,27 +80,49 @@ def node_table(text):
     return values
 
 
+def quadratic(values, step):
+    """Coefficients of the quadratic through three values at -step, 0 and +step."""
+    low, mid, high = values
+    return mid, (high - low) / (2 * step), (low - 2 * mid + high) / (2 * step * step)
+
+
+def surface(grid_values, supply_step, vddd_step):
+    """Expression in nodeset_dv and nodeset_dd through a 3 x 3 grid of values (rows by vddd, columns by vdd)."""
+    rows = [quadratic(row, supply_step) for row in grid_values]
+    terms = []
+    for power in range(3):
+        a, b, c = quadratic([row[power] for row in rows], vddd_step)
+        terms.append(f"({a:.6g} + nodeset_dd * ({b:.6g} + nodeset_dd * {c:.6g}))")
+    return f"{terms[0]} + nodeset_dv * ({terms[1]} + nodeset_dv * {terms[2]})"
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("bench", type=Path)
+    parser.add_argument("-j", "--jobs", type=int, default=1)
     args = parser.parse_args()
     bench = args.bench.resolve()
-    supplies = [corners()[name]["vdd"] for name in CORNERS]
+    table = corners()
+    grid = [(name, vdd) for name in CORNERS for vdd in SUPPLIES]
     with tempfile.TemporaryDirectory() as folder:
-        points = [operating_point(bench, name, Path(folder)) for name in CORNERS]
-    nodes = sorted(set.intersection(*(set(point) for point in points)))
+        with ProcessPoolExecutor(args.jobs) as pool:
+            solved = list(pool.map(operating_point, [bench] * len(grid), [name for name, _ in grid],
+                                   [vdd for _, vdd in grid], [Path(folder) / f"{name}_{vdd}" for name, vdd in grid]))
+    points = dict(zip(grid, solved))
+    nodes = sorted(set.intersection(*(set(point) for point in solved)))
 
-    # quadratic through the three supplies, in powers of vdd - 3.3
-    low, mid, high = supplies
-    step = mid - low
+    # quadratic in vdd - 3.3 whose three coefficients are quadratics in vddd - vddd(tt)
+    vddds = [table[name]["params"]["vddd"] for name in CORNERS]
+    vddd_step = vddds[1] - vddds[0]
+    supply_step = SUPPLIES[1] - SUPPLIES[0]
     lines = [f"* generated by tools/nodeset.py from the operating points of {args.bench} at "
-             f"{', '.join(CORNERS)}; rerun it after a change of the netlist",
-             f".param nodeset_dv={{vdd - {mid}}}"]
+             f"{', '.join(CORNERS)} and VDDA {', '.join(f'{vdd:g}' for vdd in SUPPLIES)} V; "
+             "rerun it after a change of the netlist",
+             f".param nodeset_dv={{vdd - {SUPPLIES[1]:g}}}",
+             f".param nodeset_dd={{vddd - {vddds[1]:g}}}"]
     for node in nodes:
-        a, b, c = (point[node] for point in points)
-        slope = (c - a) / (2 * step)
-        curve = (a - 2 * b + c) / (2 * step * step)
-        lines.append(f".nodeset v({node})={{{b:.5g} + nodeset_dv * ({slope:.5g} + nodeset_dv * {curve:.5g})}}")
+        grid_values = [[points[(name, vdd)][node] for vdd in SUPPLIES] for name in CORNERS]
+        lines.append(f".nodeset v({node})={{{surface(grid_values, supply_step, vddd_step)}}}")
     output = bench.with_suffix(".nodeset")
     output.write_text("\n".join(lines) + "\n")
     print(f"{output}: {len(nodes)} nodes")
