@@ -41,8 +41,32 @@ VTRIM2 s_trim2 0 0
 VTRIM1 s_trim1 0 0
 VTRIM0 s_trim0 0 0
 
-* backward euler, as in the supply-loss bench: the trip and the short switch together and gear2 stops there
-.option maxord=1
+* step limits where the run switches at times of its own
+* The kit's MOS models have no voltage limiting, and ngspice restarts a rejected step from the diverged Newton
+* iterate, so gear2 stops where one step crosses a shifter latch flip or the detector's inverters. These switch
+* at times set by the sample in the slow ramps, out of reach of pacing by time. Each source holds a capacitor at
+* the exponential of one watched node, so the truncation test on its charge bounds how far that node moves in a
+* step to a fraction of swing, and costs nothing while the node keeps still. A swing of 0.35 V still stopped.
+* The sources start from zero over the first 100 ns, so they take no part in the operating point.
+.param swing=0.15
+BLIMIT1 0 limit1 I = '1k * (exp(max(-12, min(12, (v(xdut.xlc.set) - half) / swing))) * min(1, time / 100n) - v(limit1))'
+CLIMIT1 limit1 0 1n
+BLIMIT2 0 limit2 I = '1k * (exp(max(-12, min(12, (v(xdut.xlc.setb) - half) / swing))) * min(1, time / 100n) - v(limit2))'
+CLIMIT2 limit2 0 1n
+BLIMIT3 0 limit3 I = '1k * (exp(max(-12, min(12, (v(xdut.xls.set) - half) / swing))) * min(1, time / 100n) - v(limit3))'
+CLIMIT3 limit3 0 1n
+BLIMIT4 0 limit4 I = '1k * (exp(max(-12, min(12, (v(xdut.xls.setb) - half) / swing))) * min(1, time / 100n) - v(limit4))'
+CLIMIT4 limit4 0 1n
+BLIMIT5 0 limit5 I = '1k * (exp(max(-12, min(12, (v(xdut.xguard.det) - half) / swing))) * min(1, time / 100n) - v(limit5))'
+CLIMIT5 limit5 0 1n
+BLIMIT6 0 limit6 I = '1k * (exp(max(-12, min(12, (v(xdut.xguard.praw) - half) / swing))) * min(1, time / 100n) - v(limit6))'
+CLIMIT6 limit6 0 1n
+BLIMIT7 0 limit7 I = '1k * (exp(max(-12, min(12, (v(xdut.xguard.absent) - half) / swing))) * min(1, time / 100n) - v(limit7))'
+CLIMIT7 limit7 0 1n
+
+* cathodic release
+XPACE pace t0=52u
+
 .save v(VDDD) v(VDDA) v(vtrip) v(xdut.xguard.present) v(xdut.xlc.set) v(xdut.xls.set) v(xdut.scb)
 .tran 20n 52.5u 0 500n
 
