@@ -216,3 +216,15 @@ Parse time of the operating-point benches
 -----------------------------------------
 
 The leakage and trim-step benches need one parse of the deck for every operating point, because ngspice starts each op from the nodesets alone and a trim code change must bring its latch states with it. Profiling a leakage run at tt (sample 1, 0 C, 3.0 V) and a trim-step run (sample 1) in scratch copies of their `signoff sim` folders gave 1.5 to 1.7 s a parse on a quiet machine (3.0 s under load) against 0.55 to 0.86 s an op of 13 to 18 Newton iterations. The expanded deck has 68,722 lines, because every instance of the kit's MOS subcircuit brings the kit's parameter file with it. Several ways to reuse a solution were tried: a second op in one session (3,100 to 6,500 iterations), a `dc` sweep continued with `alter` and `resume` across a trim code change (gmin or source stepping at each change), nodesets left off the trim-dependent nodes, and several circuits loaded at once (the second load drops the first one's paused sweep). None was faster than a fresh parse, so a leakage run takes 13 to 15 s and a trim-step run about 23 s, which is what keeps these benches above their share of the CPU budget.
+
+Detector bench under gear2
+--------------------------
+
+Under backward Euler the detector bench took 9982 Newton iterations a run (tt sample 1). Four fifths of its 1893 time points lay in six windows of 50 to 100 ns around its switching events, with steps down to 1 ps and 1392 rejected steps. Under gear2 the run stopped with "timestep too small" at a shifter flip, at 28.3 us with the bench's 500 ns maximum step and at 27.6 to 28.1 us with 100 and 200 ns (tt sample 1). This is the diverged-iterate stop described above, but the latches and the detector's inverters switch at times that the sample sets in the slow VDDD ramps, so pacing at fixed times cannot reach them.
+
+The bench now runs under gear2 with seven step limiters. Each is a 1 nF capacitor that a behavioural source holds at exp((v - VDDA/2)/0.15 V) of a watched node: SET and SETB of the CATH and SHORT shifters, and DET, PRAW and ABSENT of the detector. The truncation test on its charge bounds how far the watched node moves in one step, and a limiter adds no time points while its node is still. The sources start from zero over the first 100 ns, so they take no part in the operating point. With a width of 0.35 V, tt sample 1 still stopped at the CATH flip, and with limiters on SETB alone tt sample 12 stopped there, where SET moved 90 mV a step. A run now takes 4737 iterations and 1167 time points (tt sample 1), about 24 s against 52 s for the old bench on the same loaded machine (`signoff sim signoff/hamstim.toml detector --corner CORNER --samples 20`, each corner). The figures moved by less than 1 mV on every sample whose operating point converged with both benches. Over 20 samples the new bench gives at most 0.817, 0.876 and 0.745 V for VDDD present and at least 120, 76 and 153 mV of margin (tt, slow_cold, fast_hot).
+
+Transient fallback raises the falling trip
+------------------------------------------
+
+A mismatch sample of the detector bench whose operating point is reached only through ngspice's transient fallback reports a falling trip about 10 mV higher than the same sample solved properly, so its margin is optimistic by that amount. At slow_cold, sample 10 gave 0.8012 V through the fallback and 0.7908 V converged, and sample 5 gave 0.8020 V converged and 0.8115 V through the fallback. Which samples fall back changes with the deck. A plain op of slow_cold sample 10 fails Newton, dynamic gmin and true gmin stepping and completes only by source stepping. In the fallback solutions the code-0 trim mirror sits about 0.19 V from its nodeset values, the guard's NAND stack nodes sit at 1.7 V instead of a few millivolts, and the detector's reference stack sits up to 0.3 V from its nodeset values (pulse bench, slow_cold sample 10). Leaving the reference stack's nodes out of the nodeset let that sample's op converge through gmin stepping, but every other run then needed gmin stepping too, so the nodesets were kept and the affected runs are listed in signoff/pending.
