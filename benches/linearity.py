@@ -1,10 +1,10 @@
 """Amplitude DNL over the 64 codes in both polarities, whole circuit, ELEC held at RET.
 
 One transient walks the codes in Gray order, two microseconds a code, cathodic then anodic, with the bench sources
-driving AMP, CATH and ANOD into the level shifters. ngspice sometimes stops such a run with 'timestep too small'
-at a code edge; the bench then starts a new run at the first step that was not finished, from its own operating
-point at code 0 held for one step, until every step is measured or the attempts run out. Every run is a separate ngspice process on the same
-header and netlist, so every run sees the same mismatch sample.
+driving AMP, CATH and ANOD into the level shifters and a pace instance at every edge. Should ngspice still stop a
+run with 'timestep too small', the bench starts a new run at the first step that was not finished, from its own
+operating point at code 0 held for one step, until every step is measured or the attempts run out. Every run is a
+separate ngspice process on the same header and netlist, so every run sees the same mismatch sample.
 """
 
 import os
@@ -27,7 +27,7 @@ DECK = """* amplitude transfer from step {first}
 .include {netlist}
 .include {root}/benches/fixture.sp
 .include {header}
-
+{nodeset}
 VA VDDA 0 {{vdd}}
 VD VDDD 0 {{vddd}}
 VE ELEC 0 {{vdd/2}}
@@ -67,8 +67,11 @@ def run(folder, first, vddd, attempt, lead=0.0):
     name = f"steps_{attempt:02d}"
     deck = folder / f"{name}.sp"
     data = folder / f"{name}.txt"
+    # the generated starting values belong to code 0 in the cathodic phase, where every cathodic run begins
+    nodeset = "" if linearity.anodic(first) else f".include {ROOT}/benches/linearity_start.nodeset\n"
     deck.write_text(DECK.format(first=first, root=ROOT, netlist=os.environ["SIGNOFF_NETLIST"],
-                                header=os.environ["SIGNOFF_HEADER"], sources="\n".join(linearity.sources(first, vddd, lead)),
+                                header=os.environ["SIGNOFF_HEADER"], nodeset=nodeset,
+                                sources="\n".join(linearity.sources(first, vddd, lead)),
                                 stop=lead + (linearity.STEPS - first) * linearity.STEP, data=data.name))
     log = folder / f"{name}.log"
     with open(log, "w") as out:

@@ -31,7 +31,8 @@ def _pwl(points):
 
 
 def sources(first, vddd, lead=0.0):
-    """Bench sources for steps first to 127, as deck lines: AMP5..AMP0, CATH and ANOD with 10 ns edges.
+    """Bench sources for steps first to 127, as deck lines: AMP5..AMP0, CATH and ANOD with 10 ns edges, and a
+    pace instance (benches/fixture.sp) at every edge.
 
     With a lead, the run holds the amplitude code at 0 in the phase of step first for that long before step first
     begins, so that it starts from the operating point at code 0.
@@ -56,7 +57,19 @@ def sources(first, vddd, lead=0.0):
         t64 = lead + (64 - first) * STEP
         lines.append(f"VCATH s_cath 0 {_pwl([(0.0, vddd), (t64 - CATH_OFF, vddd), (t64 - CATH_OFF + EDGE, 0.0)])}")
         lines.append(f"VANOD s_anod 0 {_pwl([(0.0, 0.0), (t64 - DEAD, 0.0), (t64 - DEAD + EDGE, vddd)])}")
+    for number, t in enumerate(edges(first, lead), 1):
+        lines.append(f"XPACE{number} pace t0={t:.6g}")
     return lines
+
+
+def edges(first, lead=0.0):
+    """Start times of every control edge of a run from step `first`, the lead's edge included."""
+    times = [lead] if lead else []
+    times += [lead + (step - first) * STEP for step in range(first + 1, STEPS) if code(step) != code(step - 1)]
+    if not anodic(first):
+        t64 = lead + (64 - first) * STEP
+        times += [t64 - CATH_OFF, t64 - DEAD]
+    return sorted(times)
 
 
 def window_mean(times, values, start, stop):

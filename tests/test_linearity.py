@@ -135,3 +135,22 @@ def test_measured_steps_after_a_lead_skip_it():
     found = linearity.measured_steps(10, times, values, lead=linearity.STEP)
     assert found[10] == pytest.approx(2.0)
     assert found[10] != pytest.approx(linearity.measured_steps(10, times, values)[10])
+
+
+def test_every_edge_of_a_walk_is_paced():
+    lines = linearity.sources(0, 1.2)
+    paces = [float(line.split("t0=")[1]) for line in lines if line.startswith("XPACE")]
+    # 127 code edges less the one at step 64, where only the phase changes, and the two phase edges
+    assert len(paces) == 128
+    assert paces == sorted(paces)
+    assert linearity.STEP in paces
+    t64 = 64 * linearity.STEP
+    assert t64 not in paces
+    assert t64 - linearity.CATH_OFF in paces and t64 - linearity.DEAD in paces
+
+
+def test_a_restart_paces_its_lead_edge_and_no_phase_edge():
+    paces = linearity.edges(70, lead=linearity.STEP)
+    assert paces[0] == linearity.STEP
+    assert len(paces) == 128 - 70
+    assert len(linearity.edges(70)) == 128 - 71
