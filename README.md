@@ -47,7 +47,7 @@ The sampled rows charge_balance, full_scale_mismatch and dnl are not met, becaus
 | `make sim BENCH=pulse CORNER=tt` | one bench at one corner, nominal; the leakage bench has mismatch rows only, so it needs `SAMPLES=2` or more |
 | `make block BLOCK=cdac CORNER=tt` | one block's own bench, in build/block/ |
 | `make layout` | draws the core (build/layout/core.gds, doc/core_layout.png), extracts it and merges its fingers (build/extracted/core_merged.spice) |
-| `make typical-op` | writes benches/typical_op.csv again, the starting points of the leakage and trim-step benches; run it after any change of the cells or the layout, with `python3 tools/nodeset.py benches/BENCH.sp` for the detector, pulse and compliance benches |
+| `make typical-op` | writes benches/typical_op.csv again, the starting points of the leakage and trim-step benches; run it after any change of the cells or the layout, with `python3 tools/nodeset.py benches/BENCH.sp` for the detector, pulse and compliance benches and for the start of the DNL walk (benches/linearity_start.sp) |
 | `make mirrors`, `make vdda-sweep`, `make biasgen-margins`, `make crossings`, `make low-codes` | the recorded sweeps too long for CI, written to doc/records/ |
 | `make bench-cpu` | the runs of a whole sign-off, bench by bench; `python3 tools/benchcpu.py build/signoff/hamstim` gives the CPU a run of a sign-off's folders |
 
