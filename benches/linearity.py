@@ -45,6 +45,14 @@ VSHORT s_short 0 0
 * a third, and moved the DNL of two tt samples by 0.004 LSB
 .option trtol=40 chgtol=1e-13
 
+* the fixture's pace for 16 ns in place of 32: at every breakpoint ngspice cuts the step to a tenth of the one
+* before, so the 32 ns pace took about 80 of the 104 time points of a code step
+.subckt walkpace t0=0
+V1 p 0 pwl(0 0 {{t0}} 0 {{t0+2n}} 1m {{t0+4n}} 0 {{t0+6n}} 1m {{t0+8n}} 0 {{t0+10n}} 1m {{t0+12n}} 0 {{t0+14n}} 1m
++ {{t0+16n}} 0)
+R1 p 0 1g
+.ends walkpace
+
 .control
 save i(ve)
 tran 200n {stop:.6g}

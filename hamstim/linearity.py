@@ -31,8 +31,8 @@ def _pwl(points):
 
 
 def sources(first, vddd, lead=0.0):
-    """Bench sources for steps first to 127, as deck lines: AMP5..AMP0, CATH and ANOD with 10 ns edges, and a
-    pace instance (benches/fixture.sp) at every edge.
+    """Bench sources for steps first to 127, as deck lines: AMP5..AMP0, CATH and ANOD with 10 ns edges, and an
+    instance of the bench's time-step pacing subcircuit (walkpace) at every edge.
 
     With a lead, the run holds the amplitude code at 0 in the phase of step first for that long before step first
     begins, so that it starts from the operating point at code 0.
@@ -58,7 +58,7 @@ def sources(first, vddd, lead=0.0):
         lines.append(f"VCATH s_cath 0 {_pwl([(0.0, vddd), (t64 - CATH_OFF, vddd), (t64 - CATH_OFF + EDGE, 0.0)])}")
         lines.append(f"VANOD s_anod 0 {_pwl([(0.0, 0.0), (t64 - DEAD, 0.0), (t64 - DEAD + EDGE, vddd)])}")
     for number, t in enumerate(edges(first, lead), 1):
-        lines.append(f"XPACE{number} pace t0={t:.6g}")
+        lines.append(f"XPACE{number} walkpace t0={t:.6g}")
     return lines
 
 
