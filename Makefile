@@ -35,7 +35,7 @@ pulse:
 	python3 tools/pulse.py
 
 # the benches' starting points, written again after any change to the cells or the layout
-NODESET_BENCHES = pulse compliance misuse vdddloss detector
+NODESET_BENCHES = pulse compliance misuse vdddloss detector linearity_start
 
 typical-op: layout
 	python3 tools/typical_op.py
