@@ -228,3 +228,8 @@ Transient fallback raises the falling trip
 ------------------------------------------
 
 A mismatch sample of the detector bench whose operating point is reached only through ngspice's transient fallback reports a falling trip about 10 mV higher than the same sample solved properly, so its margin is optimistic by that amount. At slow_cold, sample 10 gave 0.8012 V through the fallback and 0.7908 V converged, and sample 5 gave 0.8020 V converged and 0.8115 V through the fallback. Which samples fall back changes with the deck. A plain op of slow_cold sample 10 fails Newton, dynamic gmin and true gmin stepping and completes only by source stepping. In the fallback solutions the code-0 trim mirror sits about 0.19 V from its nodeset values, the guard's NAND stack nodes sit at 1.7 V instead of a few millivolts, and the detector's reference stack sits up to 0.3 V from its nodeset values (pulse bench, slow_cold sample 10). Leaving the reference stack's nodes out of the nodeset let that sample's op converge through gmin stepping, but every other run then needed gmin stepping too, so the nodesets were kept and the affected runs are listed in signoff/pending.
+
+DNL walk paced at every edge
+----------------------------
+
+The DNL walk was stopped with "timestep too small" at code edges (tt sample 2 at steps 40, 64, 72 and 102, where it gave up), and each restart biased its first step, because that step started from code 0 and had not settled by its window: 0.090 LSB at tt sample 2, step 40, and 0.054 and 0.035 LSB at slow_cold sample 1, so that sample gave 0.127 LSB against 0.096 LSB from one unbroken walk. The first operating point at code 0 was also reached only through the transient fallback (tt sample 1) or not at all (fast_hot samples 1 and 2). The walk now places a pace at every control edge, with breakpoints every 2 ns for 16 ns instead of the fixture's 32 ns, because every breakpoint cuts the next step to a tenth of the one before and the 32 ns pace took about 80 of the 104 time points of a code step. Every cathodic run starts from benches/linearity_start.nodeset, written by tools/nodeset.py from benches/linearity_start.sp. Ten walks at tt, slow_cold and fast_hot (samples 1 and 2 of seeds 1 and 3, `signoff sim signoff/hamstim.toml linearity --corner CORNER --samples 2 [--seed 3]` on commit 5b6a17e with the walk's change) ran without a stop or restart, at 166 to 194 s of CPU a run, with DNL within 0.0006 LSB of the 32 ns pace. The 2 us step stays, because at step 32 (code 16 to 48) the current is still 0.013 LSB from its settled value 1.2 us after the edge (tt sample 2).
