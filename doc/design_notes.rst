@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the circuit was built and simulated, with its cause and the fix. Figures name the run that made them. In the entries on the first cut, "the CI sign-off run" is `signoff run signoff/hamstim.toml` as `bash .ci/run` ran it on a clean clone of commit 2a54d9d on 2026-12-25; in the later entries and the CPU table it is the run of commit c57e8d5 on the same day. Block bench figures come from `tools/runblock.sh BLOCK CORNER [SEED]` (what `make block` calls); `signoff sim` figures from runs in the work area, whose cells were those of the entry's own fix.
+Each entry is a failure met while the circuit was built and simulated, with its cause and the fix. Figures name the run that made them. In the entries on the first cut, "the CI sign-off run" is `signoff run signoff/hamstim.toml` as `bash .ci/run` ran it on a clean clone of commit 2a54d9d on 2026-12-25; in the later entries it is the run of commit c57e8d5 on the same day, unless an entry names the run of commit 13926e4, which the CPU table uses. Block bench figures come from `tools/runblock.sh BLOCK CORNER [SEED]` (what `make block` calls); `signoff sim` figures from runs in the work area, whose cells were those of the entry's own fix.
 
 Cascode bias too low for the output mirrors
 -------------------------------------------
@@ -143,7 +143,7 @@ The first placement of the 62 trim units went out from the centre by radius and 
 Sign-off CPU time
 -----------------
 
-The whole sign-off must take at most 200 core-minutes. The table gives each bench's runs in a whole `signoff run` (tools/benchcpu.py --runs) and its CPU a run. Pulse, leakage and linearity figures are medians over the CI sign-off run's folders of commit c57e8d5 as far as that run had got when this was written (tools/benchcpu.py on its build/signoff/hamstim), on 8 cores with other work beside it, so they read high; the others are from work-area runs named in the entries above.
+The whole sign-off must take at most 200 core-minutes. The table gives each bench's runs in a whole `signoff run` (tools/benchcpu.py --runs) and its CPU a run, the median over the CI sign-off run's folders of commit 13926e4 (tools/benchcpu.py on its build/signoff/hamstim), where signoff/hamstim.toml took 57 minutes on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -154,38 +154,46 @@ The whole sign-off must take at most 200 core-minutes. The table gives each benc
      - core-minutes
    * - pulse
      - 72
-     - 84 s (63 runs)
-     - 101
+     - 38 s
+     - 50
    * - leakage
      - 240
-     - 21 s (240 runs)
-     - 85
+     - 14 s
+     - 58
    * - linearity
      - 60
-     - 400 s (20 runs, some with 12 restarts)
-     - 400
+     - 211 s
+     - 214
    * - compliance
      - 63 and 3 fault reruns
-     - 80 s (3 nominal runs)
-     - 88
+     - 43 s
+     - 52
    * - trimstep
      - 60
      - 25 s
-     - 25
+     - 27
    * - detector
      - 61
-     - 47 s
-     - 48
-   * - misuse, vdddloss, shortres, quiescent
-     - 10
-     - 24 to 155 s
-     - 10
+     - 30 s
+     - 32
+   * - vdddloss
+     - 3
+     - 174 s
+     - 9
+   * - misuse
+     - 3
+     - 118 s
+     - 6
+   * - shortres, quiescent
+     - 4
+     - 28 to 42 s
+     - 2
    * - total
      -
      -
-     - about 760
+     - 449
 
-The DNL walk is the largest share: its runs stop and restart, and a restart that stops again used up all twelve attempts. The walk now gives up after four runs, or at once when a restart stops before its first step, which bounds a failing run at about four run lengths; the DNL row is open all the same. The plan's 200 core-minutes are not reached, and the item stays in signoff/pending.
+The first cut's sign-off took about 760 core-minutes, most of it in DNL walks that stopped and restarted. Step pacing ended the stops, and the walk is now the largest share at 211 s a run, because each of its 128 paced edges takes about 60 time points. The leakage and trim-step benches are bounded by one parse an operating point. The plan's 200 core-minutes are not reached, and the item stays in signoff/pending.
 
 Operating points with the amplitude loaded
 ------------------------------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started, a second reading added two cases (R1 and R2), and a review of the first whole circuit added F14 to F20. Each finding is listed with its failing case, its severity, the fix, the test or run that covers it and its status. Results name the run that made them. "CI sign-off run" means `signoff run signoff/hamstim.toml` as `bash .ci/run` ran it on a clean clone of commit c57e8d5 on 2026-12-25 (core configuration 54 s; the hamstim configuration had not finished when this table was written, and its rows named below are those it had measured), with the core simulated from its drawn layout (Magic's capacitance extraction, fingers merged by layout/pexmerge.py) and every other block as schematic. Block bench figures name their command (`tools/runblock.sh BLOCK CORNER [SEED]`, which `make block` calls) and are schematic. Recorded sweeps are in doc/records/, each with the command that wrote it.
+The plan was reviewed before design work started, a second reading added two cases (R1 and R2), and a review of the first whole circuit added F14 to F20. Each finding is listed with its failing case, its severity, the fix, the test or run that covers it and its status. Results name the run that made them. "CI sign-off run" means `signoff run signoff/hamstim.toml` as `bash .ci/run` ran it on a clean clone of the named commit on 2026-12-25, with the core simulated from its drawn layout (Magic's capacitance extraction, fingers merged by layout/pexmerge.py) and every other block as schematic. Block bench figures name their command (`tools/runblock.sh BLOCK CORNER [SEED]`, which `make block` calls) and are schematic. Recorded sweeps are in doc/records/, each with the command that wrote it.
 
 .. list-table::
    :header-rows: 1
@@ -18,25 +18,25 @@ The plan was reviewed before design work started, a second reading added two cas
      - major
      - Every sampled row in the locked limits names tt, slow_cold and fast_hot.
      - Sign-off run: points at all three corners for each sampled row.
-     - Fixed in the limits. The CI sign-off run has points at the three corners for every sampled row.
+     - Fixed in the limits. The CI sign-off run of c57e8d5 has points at the three corners for every sampled row.
    * - F2
      - Output mirrors at 6.5 /V with a 3 nm length draw per instance give 0.6 to 0.8 % sigma; the worst of 20 samples misses the 2 % net charge.
      - major
      - NMOS input 280 um2 or more, PMOS 165 um2 or more, at least four instances a side, L at least 1.5 um, output in 32 or more instances; 1:1 mirror sized like the PMOS input.
      - Mirror bench at 250 uA with 300 samples (make target, recorded); charge_balance row.
-     - Sizes in place; the polarity mirror is now 12 x 80/1 um a side. `make mirrors` (doc/records/mirrors.txt, 300 samples at tt): cathodic against anodic gain 0.49 % sigma, worst -1.19 and +1.40 %. In the CI sign-off run charge_balance has 49 of 60 samples measured, at most 1.10 % (tt), and 11 stopped in ngspice, so the row is open and listed.
+     - Sizes in place; the polarity mirror is now 12 x 80/1 um a side. `make mirrors` (doc/records/mirrors.txt, 300 samples at tt): cathodic against anodic gain 0.49 % sigma, worst -1.19 and +1.40 %. In the CI sign-off run of c57e8d5 charge_balance has 49 of 60 samples measured, at most 1.10 % (tt), and 11 stopped in ngspice, so the row is open and listed.
    * - F3
      - At slow_cold the cathodic phase ends at ELEC 0.58 V, below the full-scale test point, and a 1 % compliance loss there is a 1 % charge imbalance.
      - major
      - Output stacks hold 0.55 V with at most 0.2 % loss.
      - Pulse bench prints each phase's charge; compliance bench prints the loss at RET - 0.95 V.
-     - Compliance bench at 3.0 V in the CI sign-off run: loss at RET - 0.95 V 0.13 % (tt), 0.11 % (slow_cold) and 0.18 % (fast_hot).
+     - Compliance bench at 3.0 V in the CI sign-off run of c57e8d5: loss at RET - 0.95 V 0.13 % (tt), 0.11 % (slow_cold) and 0.18 % (fast_hot).
    * - F4
      - The zero-current budget had no supply term; uncascoded trim paths and bias feed move the offset by 60 to 75 nA over 3.0 to 3.6 V.
      - major
      - Trim paths and bias feed cascoded, X follows VDDA, trim unit copied from the bias branch; supply share 10 nA.
      - zero_current_trimmed at 3.0 and 3.6 V; a zero-amplitude VDDA sweep at typical (make target, recorded).
-     - `make vdda-sweep` (doc/records/vdda-sweep.txt): the zero-amplitude current moves by at most 2.35 nA from 3.0 to 3.6 V at tt, nominal and seeds 1 to 5. zero_current_trimmed is met in the CI sign-off run: all 240 runs measured, at most 49.3 nA (tt), 45.7 nA (slow_cold) and 45.4 nA (fast_hot) over both supplies and temperatures, no operating point through the transient fallback.
+     - `make vdda-sweep` (doc/records/vdda-sweep.txt): the zero-amplitude current moves by at most 2.35 nA from 3.0 to 3.6 V at tt, nominal and seeds 1 to 5. zero_current_trimmed is met in the CI sign-off run of c57e8d5: all 240 runs measured, at most 49.3 nA (tt), 45.7 nA (slow_cold) and 45.4 nA (fast_hot) over both supplies and temperatures, no operating point through the transient fallback.
    * - F5
      - Offset-binary trim puts zero on the 31 to 32 transition, where all six bits change; 80 nA steps need 300 um2 units, and reversal misleads the interpolation.
      - major
@@ -48,19 +48,19 @@ The plan was reviewed before design work started, a second reading added two cas
      - major
      - 5 us dead time before SHORT; charge integrated from 0 to the SHORT edge; effective phase widths differ by at most 50 ns.
      - Pulse bench prints both charges and effective widths.
-     - Pulse bench at tt in the CI sign-off run: effective widths 49.97 and 50.00 us, net charge 0.075 %.
+     - Pulse bench at tt in the CI sign-off run of c57e8d5: effective widths 49.97 and 50.00 us, net charge 0.075 %.
    * - F7
      - An IREF bench source without parallel resistance loses 1.5 to 21 % of full scale through the source alone.
      - major
      - IREF is 250/63 uA with 1 Gohm and 1 pF in parallel.
      - Compliance and quiescent benches print the IREF pin current.
-     - Compliance bench in the CI sign-off run: 3.970 uA at the pin at every corner.
+     - Compliance bench in the CI sign-off run of c57e8d5: 3.970 uA at the pin at every corner.
    * - F8
      - One non-inverting output per level shifter cannot turn the PMOS switches off, so S_C and the eshort PMOS conduct in the wrong phases.
      - critical
      - lvlshift has true and complementary outputs; PMOS switches take the complement.
      - biphasic_typical: 2 mA in both phases; switch gates printed in each phase.
-     - Pulse bench in the CI sign-off run: 2.010 and 2.010 mA (tt), 2.002 and 2.004 mA (slow_cold), 2.018 and 2.017 mA (fast_hot), cathodic and anodic; S_A and S_C gates at their rails in each phase, eshort on only after SHORT.
+     - Pulse bench in the CI sign-off run of c57e8d5: 2.010 and 2.010 mA (tt), 2.002 and 2.004 mA (slow_cold), 2.018 and 2.017 mA (fast_hot), cathodic and anodic; S_A and S_C gates at their rails in each phase, eshort on only after SHORT.
    * - F9
      - CATH and ANOD together close both steering switches and the amplifier sinks 0.8 to 2 mA at code 0.
      - critical
@@ -78,7 +78,7 @@ The plan was reviewed before design work started, a second reading added two cas
      - major
      - Off-state leakage into X at most 1.2 nA at 70 C.
      - zero_current_trimmed at fast_hot, 70 C, 3.6 V.
-     - Polarity block bench at fast_hot: 0.85 nA from the polarity mirror's output into X and no measurable current through S_A (`tools/runblock.sh polarity fast_hot`); at the crossing ff, 70 C, 3.0 V 0.83 nA (doc/records/crossings.txt). The row's fast_hot points give at most 45.4 nA after trim in the CI sign-off run.
+     - Polarity block bench at fast_hot: 0.85 nA from the polarity mirror's output into X and no measurable current through S_A (`tools/runblock.sh polarity fast_hot`); at the crossing ff, 70 C, 3.0 V 0.83 nA (doc/records/crossings.txt). The row's fast_hot points give at most 45.4 nA after trim in the CI sign-off run of c57e8d5.
    * - F12
      - A single bias stack of level diode, NMOS replica, PMOS replica and current source does not fit in 3.0 V at slow_cold.
      - major
@@ -96,52 +96,52 @@ The plan was reviewed before design work started, a second reading added two cas
      - major
      - ITB is half a branch (250 nA); step 64.5 nA at the electrode.
      - Own rows trim_step (at most 80 nA within 8 codes of zero) and trim_monotonic, 20 samples at each corner.
-     - Fixed: ITB is 258 nA (biasgen block bench at tt). trim_step and trim_monotonic in work-area runs (`signoff sim signoff/hamstim.toml trimstep --corner CORNER --samples N`, the cells of commit c57e8d5): 69.3 to 70.0 nA at tt (2 samples), 69.0 to 70.6 nA at slow_cold and 69.5 to 70.3 nA at fast_hot (4 samples each), monotonic in every one; the CI run's 60 had not finished when written.
+     - Fixed: ITB is 258 nA (biasgen block bench at tt). trim_step met in the CI sign-off run of 13926e4: at most 76.5 nA (tt), 77.0 nA (slow_cold) and 75.8 nA (fast_hot) over 20 samples each, and trim_monotonic is 1 in every sample.
    * - F15
      - With no phase D is left to the DAC, so every phase start recharges the DAC: 2.61 and 2.83 mA peaks, settling to 0.5 % after 0.86 and 0.70 us; with VDDD absent the shifters hold a random code.
      - major
      - Dump switch S_D to a diode load, make-before-break; AMP loaded 2 us ahead of the pulse; AMP bits forced off while VDDD is absent.
      - Own row phase_start_overshoot (pulse bench); vdddloss rows; idle current with AMP held at 63, reported.
-     - Fixed: dump switch and load in the polarity block, make-before-break drive and AMP gating in the guard. phase_start_overshoot met in the CI sign-off run: 0.47 % (tt), 0.25 % (slow_cold), 1.10 % (fast_hot), against 30 % and 41 % in the first cut; within 0.5 % of the settled current 1 us after each phase edge (0.13 and 0.23 % at tt). With AMP at 63 and no phase the supply current is 263 uA at tt (quiescent bench, loaded_ua, work-area run), so the amplitude must be loaded only around a pulse.
+     - Fixed: dump switch and load in the polarity block, make-before-break drive and AMP gating in the guard. phase_start_overshoot met in the CI sign-off run of 13926e4: 0.58 % (tt), 0.40 % (slow_cold), 0.89 % (fast_hot), against 30 % and 41 % in the first cut. The row is nominal: over mismatch samples the overshoot reaches 0.61 %, 0.50 % and 7.4 % (fast_hot), and at code 16 it is 9 to 12 % (nominal). vdddloss rows met at every corner (at most 0.022 and 0.006 nC). With AMP at 63 and no phase the supply current is 263 uA at tt (quiescent bench, loaded_ua), so the amplitude must be loaded only around a pulse.
    * - F16
      - The polarity mirror's output cascode has 9 to 44 mV at full scale (tt), and at ff, 3.0 V, 70 C the cathodic copy loses 1 to 3 %.
      - major
      - Common-gate PMOS and its replica widened; VCASM from X's level; short, wide mirror.
      - Polarity block bench printing both devices' saturation margins at every corner and at ff, 3.0 V, 70 C; full_scale and charge_balance.
-     - Fixed: common-gate PMOS and replica 224/0.5 um (four times the first cut), mirror 80/1 um, cascodes 480/0.5 um on VCASM. Both devices at least 69 mV above PSP's saturation voltage at tt, slow_cold, fast_hot, ff 3.0 V and ss 3.6 V (`tools/runblock.sh polarity CORNER`); at the other two crossings the bench found no operating point (listed). full_scale met in the CI sign-off run: 0.42 % (tt), 0.16 % (slow_cold), 0.71 % (fast_hot).
+     - Fixed: common-gate PMOS and replica 224/0.5 um (four times the first cut), mirror 80/1 um, cascodes 480/0.5 um on VCASM. Both devices at least 68 mV above PSP's saturation voltage at tt, slow_cold, fast_hot and the four crossings (`tools/runblock.sh polarity CORNER`, doc/records/crossings.txt, the bench now one transient from the idle point). full_scale met in the CI sign-off run of 13926e4: 0.41 % (tt), 0.15 % (slow_cold), 0.69 % (fast_hot), and over 20 samples at most 1.98, 1.73 and 2.16 %.
    * - F17
      - The shifters stop changing state below about 1.0 V of VDDD while the detector reports VDDD present down to 0.73 to 0.79 V.
      - major
      - Weaker latch PMOS; detector built from copies of a shifter pull-down and latch, present from 1.0 V, absent wherever a shifter could fail.
      - Own rows vddd_present_level, vddd_detector_margin (20 samples at each corner), vddd_sag_cathodic_release (slow_cold, 3.0 and 3.6 V).
-     - Fixed: shifters change state down to 0.70 V of VDDD at ss, 0 C (0.50 V at ff, 70 C); the detector reports VDDD present at 0.92 V at worst (ss, 0 C, 3.6 V) and its falling trip lies 77 to 181 mV above the highest shifter flip over 20 samples at each corner and at ss 3.6 V; S_C opened in every sample of the release case (`signoff sim signoff/hamstim.toml detector --corner CORNER --samples 20`, before the guard's AMP gating was merged). With the gating merged, tt: present at 0.80 V, margin 121 mV (2 samples). Sample 19 at tt and slow_cold reaches its operating point only through the transient fallback (listed).
+     - Fixed: shifters change state down to 0.70 V of VDDD at ss, 0 C (0.50 V at ff, 70 C). In the CI sign-off run of 13926e4 the detector reports VDDD present at 0.82 V (tt), 0.88 V (slow_cold) and 0.74 V (fast_hot) at worst over 20 samples, 0.90 V at ss, 3.6 V, and its falling trip lies at least 113, 76 and 153 mV above the highest shifter flip. S_C opened in every sample of the release case. Slow_cold sample 5 reached its operating point only through the transient fallback, which may raise its falling trip by about 10 mV (listed).
    * - F18
      - Pulses stop deterministically 3 ns into a control edge, option changes move the stops, and operating points fail or come only through the transient fallback.
      - major
      - Settings over every sample at every corner; operating points from nodesets of every node.
      - Every sampled run of every row gives its value; no run's log holds 'Transient op'.
-     - Open. zero_current_trimmed gives all 240 values with no operating point through the fallback, and no nominal run of the CI sign-off run stopped. In the same run 11 of 60 mismatch pulses stopped 3 ns into a control edge, where the solution turns to NaN (design notes), and some first operating points of the DNL walk and of the sampled compliance runs come only through the fallback, so charge_balance, dnl and full_scale_mismatch are listed. The device behind the NaN is not found.
+     - Cause found and fixed (design notes): the kit's MOS models have no voltage limiting, and ngspice restarts a rejected step from the diverged Newton iterate, which turns to NaN. Step pacing at every control edge, and step limiters in the detector bench, keep the steps short where gates switch. In the CI sign-off run of 13926e4 no run stopped, and charge_balance (at most 1.36 %) and full_scale_mismatch are met over all 60 samples. Open: slow_cold samples 10 and 14 of the pulse and compliance benches and sample 5 of the detector bench reach their operating point only through the transient fallback, and the DNL walk of slow_cold sample 14 refuses it, so dnl (59 of 60 walks, at most 0.211 LSB) and these runs are listed.
    * - F19
      - The first cut's sign-off took 340 to 440 core-minutes, so CI on 2 cores would pass its two hours.
      - major
      - 200 core-minutes for the whole sign-off, a CPU time a run for every bench, a CPU table in the design notes.
      - CI prints the sign-off wall time; the design notes' CPU table.
-     - Open and listed: the CI sign-off run was still running 45 minutes after it started, with the DNL walk at 400 s a run (median, loaded machine) and stops that repeat after a restart; the design notes give the CPU table.
+     - Open and listed: 449 core-minutes in the CI sign-off run of 13926e4 (57 minutes on 8 cores), against about 760 before. The DNL walk takes 214 of them. The design notes give the CPU table and what bounds each bench.
    * - F20
      - At codes 4 and 16 the mirrors work near weak inversion: net charge sigma about 1.1 % at code 4, so the worst of 20 samples passes 2 %.
      - minor
      - Reported, not bound, until the gain-asymmetry trim of later work.
      - Own stretch row low_code_charge (nominal, every corner); `make low-codes`, 20 samples at tt.
-     - `make low-codes` (doc/records/low-codes.txt, tt, 20 samples, extracted core): net charge sigma 0.77 % at code 4 (worst 2.71 %, 18 of 20 measured) and 0.43 % at code 16 (worst 1.39 %, 16 of 20); nominal at tt 0.48 % and 0.14 % (work-area pulse run). Reported, gates nothing.
+     - `make low-codes` (doc/records/low-codes.txt, tt, 20 samples, extracted core, before the pacing): net charge sigma 0.77 % at code 4 (worst 2.71 %, 18 of 20 measured) and 0.43 % at code 16 (worst 1.39 %, 16 of 20). Nominal in the CI sign-off run of 13926e4: at most 1.31 % (fast_hot, code 4). Reported, gates nothing.
    * - R1
      - IREF is one LSB, so a single-unit DAC reference gives full scale a 1.5 % sigma that does not average out, and no full-scale row samples mismatch.
      - major
      - Reference as a 3 x 3 series-parallel array of unit devices; a full-scale row with mismatch samples at every corner.
      - Own row full_scale_mismatch: compliance bench, 20 samples at each corner, 3.0 V.
-     - Fix in place (DAC full-scale sigma 0.45 % over seeds 1 to 20, `tools/runblock.sh cdac tt SEED`; DAC full scale at the crossings within 0.54 %, doc/records/crossings.txt). full_scale_mismatch is open: sampled compliance runs reach their operating point only through the transient fallback (8 of 20 at tt in a work-area run), listed.
+     - Fix in place (DAC full-scale sigma 0.45 % over seeds 1 to 20, `tools/runblock.sh cdac tt SEED`; DAC full scale at the crossings within 0.54 %, doc/records/crossings.txt). full_scale_mismatch met in the CI sign-off run of 13926e4: at most 1.98 % (tt), 1.73 % (slow_cold), 2.16 % (fast_hot). Slow_cold samples 10 and 14 reached their operating point only through the transient fallback (listed).
    * - R2
      - No figure checks that SHORT shorts the electrode; a missing SHORT term or a switch of several kilohms passes every locked row.
      - major
      - A row at every corner with SHORT asserted and VDDD present, ELEC forced 50 mV above and below RET, worst on-resistance at most 200 ohm.
      - Own row short_resistance: shortres bench, every corner.
-     - Met in the previous CI run (95 ohm worst); at the crossings the eshort block bench gives at most 110 ohm (ss, 0 C, 3.0 V with best-case passives; doc/records/crossings.txt). The CI run's figure had not finished when written.
+     - Met in the CI sign-off run of 13926e4: 68 ohm (tt), 95 ohm (slow_cold), 57 ohm (fast_hot). At the crossings the eshort block bench gives at most 110 ohm (doc/records/crossings.txt).

@@ -18,25 +18,34 @@ hamstim is a biphasic constant-current stimulator macro for the IHP SG13G2 proce
 
 ## Results
 
-The core (push-pull amplifier, trim array and output mirrors) is drawn by layout/core.py: 272 x 324 um, zero errors in the kit's KLayout DRC deck, LVS matched, and the project's own rule script gives 13.5 um at most from N+ to a substrate tie (LU.b, 20 um) and 0.16 um to spare beside wide metal (signoff/core.toml, SIGNOFF PASS). Every whole-circuit figure below simulates the core from its extraction (capacitance, fingers merged back into the schematic's devices) and every other block as schematic. The figures are from the CI sign-off run of commit c57e8d5: `bash .ci/run` on a clean clone with an empty HOME on 2026-12-25. Later commits change the documents, the pending list, the planted circuit fault, the DNL walk's limit on restarts and the misuse bench's start, none of which moves these figures. Nominal figures are the runs without mismatch; sampled figures are the worst of 20 mismatch samples at each corner, and for the zero-amplitude currents also of 0 and 70 C and 3.0 and 3.6 V.
+The core (push-pull amplifier, trim array and output mirrors) is drawn by layout/core.py: 272 x 324 um, zero errors in the kit's KLayout DRC deck, LVS matched, and the project's own rule script gives 13.5 um at most from N+ to a substrate tie (LU.b, 20 um) and 0.16 um to spare beside wide metal (signoff/core.toml, SIGNOFF PASS). Every whole-circuit figure below simulates the core from its extraction (capacitance, fingers merged back into the schematic's devices) and every other block as schematic. The figures are from the CI sign-off run of commit 13926e4: `bash .ci/run` on a clean clone with an empty HOME on 2026-12-25, 57 minutes for signoff/hamstim.toml on 8 cores. The next commit changed only the pending list and the documents. Nominal figures are the runs without mismatch. Sampled figures are the worst of 20 mismatch samples at each corner, and for the zero-amplitude currents also of 0 and 70 C and 3.0 and 3.6 V.
 
 ![core layout](doc/core_layout.png)
 
 | figure | limit | tt | slow_cold | fast_hot | bench, view |
 |---|---|---|---|---|---|
-| phase current error, full-scale biphasic pulse, nominal | 5 % | 0.51 % | 0.21 % | 0.90 % | pulse, extracted core |
-| net charge before shorting, nominal | 2 % | 0.075 % | 0.12 % | 0.071 % | pulse, extracted core |
-| net charge, worst measured mismatch sample | 2 % | 1.10 % (15 of 20 measured) | 1.03 % (20 of 20) | 1.08 % (14 of 20) | pulse, extracted core |
-| rise time, 10 to 90 % | 2 us | 0.080 us | 0.063 us | 0.100 us | pulse, extracted core |
-| phase-start overshoot | 5 % (own row) | 0.47 % | 0.25 % | 1.10 % | pulse, extracted core |
-| full-scale error at 3.0 V, ELEC at RET -0.9 and +0.9 V | 5 % | 0.42 % | 0.16 % | 0.71 % | compliance, extracted core |
-| zero-amplitude current before trim | reported | 197 nA | 183 nA | 213 nA | leakage, extracted core |
-| zero-amplitude current after trim | 100 nA | 49.3 nA | 45.7 nA | 45.4 nA | leakage, extracted core |
-| amplitude DNL, worst measured mismatch sample | 0.5 LSB | 0.35 LSB (9 of 20) | | | linearity, extracted core |
+| phase current error, full-scale biphasic pulse, nominal | 5 % | 0.52 % | 0.21 % | 0.90 % | pulse, extracted core |
+| net charge before shorting, nominal | 2 % | 0.080 % | 0.13 % | 0.072 % | pulse, extracted core |
+| net charge, worst mismatch sample | 2 % | 1.36 % | 1.30 % | 1.32 % | pulse, extracted core |
+| rise time, 10 to 90 % | 2 us | 0.081 us | 0.064 us | 0.100 us | pulse, extracted core |
+| phase-start overshoot, nominal | 5 % (own row) | 0.58 % | 0.40 % | 0.89 % | pulse, extracted core |
+| full-scale error at 3.0 V, ELEC at RET -0.9 and +0.9 V, nominal | 5 % | 0.41 % | 0.15 % | 0.69 % | compliance, extracted core |
+| the same, worst mismatch sample | 5 % (own row) | 1.98 % | 1.73 % | 2.16 % | compliance, extracted core |
+| zero-amplitude current before trim | reported | 165 nA | 153 nA | 179 nA | leakage, extracted core |
+| zero-amplitude current after trim | 100 nA | 44.1 nA | 40.5 nA | 50.2 nA | leakage, extracted core |
+| trim step within 8 codes of zero | 80 nA (own row) | 76.5 nA | 77.0 nA | 75.8 nA | trimstep, extracted core |
+| amplitude DNL, worst mismatch sample | 0.5 LSB | 0.208 LSB | 0.205 LSB (19 of 20) | 0.211 LSB | linearity, extracted core |
+| VDDD reported present, worst sample | 1.0 V (own row) | 0.82 V | 0.88 V | 0.74 V | detector, extracted core |
+| detector margin above the shifters, worst sample | 50 mV (own row) | 113 mV | 76 mV | 153 mV | detector, extracted core |
+| supply current at zero amplitude | 25 uA | 11.9 uA | | | quiescent, extracted core |
+| control misuse, change of the amplifier's current | 1 uA (own row) | 0.56 uA | 0.47 uA | 0.70 uA | misuse, extracted core |
+| charge after VDDD falls through 0.6 V | 3 nC (own row) | 0.013 nC | 0.008 nC | 0.022 nC | vdddloss, extracted core |
+| charge at power-up without VDDD | 1 nC (own row) | 0.005 nC | 0.004 nC | 0.006 nC | vdddloss, extracted core |
+| electrode short on-resistance | 200 ohm (own row) | 68 ohm | 95 ohm | 57 ohm | shortres, extracted core |
 
-The CI run's remaining rows (the DNL at slow_cold and fast_hot, full scale with mismatch, quiescent current, trim step, control misuse, VDDD loss, short resistance and the VDDD detector) had not finished when this table was written. Work-area runs of the same benches, named in doc/design_notes.rst and doc/design_review.rst, give a trim step of 69 to 71 nA a code at the three corners (2 to 4 samples each, monotonic) and the VDDD detector reporting VDDD present at 0.80 V at tt with its falling trip 121 mV above the shifters (2 samples); the nominal full-scale rows above are from the CI run.
+Every trim code is monotonic in every sample, and S_C opens in every sample of the VDDD-sag case. The stretch rows give 0.64 % phase error at 2.7 V, at most 1.31 % net charge at codes 4 and 16 (nominal), and 50.25 nA for the trimmed zero-amplitude current against a stretch target of 50 nA (one of 240 values, fast_hot, 70 C, 3.6 V). The phase-start overshoot row is nominal; over mismatch samples it reaches 0.61 % at tt, 0.50 % at slow_cold and 7.4 % at fast_hot, and at code 16 it is 9 to 12 % (nominal).
 
-The sampled rows charge_balance, full_scale_mismatch and dnl are not met, because some of their runs give no value: ngspice stops some pulses a few nanoseconds into a control edge, and some operating points are found only through its transient fallback, which the benches refuse. Their measured runs are within the limits. They, every part not built yet and the sign-off's CPU time are listed in signoff/pending with their reasons. The recorded sweeps (mirror mismatch, VDDA sweep, bias margins, crossings, low codes) are in doc/records/.
+One of the 60 DNL walks (slow_cold sample 14) gives no value, because its first operating point comes only through ngspice's transient fallback, which the bench refuses, so the dnl row stays open. The same fallback serves a few other mismatch runs of the deck benches, which signoff only notes, and the sign-off's CPU time (449 core-minutes against 200) is over its budget. These, and every part not built yet, are listed in signoff/pending with their reasons. The recorded sweeps (mirror mismatch, VDDA sweep, bias margins, crossings, low codes) are in doc/records/.
 
 ## Use
 
