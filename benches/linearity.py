@@ -71,19 +71,67 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(startup()) + "\n")
 
 
-def run(folder, first, vddd, attempt, lead=0.0):
+START = ROOT / "benches" / "linearity_start.nodeset"
+FALLBACK = re.compile(r"Transient op finished")
+OPERATING_POINT = """.control
+op
+print all
+.endc
+.end
+"""
+
+
+def resolve_start(folder, vddd):
+    """Starting values for a sample whose first operating point ngspice finds only through its transient fallback.
+
+    The fallback's solution is only a guess: the operating point is solved again from it, and the guess is kept
+    only if that converges, so the walk still starts from a proper operating point."""
+    deck = DECK.format(first=0, root=ROOT, netlist=os.environ["SIGNOFF_NETLIST"], header=os.environ["SIGNOFF_HEADER"],
+                       nodeset=f".include {START}\n", sources="\n".join(linearity.sources(0, vddd, 0.0)), stop=0, data="")
+    deck = deck[:deck.index(".control")] + OPERATING_POINT
+    guess = folder / "start_guess.nodeset"
+    for name, values in (("start_op", None), ("start_op_again", guess)):
+        text = deck if values is None else deck.replace(f".include {START}", f".include {values}")
+        (folder / f"{name}.sp").write_text(text)
+        log = folder / f"{name}.log"
+        with open(log, "w") as out:
+            subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT, check=False)
+        lines = log.read_text(errors="replace").splitlines()
+        voltages = {match.group(1): match.group(2) for match in map(NODE.match, lines) if match}
+        if values is not None:
+            errors = [line for line in lines if ERROR.search(line)]
+            if errors or not voltages:
+                raise BenchError(f"{log.name}: the operating point from the fallback's guess did not converge")
+            return guess
+        if not voltages:
+            raise BenchError(f"{log.name}: no operating point")
+        guess.write_text("".join(f".nodeset v({node})={volts}\n" for node, volts in voltages.items()))
+
+
+NODE = re.compile(r"^\s*(xdut\.[\w.]+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def run(folder, first, vddd, attempt, lead=0.0, start=START):
     name = f"steps_{attempt:02d}"
     deck = folder / f"{name}.sp"
     data = folder / f"{name}.txt"
     # the generated starting values belong to code 0 in the cathodic phase, where every cathodic run begins
-    nodeset = "" if linearity.anodic(first) else f".include {ROOT}/benches/linearity_start.nodeset\n"
+    nodeset = "" if linearity.anodic(first) else f".include {start}\n"
     deck.write_text(DECK.format(first=first, root=ROOT, netlist=os.environ["SIGNOFF_NETLIST"],
                                 header=os.environ["SIGNOFF_HEADER"], nodeset=nodeset,
                                 sources="\n".join(linearity.sources(first, vddd, lead)),
                                 stop=lead + (linearity.STEPS - first) * linearity.STEP, data=data.name))
     log = folder / f"{name}.log"
     with open(log, "w") as out:
-        subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT, check=False)
+        simulator = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
+                                     stderr=subprocess.STDOUT, text=True, errors="replace")
+        for line in simulator.stdout:
+            out.write(line)
+            if FALLBACK.search(line):
+                # a walk from the fallback's operating point is refused anyway: no need to let it run
+                simulator.kill()
+                break
+        simulator.wait()
     text = log.read_text(errors="replace").splitlines()
     stopped = any(STOPPED.search(line) for line in text)
     # after a stop, batch ngspice also reports that no simulation ran: that line belongs to the stop
@@ -110,11 +158,18 @@ def main():
     # ngspice sometimes stops the walk with 'timestep too small' at a code edge, so a new run starts at the first
     # unfinished step from its own operating point; a separate process on the same header and netlist keeps the
     # sample's mismatch
-    steps, restarts, first = {}, 0, 0
-    for attempt in range(ATTEMPTS):
-        # a restart holds code 0 for one step first: the operating point at code 0 converges, while at other codes
-        # with a phase on it is found only through ngspice's transient fallback, which is no start
-        found, stopped = run(folder, first, vddd, attempt, lead=linearity.STEP if restarts else 0.0)
+    steps, restarts, first, attempt = {}, 0, 0, 0
+    start = START
+    try:
+        found, stopped = run(folder, first, vddd, attempt)
+    except BenchError as error:
+        if not FALLBACK.search(str(error)):
+            raise
+        print("* the first operating point came only through the transient fallback; solving again from its values")
+        start = resolve_start(folder, vddd)
+        attempt += 1
+        found, stopped = run(folder, first, vddd, attempt, start=start)
+    while True:
         steps.update(found)
         if not stopped:
             break
@@ -123,9 +178,13 @@ def main():
             raise BenchError(f"run {attempt} stopped again before step {first} was measured")
         restarts += 1
         first = first + len(found)
+        if restarts >= ATTEMPTS:
+            raise BenchError(f"{ATTEMPTS} runs left steps from {first} unmeasured")
         print(f"* run {attempt} stopped by the simulator; going on from step {first}")
-    else:
-        raise BenchError(f"{ATTEMPTS} runs left steps from {first} unmeasured")
+        # a restart holds code 0 for one step first: the operating point at code 0 converges, while at other codes
+        # with a phase on it is found only through ngspice's transient fallback, which is no start
+        attempt += 1
+        found, stopped = run(folder, first, vddd, attempt, lead=linearity.STEP, start=start)
     cathodic, anodic = linearity.transfers(steps)
     dnl_cath, lsb_cath = linearity.dnl(cathodic)
     dnl_anod, lsb_anod = linearity.dnl(anodic)

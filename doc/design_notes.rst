@@ -21,7 +21,7 @@ Two block benches failed on the control language rather than on the circuit. An 
 Whole-circuit transients stopped by the simulator
 -------------------------------------------------
 
-Pulse and amplitude-walk transients of the whole circuit stopped with "timestep too small" within a few nanoseconds after a control edge, always naming node iref. The node named is only the first unknown of the matrix that failed the convergence test; holding IREF with an ideal source moves the report to the next node (amp5), so the whole solution was failing at that step. Tighter or looser tolerances, KLU, backward Euler, pivoting options, larger gmin and slower edges each moved the stop to another edge without removing it. Removing single blocks showed that the stop needs the DAC, the polarity pair and the push-pull output with its NMOS output cascode together; the cause inside the device evaluation was not found. With `method=gear reltol=1e-4 vntol=1e-5 rshunt=1e12` and a maximum step of 50 ns the pulse bench runs to the end at the three corners without mismatch, but 17 of its 60 mismatch samples still stopped in a `signoff run` made in the work area on 2026-12-24, before the bias generator change below, and 21 of 60 (14 at fast_hot, 7 at tt) in the CI sign-off run, so the charge_balance row stays open. The supply-loss bench, where the trip and the short switch within nanoseconds of each other, runs with backward Euler. The amplitude walk has 128 control edges, so the DNL bench restarts a stopped walk at the first unfinished step from a fresh operating point, in a new ngspice process on the same netlist and seed, and prints the number of restarts.
+Pulse and amplitude-walk transients of the whole circuit stopped with "timestep too small" within a few nanoseconds after a control edge, always naming node iref. The node named is only the first unknown of the matrix that failed the convergence test; holding IREF with an ideal source moves the report to the next node (amp5), so the whole solution was failing at that step. Tighter or looser tolerances, KLU, backward Euler, pivoting options, larger gmin and slower edges each moved the stop to another edge without removing it. Removing single blocks showed that the stop needs the DAC, the polarity pair and the push-pull output with its NMOS output cascode together; the cause was found later (see the entry on the diverged Newton iterate). With `method=gear reltol=1e-4 vntol=1e-5 rshunt=1e12` and a maximum step of 50 ns the pulse bench runs to the end at the three corners without mismatch, but 17 of its 60 mismatch samples still stopped in a `signoff run` made in the work area on 2026-12-24, before the bias generator change below, and 21 of 60 (14 at fast_hot, 7 at tt) in the CI sign-off run, so the charge_balance row stays open. The supply-loss bench, where the trip and the short switch within nanoseconds of each other, runs with backward Euler. The amplitude walk has 128 control edges, so the DNL bench restarts a stopped walk at the first unfinished step from a fresh operating point, in a new ngspice process on the same netlist and seed, and prints the number of restarts.
 
 DC sweep of the amplitude code
 ------------------------------
@@ -101,7 +101,7 @@ Of about 122 time points in each 2 us code step of the DNL walk, 78 fell within 
 Stops at the third time point of a control edge
 -----------------------------------------------
 
-Every stop of the amplitude walk fell on the third time point after a control edge began, after steps of a tenth and a fifth of the edge: 3 ns into a 10 ns edge and 6 ns into a 20 ns edge, rising or falling. Gear, trapezoidal and backward Euler stopped alike, and so did a run with the truncation test switched off (trtol=1e6), so Newton fails from that point at every step down to 2.5e-19 s. At the last accepted point only the switching level shifter had moved, and no device's operating point at that point holds a NaN (`show all` after a transient to 16.0029 us, tt seed 1). With the dump switch the pulse bench no longer stops in the runs made here, but the walk still does, and abstol, gmin or reltol changes move its stops without removing them. With `set ngdebug` the failing step reports "non-convergence, node iref is nan" at every try (pulse bench, tt sample 1, stopping 3 ns into the amplitude-load edge at 3 us), so the solution itself turns to NaN: some device evaluation returns NaN or infinity at a Newton trial point, and the first node of the matrix carries it. Splitting the 10 ns edge into two 5 ns segments, or making it 13 ns, let the same sample through, so the stop follows the time-step sequence and not an input level. The device behind it is not found.
+Every stop of the amplitude walk fell on the third time point after a control edge began, after steps of a tenth and a fifth of the edge: 3 ns into a 10 ns edge and 6 ns into a 20 ns edge, rising or falling. Gear, trapezoidal and backward Euler stopped alike, and so did a run with the truncation test switched off (trtol=1e6), so Newton fails from that point at every step down to 2.5e-19 s. At the last accepted point only the switching level shifter had moved, and no device's operating point at that point holds a NaN (`show all` after a transient to 16.0029 us, tt seed 1). With the dump switch the pulse bench no longer stops in the runs made here, but the walk still does, and abstol, gmin or reltol changes move its stops without removing them. With `set ngdebug` the failing step reports "non-convergence, node iref is nan" at every try (pulse bench, tt sample 1, stopping 3 ns into the amplitude-load edge at 3 us), so the solution itself turns to NaN: some device evaluation returns NaN or infinity at a Newton trial point, and the first node of the matrix carries it. Splitting the 10 ns edge into two 5 ns segments, or making it 13 ns, let the same sample through, so the stop follows the time-step sequence and not an input level. The cause is in the entry that follows.
 
 Cause of the stops: a diverged Newton iterate reused
 ----------------------------------------------------
@@ -241,3 +241,8 @@ DNL walk paced at every edge
 ----------------------------
 
 The DNL walk was stopped with "timestep too small" at code edges (tt sample 2 at steps 40, 64, 72 and 102, where it gave up), and each restart biased its first step, because that step started from code 0 and had not settled by its window: 0.090 LSB at tt sample 2, step 40, and 0.054 and 0.035 LSB at slow_cold sample 1, so that sample gave 0.127 LSB against 0.096 LSB from one unbroken walk. The first operating point at code 0 was also reached only through the transient fallback (tt sample 1) or not at all (fast_hot samples 1 and 2). The walk now places a pace at every control edge, with breakpoints every 2 ns for 16 ns instead of the fixture's 32 ns, because every breakpoint cuts the next step to a tenth of the one before and the 32 ns pace took about 80 of the 104 time points of a code step. Every cathodic run starts from benches/linearity_start.nodeset, written by tools/nodeset.py from benches/linearity_start.sp. Ten walks at tt, slow_cold and fast_hot (samples 1 and 2 of seeds 1 and 3, `signoff sim signoff/hamstim.toml linearity --corner CORNER --samples 2 [--seed 3]` on commit 5b6a17e with the walk's change) ran without a stop or restart, at 166 to 194 s of CPU a run, with DNL within 0.0006 LSB of the 32 ns pace. The 2 us step stays, because at step 32 (code 16 to 48) the current is still 0.013 LSB from its settled value 1.2 us after the edge (tt sample 2).
+
+A DNL walk started from the fallback's solution
+-----------------------------------------------
+
+In the CI sign-off run of 13926e4 one walk of 60, slow_cold sample 14, gave no value: its first operating point, at code 0 in the cathodic phase, failed Newton, gmin and source stepping from the generated nodeset and came only through the transient fallback, which the walk refuses. Op decks cut from that run's deck failed the same way with the nodeset lacking the detector's reference stack or the trim mirror, but converged in 3.4 s with the fallback's own solution as the nodeset, so that solution is a true operating point that the generated nodeset (0.3 V off on those nA nodes) does not reach. The walk now stops a run as soon as ngspice reports the fallback, solves the start again from the fallback's node voltages as a nodeset, and walks from that nodeset only if the op converges without the fallback. Slow_cold sample 14 then gives 0.158 LSB (the bench run by hand on the CI run's header and netlist of that sample). The deck benches cannot do this within one deck, so their fallback runs stay listed.
