@@ -245,4 +245,4 @@ The DNL walk was stopped with "timestep too small" at code edges (tt sample 2 at
 A DNL walk started from the fallback's solution
 -----------------------------------------------
 
-In the CI sign-off run of 13926e4 one walk of 60, slow_cold sample 14, gave no value: its first operating point, at code 0 in the cathodic phase, failed Newton, gmin and source stepping from the generated nodeset and came only through the transient fallback, which the walk refuses. Op decks cut from that run's deck failed the same way with the nodeset lacking the detector's reference stack or the trim mirror, but converged in 3.4 s with the fallback's own solution as the nodeset, so that solution is a true operating point that the generated nodeset (0.3 V off on those nA nodes) does not reach. The walk now stops a run as soon as ngspice reports the fallback, solves the start again from the fallback's node voltages as a nodeset, and walks from that nodeset only if the op converges without the fallback. Slow_cold sample 14 then gives 0.158 LSB (the bench run by hand on the CI run's header and netlist of that sample). The deck benches cannot do this within one deck, so their fallback runs stay listed.
+In the CI sign-off run of 13926e4 one walk of 60, slow_cold sample 14, gave no value: its first operating point, at code 0 in the cathodic phase, failed Newton, gmin and source stepping from the generated nodeset and came only through the transient fallback, which the walk refuses. Op decks cut from that run's deck failed the same way with the nodeset lacking the detector's reference stack or the trim mirror, but converged in 3.4 s with the fallback's own solution as the nodeset, so that solution is a true operating point that the generated nodeset (0.3 V off on those nA nodes) does not reach. The walk now stops a run as soon as ngspice reports the fallback, solves the start again from the fallback's node voltages as a nodeset, and walks from that nodeset only if the op converges without the fallback. Slow_cold sample 14 then gives 0.158 LSB, by hand on the CI run's header and netlist of that sample and again in the CI sign-off run of ed2b249, where all 60 walks give a value. The deck benches cannot do this within one deck, so their fallback runs stay listed.

@@ -120,13 +120,13 @@ The plan was reviewed before design work started, a second reading added two cas
      - major
      - Settings over every sample at every corner; operating points from nodesets of every node.
      - Every sampled run of every row gives its value; no run's log holds 'Transient op'.
-     - Cause found and fixed (design notes): the kit's MOS models have no voltage limiting, and ngspice restarts a rejected step from the diverged Newton iterate, which turns to NaN. Step pacing at every control edge, and step limiters in the detector bench, keep the steps short where gates switch. In the CI sign-off run of 13926e4 no run stopped, and charge_balance (at most 1.36 %) and full_scale_mismatch are met over all 60 samples. Open: slow_cold samples 10 and 14 of the pulse and compliance benches and sample 5 of the detector bench reach their operating point only through the transient fallback, and the DNL walk of slow_cold sample 14 refuses it, so dnl (59 of 60 walks, at most 0.211 LSB) and these runs are listed.
+     - Cause found and fixed (design notes): the kit's MOS models have no voltage limiting, and ngspice restarts a rejected step from the diverged Newton iterate, which turns to NaN. Step pacing at every control edge, and step limiters in the detector bench, keep the steps short where gates switch. In the CI sign-off run of 13926e4 no run stopped, and charge_balance (at most 1.36 %) and full_scale_mismatch are met over all 60 samples. In that run the DNL walk of slow_cold sample 14 refused a start from the fallback (59 of 60 walks, at most 0.211 LSB); the walk now solves such a start again from the fallback's values and gives 0.158 LSB for that sample, and in the CI sign-off run of ed2b249 all 60 walks give a value, at most 0.211 LSB (design notes). Open: slow_cold samples 10 and 14 of the pulse and compliance benches and sample 5 of the detector bench reach their operating point only through the transient fallback, which signoff only notes, so these runs are listed.
    * - F19
      - The first cut's sign-off took 340 to 440 core-minutes, so CI on 2 cores would pass its two hours.
      - major
      - 200 core-minutes for the whole sign-off, a CPU time a run for every bench, a CPU table in the design notes.
      - CI prints the sign-off wall time; the design notes' CPU table.
-     - Open and listed: 449 core-minutes in the CI sign-off run of 13926e4 (57 minutes on 8 cores), against about 760 before. The DNL walk takes 214 of them. The design notes give the CPU table and what bounds each bench.
+     - Open and listed: 449 core-minutes in the CI sign-off run of 13926e4 (57 minutes on 8 cores) and 430 in that of ed2b249 (55 minutes), against about 760 before. The DNL walk takes 214 of them. The design notes give the CPU table and what bounds each bench.
    * - F20
      - At codes 4 and 16 the mirrors work near weak inversion: net charge sigma about 1.1 % at code 4, so the worst of 20 samples passes 2 %.
      - minor

@@ -18,7 +18,7 @@ hamstim is a biphasic constant-current stimulator macro for the IHP SG13G2 proce
 
 ## Results
 
-The core (push-pull amplifier, trim array and output mirrors) is drawn by layout/core.py: 272 x 324 um, zero errors in the kit's KLayout DRC deck, LVS matched, and the project's own rule script gives 13.5 um at most from N+ to a substrate tie (LU.b, 20 um) and 0.16 um to spare beside wide metal (signoff/core.toml, SIGNOFF PASS). Every whole-circuit figure below simulates the core from its extraction (capacitance, fingers merged back into the schematic's devices) and every other block as schematic. The figures are from the CI sign-off run of commit 13926e4: `bash .ci/run` on a clean clone with an empty HOME on 2026-12-25, 57 minutes for signoff/hamstim.toml on 8 cores. Later commits change the pending list, the documents and the DNL walk's start where the fallback serves it. Nominal figures are the runs without mismatch. Sampled figures are the worst of 20 mismatch samples at each corner, and for the zero-amplitude currents also of 0 and 70 C and 3.0 and 3.6 V.
+The core (push-pull amplifier, trim array and output mirrors) is drawn by layout/core.py: 272 x 324 um, zero errors in the kit's KLayout DRC deck, LVS matched, and the project's own rule script gives 13.5 um at most from N+ to a substrate tie (LU.b, 20 um) and 0.16 um to spare beside wide metal (signoff/core.toml, SIGNOFF PASS). Every whole-circuit figure below simulates the core from its extraction (capacitance, fingers merged back into the schematic's devices) and every other block as schematic. The figures are from the CI sign-off run of commit ed2b249: `bash .ci/run` on a clean clone with an empty HOME on 2026-12-25, SIGNOFF OPEN, 55 minutes for signoff/hamstim.toml on 8 cores. Later commits change only the documents. Nominal figures are the runs without mismatch. Sampled figures are the worst of 20 mismatch samples at each corner, and for the zero-amplitude currents also of 0 and 70 C and 3.0 and 3.6 V.
 
 ![core layout](doc/core_layout.png)
 
@@ -34,7 +34,7 @@ The core (push-pull amplifier, trim array and output mirrors) is drawn by layout
 | zero-amplitude current before trim | reported | 165 nA | 153 nA | 179 nA | leakage, extracted core |
 | zero-amplitude current after trim | 100 nA | 44.1 nA | 40.5 nA | 50.2 nA | leakage, extracted core |
 | trim step within 8 codes of zero | 80 nA (own row) | 76.5 nA | 77.0 nA | 75.8 nA | trimstep, extracted core |
-| amplitude DNL, worst mismatch sample | 0.5 LSB | 0.208 LSB | 0.205 LSB (19 of 20 in that run) | 0.211 LSB | linearity, extracted core |
+| amplitude DNL, worst mismatch sample | 0.5 LSB | 0.208 LSB | 0.205 LSB | 0.211 LSB | linearity, extracted core |
 | VDDD reported present, worst sample | 1.0 V (own row) | 0.82 V | 0.88 V | 0.74 V | detector, extracted core |
 | detector margin above the shifters, worst sample | 50 mV (own row) | 113 mV | 76 mV | 153 mV | detector, extracted core |
 | supply current at zero amplitude | 25 uA | 11.9 uA | | | quiescent, extracted core |
@@ -45,7 +45,7 @@ The core (push-pull amplifier, trim array and output mirrors) is drawn by layout
 
 Every trim code is monotonic in every sample, and S_C opens in every sample of the VDDD-sag case. The stretch rows give 0.64 % phase error at 2.7 V, at most 1.31 % net charge at codes 4 and 16 (nominal), and 50.25 nA for the trimmed zero-amplitude current against a stretch target of 50 nA (one of 240 values, fast_hot, 70 C, 3.6 V). The phase-start overshoot row is nominal; over mismatch samples it reaches 0.61 % at tt, 0.50 % at slow_cold and 7.4 % at fast_hot, and at code 16 it is 9 to 12 % (nominal).
 
-In that run one of the 60 DNL walks (slow_cold sample 14) gave no value, because its first operating point came only through ngspice's transient fallback, which the bench refuses. The walk now solves such a start again from the fallback's values (0.158 LSB for that sample, run by hand on its header and netlist; design notes). The same fallback serves a few mismatch runs of the deck benches, which signoff only notes, and the sign-off's CPU time (449 core-minutes against 200) is over its budget. These, and every part not built yet, are listed in signoff/pending with their reasons. The recorded sweeps (mirror mismatch, VDDA sweep, bias margins, crossings, low codes) are in doc/records/.
+The first operating point of one DNL walk (slow_cold sample 14) comes only through ngspice's transient fallback, so the walk solves it again from the fallback's values and starts from that converged point (0.158 LSB; design notes). The same fallback serves a few mismatch runs of the deck benches (slow_cold samples 10 and 14 of the pulse and compliance benches, sample 5 of the detector bench), which signoff only notes, and the sign-off's CPU time (430 core-minutes against 200) is over its budget. These, and every part not built yet, are listed in signoff/pending with their reasons. The recorded sweeps (mirror mismatch, VDDA sweep, bias margins, crossings, low codes) are in doc/records/.
 
 ## Use
 
