@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the circuit was built and simulated, with its cause and the fix. Figures name the run that made them. In the entries on the first cut, "the CI sign-off run" is `signoff run signoff/hamstim.toml` as `bash .ci/run` ran it on a clean clone of commit 2a54d9d on 2026-12-25; in the later entries it is the run of commit c57e8d5 on the same day, unless an entry names the run of commit 13926e4, which the CPU table uses. Block bench figures come from `tools/runblock.sh BLOCK CORNER [SEED]` (what `make block` calls); `signoff sim` figures from runs in the work area, whose cells were those of the entry's own fix.
+Each entry is a failure met while the circuit was built and simulated, with its cause and the fix. Figures name the run that made them. In the entries on the first cut, "the CI sign-off run" is `signoff run signoff/hamstim.toml` as `bash .ci/run` ran it on a clean clone of commit 2a54d9d on 2026-12-25; in the later entries it is the run of commit c57e8d5 on the same day, unless an entry names the run of commit 13926e4 or ed2b249; the CPU table uses the run of ed2b249. Block bench figures come from `tools/runblock.sh BLOCK CORNER [SEED]` (what `make block` calls); `signoff sim` figures from runs in the work area, whose cells were those of the entry's own fix.
 
 Cascode bias too low for the output mirrors
 -------------------------------------------
@@ -143,7 +143,7 @@ The first placement of the 62 trim units went out from the centre by radius and 
 Sign-off CPU time
 -----------------
 
-The whole sign-off must take at most 200 core-minutes. The table gives each bench's runs in a whole `signoff run` (tools/benchcpu.py --runs) and its CPU a run, the median over the CI sign-off run's folders of commit 13926e4 (tools/benchcpu.py on its build/signoff/hamstim), where signoff/hamstim.toml took 57 minutes on 8 cores.
+The whole sign-off must take at most 200 core-minutes. The table gives each bench's runs in a whole `signoff run` (tools/benchcpu.py --runs) and its CPU a run, the median over the CI sign-off run's folders of commit ed2b249 (tools/benchcpu.py on its build/signoff/hamstim), where signoff/hamstim.toml took 3272 s on 8 cores and the whole `bash .ci/run` 55 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -154,46 +154,46 @@ The whole sign-off must take at most 200 core-minutes. The table gives each benc
      - core-minutes
    * - pulse
      - 72
-     - 38 s
-     - 50
+     - 39 s
+     - 52
    * - leakage
      - 240
      - 14 s
-     - 58
+     - 57
    * - linearity
      - 60
-     - 211 s
-     - 214
+     - 202 s
+     - 215
    * - compliance
      - 63 and 3 fault reruns
-     - 43 s
-     - 52
+     - 32 s
+     - 38
    * - trimstep
      - 60
-     - 25 s
-     - 27
+     - 23 s
+     - 24
    * - detector
      - 61
-     - 30 s
-     - 32
+     - 27 s
+     - 29
    * - vdddloss
      - 3
-     - 174 s
-     - 9
+     - 156 s
+     - 8
    * - misuse
      - 3
-     - 118 s
-     - 6
+     - 93 s
+     - 5
    * - shortres, quiescent
      - 4
-     - 28 to 42 s
+     - 26 to 35 s
      - 2
    * - total
      -
      -
-     - 449
+     - 430
 
-The first cut's sign-off took about 760 core-minutes, most of it in DNL walks that stopped and restarted. Step pacing ended the stops, and the walk is now the largest share at 211 s a run, because each of its 128 paced edges takes about 60 time points. The leakage and trim-step benches are bounded by one parse an operating point. The plan's 200 core-minutes are not reached, and the item stays in signoff/pending.
+The first cut's sign-off took about 760 core-minutes, most of it in DNL walks that stopped and restarted. Step pacing ended the stops, and the walk is now the largest share at about 200 s a run, because each of its 128 paced edges takes about 60 time points. The leakage and trim-step benches are bounded by one parse an operating point. The plan's 200 core-minutes are not reached, and the item stays in signoff/pending.
 
 Operating points with the amplitude loaded
 ------------------------------------------

@@ -96,52 +96,52 @@ The plan was reviewed before design work started, a second reading added two cas
      - major
      - ITB is half a branch (250 nA); step 64.5 nA at the electrode.
      - Own rows trim_step (at most 80 nA within 8 codes of zero) and trim_monotonic, 20 samples at each corner.
-     - Fixed: ITB is 258 nA (biasgen block bench at tt). trim_step met in the CI sign-off run of 13926e4: at most 76.5 nA (tt), 77.0 nA (slow_cold) and 75.8 nA (fast_hot) over 20 samples each, and trim_monotonic is 1 in every sample.
+     - Fixed: ITB is 258 nA (biasgen block bench at tt). trim_step met in the CI sign-off run of ed2b249: at most 76.5 nA (tt), 77.0 nA (slow_cold) and 75.8 nA (fast_hot) over 20 samples each, and trim_monotonic is 1 in every sample.
    * - F15
      - With no phase D is left to the DAC, so every phase start recharges the DAC: 2.61 and 2.83 mA peaks, settling to 0.5 % after 0.86 and 0.70 us; with VDDD absent the shifters hold a random code.
      - major
      - Dump switch S_D to a diode load, make-before-break; AMP loaded 2 us ahead of the pulse; AMP bits forced off while VDDD is absent.
      - Own row phase_start_overshoot (pulse bench); vdddloss rows; idle current with AMP held at 63, reported.
-     - Fixed: dump switch and load in the polarity block, make-before-break drive and AMP gating in the guard. phase_start_overshoot met in the CI sign-off run of 13926e4: 0.58 % (tt), 0.40 % (slow_cold), 0.89 % (fast_hot), against 30 % and 41 % in the first cut. The row is nominal: over mismatch samples the overshoot reaches 0.61 %, 0.50 % and 7.4 % (fast_hot), and at code 16 it is 9 to 12 % (nominal). vdddloss rows met at every corner (at most 0.022 and 0.006 nC). With AMP at 63 and no phase the supply current is 263 uA at tt (quiescent bench, loaded_ua), so the amplitude must be loaded only around a pulse.
+     - Fixed: dump switch and load in the polarity block, make-before-break drive and AMP gating in the guard. phase_start_overshoot met in the CI sign-off run of ed2b249: 0.58 % (tt), 0.40 % (slow_cold), 0.89 % (fast_hot), against 30 % and 41 % in the first cut. The row is nominal: over mismatch samples the overshoot reaches 0.61 %, 0.50 % and 7.4 % (fast_hot), and at code 16 it is 9 to 12 % (nominal). vdddloss rows met at every corner (at most 0.022 and 0.006 nC). With AMP at 63 and no phase the supply current is 263 uA at tt (quiescent bench, loaded_ua), so the amplitude must be loaded only around a pulse.
    * - F16
      - The polarity mirror's output cascode has 9 to 44 mV at full scale (tt), and at ff, 3.0 V, 70 C the cathodic copy loses 1 to 3 %.
      - major
      - Common-gate PMOS and its replica widened; VCASM from X's level; short, wide mirror.
      - Polarity block bench printing both devices' saturation margins at every corner and at ff, 3.0 V, 70 C; full_scale and charge_balance.
-     - Fixed: common-gate PMOS and replica 224/0.5 um (four times the first cut), mirror 80/1 um, cascodes 480/0.5 um on VCASM. Both devices at least 68 mV above PSP's saturation voltage at tt, slow_cold, fast_hot and the four crossings (`tools/runblock.sh polarity CORNER`, doc/records/crossings.txt, the bench now one transient from the idle point). full_scale met in the CI sign-off run of 13926e4: 0.41 % (tt), 0.15 % (slow_cold), 0.69 % (fast_hot), and over 20 samples at most 1.98, 1.73 and 2.16 %.
+     - Fixed: common-gate PMOS and replica 224/0.5 um (four times the first cut), mirror 80/1 um, cascodes 480/0.5 um on VCASM. Both devices at least 68 mV above PSP's saturation voltage at tt, slow_cold, fast_hot and the four crossings (`tools/runblock.sh polarity CORNER`, doc/records/crossings.txt, the bench now one transient from the idle point). full_scale met in the CI sign-off run of ed2b249: 0.41 % (tt), 0.15 % (slow_cold), 0.69 % (fast_hot), and over 20 samples at most 1.98, 1.73 and 2.16 %.
    * - F17
      - The shifters stop changing state below about 1.0 V of VDDD while the detector reports VDDD present down to 0.73 to 0.79 V.
      - major
      - Weaker latch PMOS; detector built from copies of a shifter pull-down and latch, present from 1.0 V, absent wherever a shifter could fail.
      - Own rows vddd_present_level, vddd_detector_margin (20 samples at each corner), vddd_sag_cathodic_release (slow_cold, 3.0 and 3.6 V).
-     - Fixed: shifters change state down to 0.70 V of VDDD at ss, 0 C (0.50 V at ff, 70 C). In the CI sign-off run of 13926e4 the detector reports VDDD present at 0.82 V (tt), 0.88 V (slow_cold) and 0.74 V (fast_hot) at worst over 20 samples, 0.90 V at ss, 3.6 V, and its falling trip lies at least 113, 76 and 153 mV above the highest shifter flip. S_C opened in every sample of the release case. Slow_cold sample 5 reached its operating point only through the transient fallback, which may raise its falling trip by about 10 mV (listed).
+     - Fixed: shifters change state down to 0.70 V of VDDD at ss, 0 C (0.50 V at ff, 70 C). In the CI sign-off run of ed2b249 the detector reports VDDD present at 0.82 V (tt), 0.88 V (slow_cold) and 0.74 V (fast_hot) at worst over 20 samples, 0.90 V at ss, 3.6 V, and its falling trip lies at least 113, 76 and 153 mV above the highest shifter flip. S_C opened in every sample of the release case. Slow_cold sample 5 reached its operating point only through the transient fallback, which may raise its falling trip by about 10 mV (listed).
    * - F18
      - Pulses stop deterministically 3 ns into a control edge, option changes move the stops, and operating points fail or come only through the transient fallback.
      - major
      - Settings over every sample at every corner; operating points from nodesets of every node.
      - Every sampled run of every row gives its value; no run's log holds 'Transient op'.
-     - Cause found and fixed (design notes): the kit's MOS models have no voltage limiting, and ngspice restarts a rejected step from the diverged Newton iterate, which turns to NaN. Step pacing at every control edge, and step limiters in the detector bench, keep the steps short where gates switch. In the CI sign-off run of 13926e4 no run stopped, and charge_balance (at most 1.36 %) and full_scale_mismatch are met over all 60 samples. In that run the DNL walk of slow_cold sample 14 refused a start from the fallback (59 of 60 walks, at most 0.211 LSB); the walk now solves such a start again from the fallback's values and gives 0.158 LSB for that sample, and in the CI sign-off run of ed2b249 all 60 walks give a value, at most 0.211 LSB (design notes). Open: slow_cold samples 10 and 14 of the pulse and compliance benches and sample 5 of the detector bench reach their operating point only through the transient fallback, which signoff only notes, so these runs are listed.
+     - Cause found and fixed (design notes): the kit's MOS models have no voltage limiting, and ngspice restarts a rejected step from the diverged Newton iterate, which turns to NaN. Step pacing at every control edge, and step limiters in the detector bench, keep the steps short where gates switch. In the CI sign-off run of ed2b249 no run stopped, and charge_balance (at most 1.36 %) and full_scale_mismatch are met over all 60 samples. In the CI sign-off run of 13926e4 the DNL walk of slow_cold sample 14 refused a start from the fallback (59 of 60 walks); the walk now solves such a start again from the fallback's values and gives 0.158 LSB for that sample, and in the CI sign-off run of ed2b249 all 60 walks give a value, at most 0.211 LSB (design notes). Open: slow_cold samples 10 and 14 of the pulse and compliance benches and sample 5 of the detector bench reach their operating point only through the transient fallback, which signoff only notes, so these runs are listed.
    * - F19
      - The first cut's sign-off took 340 to 440 core-minutes, so CI on 2 cores would pass its two hours.
      - major
      - 200 core-minutes for the whole sign-off, a CPU time a run for every bench, a CPU table in the design notes.
      - CI prints the sign-off wall time; the design notes' CPU table.
-     - Open and listed: 449 core-minutes in the CI sign-off run of 13926e4 (57 minutes on 8 cores) and 430 in that of ed2b249 (55 minutes), against about 760 before. The DNL walk takes 214 of them. The design notes give the CPU table and what bounds each bench.
+     - Open and listed: 430 core-minutes in the CI sign-off run of ed2b249 (3272 s for signoff/hamstim.toml on 8 cores), against about 760 before. The DNL walk takes 215 of them. The design notes give the CPU table and what bounds each bench.
    * - F20
      - At codes 4 and 16 the mirrors work near weak inversion: net charge sigma about 1.1 % at code 4, so the worst of 20 samples passes 2 %.
      - minor
      - Reported, not bound, until the gain-asymmetry trim of later work.
      - Own stretch row low_code_charge (nominal, every corner); `make low-codes`, 20 samples at tt.
-     - `make low-codes` (doc/records/low-codes.txt, tt, 20 samples, extracted core, before the pacing): net charge sigma 0.77 % at code 4 (worst 2.71 %, 18 of 20 measured) and 0.43 % at code 16 (worst 1.39 %, 16 of 20). Nominal in the CI sign-off run of 13926e4: at most 1.31 % (fast_hot, code 4). Reported, gates nothing.
+     - `make low-codes` (doc/records/low-codes.txt, tt, 20 samples, extracted core, before the pacing): net charge sigma 0.77 % at code 4 (worst 2.71 %, 18 of 20 measured) and 0.43 % at code 16 (worst 1.39 %, 16 of 20). Nominal in the CI sign-off run of ed2b249: at most 1.31 % (fast_hot, code 4). Reported, gates nothing.
    * - R1
      - IREF is one LSB, so a single-unit DAC reference gives full scale a 1.5 % sigma that does not average out, and no full-scale row samples mismatch.
      - major
      - Reference as a 3 x 3 series-parallel array of unit devices; a full-scale row with mismatch samples at every corner.
      - Own row full_scale_mismatch: compliance bench, 20 samples at each corner, 3.0 V.
-     - Fix in place (DAC full-scale sigma 0.45 % over seeds 1 to 20, `tools/runblock.sh cdac tt SEED`; DAC full scale at the crossings within 0.54 %, doc/records/crossings.txt). full_scale_mismatch met in the CI sign-off run of 13926e4: at most 1.98 % (tt), 1.73 % (slow_cold), 2.16 % (fast_hot). Slow_cold samples 10 and 14 reached their operating point only through the transient fallback (listed).
+     - Fix in place (DAC full-scale sigma 0.45 % over seeds 1 to 20, `tools/runblock.sh cdac tt SEED`; DAC full scale at the crossings within 0.54 %, doc/records/crossings.txt). full_scale_mismatch met in the CI sign-off run of ed2b249: at most 1.98 % (tt), 1.73 % (slow_cold), 2.16 % (fast_hot). Slow_cold samples 10 and 14 reached their operating point only through the transient fallback (listed).
    * - R2
      - No figure checks that SHORT shorts the electrode; a missing SHORT term or a switch of several kilohms passes every locked row.
      - major
      - A row at every corner with SHORT asserted and VDDD present, ELEC forced 50 mV above and below RET, worst on-resistance at most 200 ohm.
      - Own row short_resistance: shortres bench, every corner.
-     - Met in the CI sign-off run of 13926e4: 68 ohm (tt), 95 ohm (slow_cold), 57 ohm (fast_hot). At the crossings the eshort block bench gives at most 110 ohm (doc/records/crossings.txt).
+     - Met in the CI sign-off run of ed2b249: 68 ohm (tt), 95 ohm (slow_cold), 57 ohm (fast_hot). At the crossings the eshort block bench gives at most 110 ohm (doc/records/crossings.txt).
