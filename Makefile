@@ -7,14 +7,14 @@ BLOCK ?= pushpull
 SAMPLES ?= 0
 PYTHON_EXE ?= python3
 
-.PHONY: check test signoff pending sim block pulse layout typical-op nodesets bench-cpu clean mirrors vdda-sweep biasgen-margins crossings low-codes
+.PHONY: check test signoff pending sim block pulse layout model typical-op nodesets bench-cpu clean mirrors vdda-sweep biasgen-margins crossings low-codes
 
 check: test signoff pending
 
 test:
 	python3 -m pytest -q tests
 
-signoff: layout
+signoff: layout model
 	@for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -46,6 +46,12 @@ nodesets: typical-op
 bench-cpu:
 	python3 tools/benchcpu.py --runs signoff/hamstim.toml
 	python3 tools/benchcpu.py build/signoff/hamstim
+
+model: build/model/hamstim.osdi
+
+build/model/hamstim.osdi: model/hamstim.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 layout:
 	$(PYTHON_EXE) layout/core.py

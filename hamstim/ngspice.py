@@ -98,6 +98,13 @@ class Session:
             raise SimulationError(f"ngspice has no vector {name}")
         return info.contents.real[info.contents.length - 1]
 
+    def vector(self, name):
+        """Every point of a vector of the current plot."""
+        info = self.library.ngGet_Vec_Info(name.encode())
+        if not info or info.contents.length < 1:
+            raise SimulationError(f"ngspice has no vector {name}")
+        return [info.contents.real[index] for index in range(info.contents.length)]
+
     def nodes(self):
         """{node: volts} at the last point of the current plot, branch currents left out."""
         names = self.library.ngSpice_AllVecs(self.library.ngSpice_CurPlot())
