@@ -1,8 +1,13 @@
 import math
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
 from hamstim import trim
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def linear(offset, step=64.5e-9, bow=0.0):
@@ -110,3 +115,123 @@ def test_steps_fail_on_a_missing_bit():
     del currents[16]
     with pytest.raises(ValueError):
         trim.steps(currents)
+
+
+def replay(measure):
+    """The codes asked for by next_step() when each is measured as asked, and the chosen code."""
+    measured, asked = {}, []
+    while True:
+        code, chosen = trim.next_step(measured)
+        if code is None:
+            return asked, chosen
+        asked.append(code)
+        measured[code] = measure(code)
+
+
+@pytest.mark.parametrize("offset", [-1.3e-6, -200e-9, 0.0, 31e-9, 1.7e-6])
+def test_next_step_is_the_search_of_pick(offset):
+    measure = linear(offset, bow=0.3e-9)
+    asked, chosen = replay(measure)
+    code, _, seen = trim.pick(measure)
+    assert chosen == code
+    assert asked == list(seen)
+
+
+def test_next_step_starts_at_zero_and_probes_against_the_offset():
+    assert trim.next_step({}) == (0, None)
+    assert trim.next_step({0: 250e-9}) == (-16, None)
+    assert trim.next_step({0: -250e-9}) == (16, None)
+    assert trim.next_step({0: 250e-9, -16: -782e-9}) == (-5, None)
+    assert trim.next_step({0: -250e-9, 16: 782e-9}) == (3, None)
+
+
+def test_next_step_prefers_the_smaller_current_whichever_order_it_was_seen():
+    measured = {0: 100e-9, -16: -900e-9, -3: -60e-9, -2: -10e-9, -1: 12e-9}
+    assert trim.next_step(measured) == (None, -2)
+    measured = {0: 100e-9, -16: -900e-9, -3: 60e-9, -2: 12e-9, -1: -10e-9}
+    assert trim.next_step(measured) == (None, -1)
+
+
+def test_next_step_walks_on_while_a_neighbour_is_better():
+    measured = {0: 100e-9, -16: -900e-9, -3: -60e-9, -2: -30e-9, -1: -20e-9}
+    assert trim.next_step(measured) == (None, -1)
+    measured = {0: 100e-9, -16: -900e-9, -3: 15e-9, -2: 30e-9, -1: 60e-9}
+    assert trim.next_step(measured) == (-4, None)
+    measured[-4] = 5e-9
+    assert trim.next_step(measured) == (-5, None)
+    measured[-5] = -8e-9
+    assert trim.next_step(measured) == (None, -4)
+
+
+@pytest.mark.parametrize("measured", [{0: 100e-9, 16: -900e-9}, {0: 100e-9, -16: -900e-9, 5: 1e-9},
+                                      {0: -100e-9, -16: 900e-9}])
+def test_next_step_refuses_a_code_it_did_not_ask_for(measured):
+    with pytest.raises(ValueError, match="not asked for"):
+        trim.next_step(measured)
+
+
+@pytest.mark.parametrize("measured", [{0: math.nan}, {0: None}, {0: "100 nA"}, {0: 1e-7, -16: math.inf},
+                                      {"0": 1e-7}, {32: 1e-7}, {True: 1e-7}, [(0, 1e-7)], None])
+def test_next_step_refuses_garbled_measurements(measured):
+    with pytest.raises(ValueError):
+        trim.next_step(measured)
+
+
+def test_next_step_refuses_a_trim_that_moves_the_wrong_way():
+    with pytest.raises(trim.WrongWay):
+        trim.next_step({0: 300e-9, -16: 400e-9})
+    with pytest.raises(trim.WrongWay):
+        trim.next_step({0: -300e-9, 16: -300e-9})
+
+
+def run(capsys, *arguments):
+    status = trim.main(list(arguments))
+    out, err = capsys.readouterr()
+    return status, out, err
+
+
+def test_command_line_asks_for_the_next_code(capsys):
+    assert run(capsys, "0=1.2e-7") == (0, "measure -16\n", "")
+    assert run(capsys, "0=-1.2e-7") == (0, "measure 16\n", "")
+    assert run(capsys, "0=1.2e-7", "-16=-9.0e-7") == (0, "measure -3\n", "")
+
+
+def test_command_line_prints_the_trim_code_and_its_current(capsys):
+    arguments = ["0=100e-9", "-16=-900e-9", "-3=-60e-9", "-2=-10e-9", "-1=12e-9"]
+    assert run(capsys, *arguments) == (0, "trim -2 -1e-08\n", "")
+    assert run(capsys, *reversed(arguments)) == (0, "trim -2 -1e-08\n", "")
+    arguments = ["0=-100e-9", "+16=900e-9", "1=-12e-9", "2=10e-9", "3=60e-9"]
+    assert run(capsys, *arguments) == (0, "trim 2 1e-08\n", "")
+
+
+@pytest.mark.parametrize("arguments", [[], ["0"], ["0="], ["=1e-7"], ["0=12nA"], ["zero=1e-7"], ["0=1e-7", "1.5=2e-7"],
+                                       ["0=nan"], ["0=inf"], ["0=-inf"], ["0=1e-7", "0=2e-7"], ["0=1e-7", "-0=2e-7"],
+                                       ["0=1e-7", "32=2e-7"], ["0=1e-7", "16=2e-7"], ["0=1_0"], ["0=0x10"]])
+def test_command_line_refuses_a_missing_or_garbled_argument(capsys, arguments):
+    status, out, err = run(capsys, *arguments)
+    assert status == 2
+    assert out == ""
+    assert len(err.strip().splitlines()) == 1
+
+
+def test_command_line_refuses_a_trim_that_moves_the_wrong_way(capsys):
+    status, out, err = run(capsys, "0=3e-7", "-16=4e-7")
+    assert (status, out) == (1, "")
+    assert "wrong way" in err and len(err.strip().splitlines()) == 1
+
+
+def test_command_line_as_a_module():
+    result = subprocess.run([sys.executable, "-m", "hamstim.trim", "0=1.2e-7", "-16=-9.0e-7"], capture_output=True,
+                            text=True, cwd=ROOT)
+    assert (result.returncode, result.stdout, result.stderr) == (0, "measure -3\n", "")
+    result = subprocess.run([sys.executable, "-m", "hamstim.trim", "0=1.2e-7", "-16"], capture_output=True,
+                            text=True, cwd=ROOT)
+    assert result.returncode == 2 and result.stdout == "" and len(result.stderr.strip().splitlines()) == 1
+
+
+def test_the_walk_stops_after_six_codes():
+    # a probe far steeper than the codes near zero puts the estimate well short of the null
+    measure = lambda code: -900e-9 if code == -16 else 100e-9 + 5e-9 * code  # noqa: E731
+    asked, chosen = replay(measure)
+    assert asked == [0, -16, -3, -2, -1, -4, -5, -6, -7, -8, -9]
+    assert chosen == -9

@@ -71,7 +71,7 @@ The project needs ngspice 45 with its shared library, the IHP SG13G2 kit under $
 | cells/ | one hand-written SPICE subcircuit a block, and the top level cells/hamstim.sp |
 | benches/ | the whole-circuit testbenches (ngspice decks, and Python command benches for the trim search and the DNL walk) |
 | benches/blocks/ | each block's own testbench |
-| hamstim/ | Python: trim picker and trim-step transfer, DNL measurement, ngspice session, nodesets, corner and crossing headers |
+| hamstim/ | Python: production trim search and its command line, trim-step transfer, DNL measurement, DC shift and second harmonic with the push-pull closed forms, ngspice session, nodesets, corner and crossing headers |
 | layout/ | the core's layout script, the project's own rule script and the finger merge of the extraction |
 | tools/ | block bench runner, recorded sweeps, nodeset and typical-point generators, CPU table |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
