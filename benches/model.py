@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from hamstim import model  # noqa: E402
+from hamstim import harmonics, model  # noqa: E402
 from hamstim.ngspice import SimulationError, cpu_seconds, run_bench  # noqa: E402
 
 import leakage  # noqa: E402
@@ -54,6 +54,25 @@ VSHORT s_short 0 0
 {pace}
 .end
 """
+
+TRANSFER = """* push-pull transfer, current forced into X at zero amplitude
+.include {root}/cells/hamstim.sp
+.include {netlist}
+.include {root}/benches/fixture.sp
+.include {header}
+.include {nodeset}
+
+VA VDDA 0 {{vdd}}
+VD VDDD 0 {{vddd}}
+VE ELEC 0 {{vdd/2}}
+IIN 0 xdut.x 0
+{controls}
+.end
+"""
+
+# drive amplitudes of the transfer's harmonics: about a quarter of an lsb, 4 lsb and full scale at the input
+DRIVES = [1e-6, 16e-6, 250e-6]
+SWEEP = 260e-6
 
 MODEL_FIXTURE = """* the model in the pulse bench's fixture
 VRET retsrc 0 {vdd/2}
@@ -177,6 +196,23 @@ def run_pulse(session, folder, name, includes):
     return measures(session, start)
 
 
+def transfer(session, folder, netlist, header):
+    """Electrode current against a current forced into X, ELEC held at RET, swept out from zero both ways."""
+    controls = "\n".join(f"V{name.upper()} s_{name} 0 0" for name in leakage.INPUTS)
+    path = folder / "transfer.sp"
+    path.write_text(TRANSFER.format(root=ROOT, netlist=netlist, header=header, nodeset=HELD_NODESET, controls=controls))
+    session.command(f"source {path}")
+    points = {}
+    for stop, step in ((SWEEP, 0.5e-6), (-SWEEP, -0.5e-6)):
+        session.command(f"dc iin 0 {stop:g} {step:g}")
+        # the library session matches element names in lower case only; i(ve) flows into ELEC from the source,
+        # so the electrode current is its negative
+        for forced, current in zip(session.vector("i-sweep"), session.vector("i(ve)")):
+            points[round(forced * 1e9)] = -current
+    inputs = sorted(points)
+    return [value * 1e-9 for value in inputs], [points[value] for value in inputs]
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd, temp, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDDD"])
@@ -221,6 +257,11 @@ def main():
     (folder / "model.params").write_text(model.card(parameters))
     print(f"* held-output run: {cpu_seconds():.1f} s")
 
+    # push-pull transfer and its harmonics
+    inputs, outputs = transfer(session, folder, netlist, header)
+    shifts = {drive: harmonics.drive_table(inputs, outputs, drive) for drive in DRIVES}
+    print(f"* transfer: {cpu_seconds():.1f} s")
+
     # transistors' pulse
     transistors = run_pulse(session, folder, "pulse_transistors",
                             [f".include {ROOT}/cells/hamstim.sp", f".include {netlist}",
@@ -233,6 +274,9 @@ def main():
 
     for name, value in sorted(parameters.items()):
         print(f"model_{name} = {value:.6g}")
+    for drive, (shift, second) in shifts.items():
+        print(f"transistor_transfer_shift_ua_{drive * 1e6:g}u = {shift * 1e6:.5f}")
+        print(f"transistor_transfer_second_ua_{drive * 1e6:g}u = {second * 1e6:.5f}")
     print(f"transistor_i_cath_ma = {transistors['i_cath'] * 1e3:.5f}")
     print(f"transistor_i_anod_ma = {transistors['i_anod'] * 1e3:.5f}")
     print(f"model_i_cath_ma = {fitted['i_cath'] * 1e3:.5f}")
