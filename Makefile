@@ -7,7 +7,7 @@ BLOCK ?= pushpull
 SAMPLES ?= 0
 PYTHON_EXE ?= python3
 
-.PHONY: check test signoff pending sim block pulse layout model typical-op nodesets bench-cpu clean mirrors vdda-sweep biasgen-margins crossings low-codes
+.PHONY: check test signoff pending sim block pulse layout model model-records typical-op nodesets bench-cpu clean mirrors vdda-sweep biasgen-margins crossings low-codes
 
 check: test signoff pending
 
@@ -52,6 +52,9 @@ model: build/model/hamstim.osdi
 build/model/hamstim.osdi: model/hamstim.va
 	mkdir -p build/model
 	openvaf $< -o $@
+
+model-records: model layout
+	python3 tools/model_records.py
 
 layout:
 	$(PYTHON_EXE) layout/core.py

@@ -112,7 +112,7 @@ class Schedule:
         self.elec = [(0.0, vdd / 2)]
         self.code = [(0.0, 0)]
         self.cath, self.anod = [(0.0, 0)], [(0.0, 0)]
-        self.marks = {}
+        self.marks, self.volts = {}, {}
 
     def edge(self, trace, value, mark=None):
         trace.append((self.time, trace[-1][1]))
@@ -128,6 +128,7 @@ class Schedule:
             self.elec.append((self.time + 100e-9, self.vdd / 2 + volts))
         stop = self.time + settle + HOLD - SETTLE + 0.5e-6
         self.windows.append((name, stop - 0.5e-6, stop))
+        self.volts[name] = volts
         self.time = stop
 
     def build(self):
@@ -193,7 +194,9 @@ def run_pulse(session, folder, name, includes):
     session.command(f"source {path}")
     start = len(session.lines)
     session.command("run")
-    return measures(session, start)
+    found = measures(session, start)
+    session.command(f"wrdata {folder / name}.dat i(vie)")
+    return found
 
 
 def transfer(session, folder, netlist, header):
@@ -224,7 +227,10 @@ def main():
     session.command(f"osdi '{MODEL}'")
 
     # offset against trim code, zero amplitude
-    currents = {code: bench.current(code, vdd, temp) for code in (-model.TRIM_PROBE, 0, model.TRIM_PROBE)}
+    # the first operating point at the trim's own condition and code 0, as the leakage bench starts, because a
+    # start from the typical table at another code or corner can fail at some samples
+    bench.at_trim(0)
+    currents = {code: bench.current(code, vdd, temp) for code in (0, model.TRIM_PROBE, -model.TRIM_PROBE)}
     parameters = model.offset(currents)
     print(f"* offsets: {cpu_seconds():.1f} s")
 
@@ -239,6 +245,8 @@ def main():
     # i(ve) is the current into ELEC from the source, the amplifier's output less the offset
     level = {name: model.window_mean(times, current, start, stop) for name, start, stop in schedule.windows}
     magnitude = {name: abs(value + parameters["offset"]) for name, value in level.items()}
+    (folder / "held.csv").write_text("window,elec_minus_ret_v,phase_current_a\n" + "".join(
+        f"{name},{schedule.volts[name]:.4f},{magnitude[name]:.9e}\n" for name, _, _ in schedule.windows))
     for side in ("cath", "anod"):
         settled = level[f"{side}_63_end"] + parameters["offset"]
         start, end = schedule.marks[f"{side}_start"], schedule.marks[f"{side}_end"]
@@ -274,6 +282,8 @@ def main():
 
     for name, value in sorted(parameters.items()):
         print(f"model_{name} = {value:.6g}")
+    print(f"model_trim_step_na = {parameters['trim_step'] * 1e9:.3f}")
+    print(f"model_gain_asymmetry_pct = {(parameters['gain_anod'] / parameters['gain_cath'] - 1) * 100:.4f}")
     for drive, (shift, second) in shifts.items():
         print(f"transistor_transfer_shift_ua_{drive * 1e6:g}u = {shift * 1e6:.5f}")
         print(f"transistor_transfer_second_ua_{drive * 1e6:g}u = {second * 1e6:.5f}")
