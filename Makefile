@@ -7,7 +7,7 @@ BLOCK ?= pushpull
 SAMPLES ?= 0
 PYTHON_EXE ?= python3
 
-.PHONY: check test signoff pending sim block pulse layout typical-op nodesets bench-cpu clean mirrors vdda-sweep biasgen-margins crossings low-codes
+.PHONY: check test signoff pending sim block pulse layout typical-op nodesets bench-cpu clean mirrors vdda-sweep biasgen-margins crossings low-codes sequencer flow
 
 check: test signoff pending
 
@@ -54,6 +54,12 @@ layout:
 
 mirrors vdda-sweep biasgen-margins crossings low-codes:
 	python3 tools/records.py $@
+
+sequencer:
+	python3 benches/sequencer.py
+
+flow:
+	bash flow/run.sh
 
 clean:
 	rm -rf build

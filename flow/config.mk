@@ -15,7 +15,11 @@ export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.60
 
 export SETUP_SLACK_MARGIN = 0.2
-export HOLD_SLACK_MARGIN  = 0.2
+export HOLD_SLACK_MARGIN  = 0.05
+
+# timing repair after the tree runs from POST_CTS_TCL, with the port budgets measured on the tree
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(HAMSTIM_ROOT)/flow/post_cts.tcl
 
 # the Liberty fanout limit of 8 holds on the clock tree too
 export CTS_CLUSTER_SIZE = 8

@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Takes rtl/sequencer.sv through the stock OpenROAD flow and prints its slack and routing figures.
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -26,7 +25,7 @@ echo "flow_wall_s = $(( $(date +%s) - start ))"
 
 results=$work/results/ihp-sg13g2/sequencer/base
 logs=$work/logs/ihp-sg13g2/sequencer/base
-for needed in "$results/6_final.odb" "$results/6_final.spef" "$results/6_final.sdc" "$logs/5_2_route.log"; do
+for needed in "$results/6_final.odb" "$results/6_final.spef" "$logs/5_2_route.log"; do
     [[ -s $needed ]] || { echo "flow: $needed is missing" >&2; exit 1; }
 done
 

@@ -8,8 +8,9 @@ set libraries {
 
 read_liberty $platform/lib/[dict get $libraries $corner]
 read_db $::env(FLOW_RESULTS)/6_final.odb
-read_sdc $::env(HAMSTIM_ROOT)/flow/constraint.sdc
 read_spef $::env(FLOW_RESULTS)/6_final.spef
+set ::clock_tree_built 1
+read_sdc $::env(HAMSTIM_ROOT)/flow/constraint.sdc
 set_propagated_clock [all_clocks]
 
 puts "corner $corner"

@@ -1,6 +1,7 @@
 """Figures of the sequencer's Icarus benches and of its OpenROAD flow, read from their logs."""
 
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -22,6 +23,24 @@ def count(text, name):
 def require(text, line):
     if not re.search(rf"^{re.escape(line)}\s*$", text, re.MULTILINE):
         raise LogError(f"the log lacks '{line}', so the run did not finish")
+
+
+def simulate(folder, name, sources, top, closing, figures):
+    """Compiles and runs one Icarus testbench, and returns the named counts that it printed before its closing line."""
+    folder = Path(folder)
+    image = folder / f"{name}.vvp"
+    log = folder / f"{name}.log"
+    compiled = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(image), *map(str, sources)],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        log.write_text(compiled.stdout + compiled.stderr)
+        raise LogError(f"{name}: iverilog failed\n{compiled.stderr}")
+    ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder)
+    log.write_text(ran.stdout + ran.stderr)
+    if ran.returncode != 0:
+        raise LogError(f"{name}: vvp exited with {ran.returncode}\n{ran.stderr}")
+    require(ran.stdout, closing)
+    return {figure: count(ran.stdout, figure) for figure in figures}
 
 
 def worst_slacks(text, corners=("slow", "fast")):

@@ -1,7 +1,5 @@
 `timescale 1ns/1ps
 
-// Behavioural model of the macro as the sequencer drives it. The electrode current follows AMP
-// during a phase, and each misuse of the control inputs is counted in errors.
 module hamstim_model #(
     parameter real FULL_SCALE_UA = 2000.0,
     parameter real MIN_LEAD_NS = 2000.0
