@@ -11,7 +11,7 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
-export CORE_UTILIZATION = 35
+export CORE_UTILIZATION = 25
 export PLACE_DENSITY    = 0.60
 
 export SETUP_SLACK_MARGIN = 0.2
