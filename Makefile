@@ -6,6 +6,7 @@ CORNER ?= tt
 BLOCK ?= pushpull
 SAMPLES ?= 0
 PYTHON_EXE ?= python3
+COSIM_IMAGE = build/cosim/sequencer.vvp
 
 .PHONY: check test signoff pending sim block pulse layout typical-op nodesets bench-cpu clean mirrors vdda-sweep biasgen-margins crossings low-codes
 
@@ -14,7 +15,7 @@ check: test signoff pending
 test:
 	python3 -m pytest -q tests
 
-signoff: layout
+signoff: layout cosim
 	@for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -33,6 +34,14 @@ block:
 
 pulse:
 	python3 tools/pulse.py
+
+# the Icarus image that the cosim bench loads through d_cosim
+.PHONY: cosim
+cosim: $(COSIM_IMAGE)
+
+$(COSIM_IMAGE): rtl/sequencer.sv benches/cosim/sequencer_cosim.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -s sequencer_cosim -o $@ $^
 
 # the benches' starting points, written again after any change to the cells or the layout
 NODESET_BENCHES = pulse compliance misuse vdddloss detector linearity_start
