@@ -246,3 +246,43 @@ A DNL walk started from the fallback's solution
 -----------------------------------------------
 
 In the CI sign-off run of 13926e4 one walk of 60, slow_cold sample 14, gave no value: its first operating point, at code 0 in the cathodic phase, failed Newton, gmin and source stepping from the generated nodeset and came only through the transient fallback, which the walk refuses. Op decks cut from that run's deck failed the same way with the nodeset lacking the detector's reference stack or the trim mirror, but converged in 3.4 s with the fallback's own solution as the nodeset, so that solution is a true operating point that the generated nodeset (0.3 V off on those nA nodes) does not reach. The walk now stops a run as soon as ngspice reports the fallback, solves the start again from the fallback's node voltages as a nodeset, and walks from that nodeset only if the op converges without the fallback. Slow_cold sample 14 then gives 0.158 LSB, by hand on the CI run's header and netlist of that sample and again in the CI sign-off run of ed2b249, where all 60 walks give a value. The deck benches cannot do this within one deck, so their fallback runs stay listed.
+
+Model trim curvature that the probes cannot see
+-----------------------------------------------
+
+The model's first trim term was offset + step * t + bow * t * abs(t), fitted from the zero-amplitude currents at trim codes -16, 0 and +16. That curvature is odd in the code, so the two probes measure step and curvature only as one sum and the fit put the whole difference in the curvature (tests/test_model.py, first run). The curvature term is now even, bow * t^2, which the three probes separate and which describes the difference between the two halves of the sign-and-magnitude trim.
+
+Model without its phase edges
+-----------------------------
+
+The first model had one lag for every edge, which keeps a phase's charge, while in the transistors the cathodic phase loses about 70 ns at its start and both phases give back about 30 ns at their end (model bench's held run, tt). The model's net charge therefore missed the transistors' by 0.097, 0.068 and 0.137 points at tt, slow_cold and fast_hot (`signoff sim signoff/hamstim.toml model --corner CORNER --samples 0`). Each phase enable now has a start lag and an end lag measured from the held run's edges at full scale, and the same runs give 0.031 points at tt. Over five mismatch samples at each corner the difference is at most 0.052 points (`--samples 5`).
+
+First operating point of the model bench
+----------------------------------------
+
+The model bench first solved the zero-amplitude current at trim code -16 and at the corner's own supply and temperature, from the typical table. At slow_cold samples 1 to 3 and fast_hot samples 1, 2 and 4 that operating point came only through ngspice's transient fallback or failed (`signoff sim signoff/hamstim.toml model --corner CORNER --samples 5`). The bench now starts as the leakage bench does, at code 0, 3.3 V and 27 C, and moves from that solution to the corner and to the other codes. All fifteen sampled runs then gave their value.
+
+Element names in the library session
+------------------------------------
+
+The DC sweep of the current forced into X failed with "current source named IIN is not in the circuit", although the deck held it. Through ngspice's shared library the `dc` command matches element names only in lower case, while batch ngspice takes either. The bench sweeps `iin`, and reads the sweep as `i-sweep`.
+
+Second harmonic of the closed form at small drive
+-------------------------------------------------
+
+The elliptic form of the second harmonic has the bracket (2 - m)E(m) - 2(1 - m)K(m), which is of order m^2 and cancels at small drive: against quadrature with mpmath its error was 4e-8 at x/I = 0.01 and 1.3 % at x/I = 0.001. Below m = 1e-3 the closed form takes the same function from its hypergeometric series, 2F1(1/2, 3/2; 3; m). The first tests of the measurement code also passed a result 6e-6 off, because pytest's approx adds an absolute tolerance of 1e-12 and the currents in those tests are of that order; they now compare with no absolute tolerance.
+
+Unknown inputs in the sequencer's macro model
+---------------------------------------------
+
+In Icarus, `$isunknown` on a concatenation returned 1 for known values, so the first run of the sequencer testbench flagged hundreds of unknown control inputs. The macro model tests for unknowns with a reduction XOR compared against 1'bx. The same run missed 12 pulses whose net charge was negative, because the tolerance was scaled by the signed expected charge; it now scales with its magnitude.
+
+Hold repair of the sequencer in the flow
+----------------------------------------
+
+The flow stopped in clock tree synthesis with RSZ-0060 (the buffer limit reached): with a hold margin of 0.2 ns and input delays counted from the ideal clock, 92 endpoints needed hold repair and 119 buffers were added. The port budgets now count from the mean clock arrival at the registers, timing is repaired after the tree is built (SKIP_CTS_REPAIR_TIMING with a POST_CTS_TCL), and the hold margin is 0.05 ns, which needs 8 hold buffers after the tree and 9 after global routing (`signoff sim signoff/hamstim.toml flow --corner tt`). OpenROAD 26Q2 has no `report_worst_slack -corner`, so the slack is read in one session a corner with only that corner's Liberty loaded.
+
+Clock of the d_cosim pulse
+--------------------------
+
+The first d_cosim pulse clocked the sequencer from a 10 MHz pulse source with 10 ns edges, through 1 kohm into 2 fF pin loads, and took 698 s against the bench-source pulse's 29 s at tt. Each period sets four breakpoints, after each of which ngspice cuts the step to a tenth, and the pin loads brought the clock nodes into the truncation control. A sine clock with the pulse bench's 200 ns maximum step missed clock edges, because the bridge reads its input only at time points. The clock is now a sine whose rising edge crosses VDDD/2 1 ns after each 100 ns mark, with a 30 ns maximum step and no pin loads, and a run takes 130 to 145 s at tt with every phase width an exact number of cycles. ngspice lowers trtol from 7 to 1 in any circuit with an XSPICE device; setting it back (`set xtrtol=7`) gave 146 s against 129 s and the same figures, so the default was kept.
