@@ -58,22 +58,32 @@ The first operating point of one DNL walk (slow_cold sample 14) comes only throu
 | `make layout` | draws the core (build/layout/core.gds, doc/core_layout.png), extracts it and merges its fingers (build/extracted/core_merged.spice) |
 | `make nodesets` | writes the benches' starting points again (benches/typical_op.csv for the leakage and trim-step benches, benches/BENCH.nodeset for the others, benches/linearity_start.nodeset for the start of the DNL walk); run it after any change of the cells or the layout |
 | `make mirrors`, `make vdda-sweep`, `make biasgen-margins`, `make crossings`, `make low-codes` | the recorded sweeps too long for CI, written to doc/records/ |
+| `make model` | compiles the Verilog-A model model/hamstim.va with OpenVAF (build/model/hamstim.osdi), which the model bench loads |
+| `make model-records` | the records too long for CI, run on the model at each corner: net charge at every amplitude code and zero-amplitude current at every trim code (doc/records/model-codes.txt, doc/records/model-trim.txt) |
+| `make sequencer` | the phase sequencer's self-checking testbench and reset test in Icarus |
+| `make flow` | the sequencer through the kit's stock OpenROAD flow (build/flow), with its slack and routing figures |
+| `make cosim` | the Icarus image of the sequencer that the whole-circuit d_cosim pulse (benches/cosim.sp) loads |
+| `python3 -m hamstim.trim CODE=CURRENT ...` | the production trim for a tester: prints the next code to measure, or the code to program (doc/datasheet.rst) |
+| `python3 tools/datasheet_table.py --run NAME`, `python3 tools/datasheet_plots.py --run NAME` | the datasheet's characteristics table and curves from a sign-off run's folders |
 | `make bench-cpu` | the runs of a whole sign-off, bench by bench; `python3 tools/benchcpu.py build/signoff/hamstim` gives the CPU a run of a sign-off's folders |
 
 ## Tools
 
-The project needs ngspice 45 with its shared library, the IHP SG13G2 kit under $PDK_ROOT (models compiled for ngspice, KLayout PCells and DRC deck), KLayout's Python module (for the layout script, from $PYTHON_EXE or the klayout package), Magic and Netgen (which `signoff extract` runs), Python 3.11 with pytest, numpy and matplotlib, GNU make and patch, and `signoff`, the sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45 with its shared library, the IHP SG13G2 kit under $PDK_ROOT (models compiled for ngspice, KLayout PCells and DRC deck), KLayout's Python module (for the layout script, from $PYTHON_EXE or the klayout package), Magic and Netgen (which `signoff extract` runs), Python 3.11 with pytest, numpy, scipy and matplotlib, OpenVAF (for the model), Icarus Verilog 13 with ngspice's ivlng (for the sequencer and its d_cosim run), Yosys, OpenROAD and OpenROAD-flow-scripts in $FLOW_HOME with the platform ihp-sg13g2 (for the sequencer's flow), GNU make and patch, and `signoff`, the sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and the top level cells/hamstim.sp |
-| benches/ | the whole-circuit testbenches (ngspice decks, and Python command benches for the trim search and the DNL walk) |
+| benches/ | the whole-circuit testbenches (ngspice decks, the d_cosim pulse with the sequencer, and Python command benches for the trim search, the DNL walk and the model), and the sequencer's testbenches (benches/sequencer/) |
 | benches/blocks/ | each block's own testbench |
 | hamstim/ | Python: production trim search and its command line, trim-step transfer, DNL measurement, DC shift and second harmonic with the push-pull closed forms, ngspice session, nodesets, corner and crossing headers |
 | layout/ | the core's layout script, the project's own rule script and the finger merge of the extraction |
+| model/ | the Verilog-A model of the macro's electrode current |
+| rtl/ | the phase sequencer in SystemVerilog |
+| flow/ | the sequencer's OpenROAD flow script, configuration and constraints |
 | tools/ | block bench runner, recorded sweeps, nodeset and typical-point generators, CPU table |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the Python code, and the planted circuit faults in tests/faults/ |
-| doc/ | design review table, design notes, plots, recorded sweeps (doc/records/) |
+| tests/ | tests of the Python code, and the planted faults in tests/faults/ (two in circuits, one in the sequencer; the layout fault is in signoff/core.toml) |
+| doc/ | datasheet, design review table, design notes, plots, recorded sweeps (doc/records/) |
