@@ -29,7 +29,7 @@ HOLD = 1.5e-6
 LEVELS = [0.0, 0.4, 0.7, 0.85, 0.95, 1.05]
 CODES = [32, 16]
 
-HELD = """* phase currents with ELEC held
+HEAD = """* {title}
 .include {root}/cells/hamstim.sp
 .include {netlist}
 .include {root}/benches/fixture.sp
@@ -38,8 +38,9 @@ HELD = """* phase currents with ELEC held
 
 VA VDDA 0 {{vdd}}
 VD VDDD 0 {{vddd}}
-VE ELEC 0 pwl({elec})
+"""
 
+HELD = """VE ELEC 0 pwl({elec})
 {amp}
 VTRIM5 s_trim5 0 0
 VTRIM4 s_trim4 0 0
@@ -55,16 +56,7 @@ VSHORT s_short 0 0
 .end
 """
 
-TRANSFER = """* push-pull transfer, current forced into X at zero amplitude
-.include {root}/cells/hamstim.sp
-.include {netlist}
-.include {root}/benches/fixture.sp
-.include {header}
-.include {nodeset}
-
-VA VDDA 0 {{vdd}}
-VD VDDD 0 {{vddd}}
-VE ELEC 0 {{vdd/2}}
+TRANSFER = """VE ELEC 0 {{vdd/2}}
 IIN 0 xdut.x 0
 {controls}
 .end
@@ -158,9 +150,10 @@ class Schedule:
             trace = [(t, (code >> bit) & 1) for t, code in self.code]
             amp.append(f"VAMP{bit} s_amp{bit} 0 pwl({pwl(trace, self.vddd)})")
         pace = "\n".join(f"XPACE{index} pace t0={edge:.9g}" for index, edge in enumerate(self.edges, 1))
-        return HELD.format(root=ROOT, netlist=netlist, header=header, nodeset=HELD_NODESET,
-                           elec=pwl(self.elec, 1.0), amp="\n".join(amp), cath=pwl(self.cath, self.vddd),
-                           anod=pwl(self.anod, self.vddd), pace=pace)
+        head = HEAD.format(title="phase currents with ELEC held", root=ROOT, netlist=netlist, header=header,
+                           nodeset=HELD_NODESET)
+        return head + HELD.format(elec=pwl(self.elec, 1.0), amp="\n".join(amp), cath=pwl(self.cath, self.vddd),
+                                  anod=pwl(self.anod, self.vddd), pace=pace)
 
 
 def pulse_deck(includes):
@@ -203,7 +196,9 @@ def transfer(session, folder, netlist, header):
     """Electrode current against a current forced into X, ELEC held at RET, swept out from zero both ways."""
     controls = "\n".join(f"V{name.upper()} s_{name} 0 0" for name in leakage.INPUTS)
     path = folder / "transfer.sp"
-    path.write_text(TRANSFER.format(root=ROOT, netlist=netlist, header=header, nodeset=HELD_NODESET, controls=controls))
+    head = HEAD.format(title="push-pull transfer, current forced into X at zero amplitude", root=ROOT, netlist=netlist,
+                       header=header, nodeset=HELD_NODESET)
+    path.write_text(head + TRANSFER.format(controls=controls))
     session.command(f"source {path}")
     points = {}
     for stop, step in ((SWEEP, 0.5e-6), (-SWEEP, -0.5e-6)):
