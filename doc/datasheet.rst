@@ -118,7 +118,7 @@ Curves
 
 The curves are drawn by tools/datasheet_plots.py from the run folders of the same sign-off run.
 
-.. figure:: pulse.png
+.. figure:: biphasic.png
 
    Full-scale biphasic pulse into the electrode model at tt: 50 us cathodic, 10 us interphase, 50 us anodic, 5 us dead time, then the short. Transistors with the extracted core, and the Verilog-A model on parameters from the same run.
 
@@ -256,7 +256,7 @@ model/hamstim.va models the electrode current of the macro in continuous time, w
      - p_c * g_c * LSB * c * (1 + d_c * (63 - c)/63) * (1 + s_c * v) * (1 - exp(-(v - e_c)/k_c))
      + I_0 + t_step * t + t_bow * t^2
 
-where LSB is 2 mA/63, g the phase gain at full scale, d its change towards code 0, s the output conductance about RET, e the compliance edge and k its knee, each for the anodic (a) and the cathodic (c) side. The phase enables p follow the phase selects through a first-order lag whose time constant is the measured start lag while a phase turns on and the end lag while it turns off, so a phase delivers its current for its width less the start lag plus the end lag. The short is a resistance of 95 ohm between ELEC and RET while SHORT is high. The model uses no event functions, because OpenVAF compiles them wrongly, and ``make model`` compiles it with OpenVAF.
+where LSB is 2 mA/63, g the phase gain at full scale, d its change towards code 0, s the output conductance about RET, e the compliance edge and k its knee, each for the anodic (a) and the cathodic (c) side. The phase enables p follow the phase selects through a first-order lag whose time constant is the measured start lag while a phase turns on and the end lag while it turns off, so a phase delivers its current for its width less the start lag plus the end lag. The short is a resistance between ELEC and RET while SHORT is high, 95 ohm by default, the worst on-resistance of the short's testbench. The model uses no event functions, because OpenVAF compiles them wrongly, and ``make model`` compiles it with OpenVAF.
 
 The model bench (benches/model.py) takes every parameter from block runs of the same hamstim netlist, corner and mismatch sample in one ngspice session: the zero-amplitude current at trim codes -16, 0 and +16, a transient with ELEC held by a source that steps each phase through six output voltages and three codes, and the phase edges of that transient. It then runs the transistors' full-scale pulse and the model's pulse into the electrode model, and prints the difference of their net charges. Its nominal parameters are listed above. ``make model-records`` runs the model over every amplitude code (net charge) and every trim code (zero-amplitude current) at each corner and writes doc/records/model-codes.txt and doc/records/model-trim.txt.
 
@@ -292,6 +292,6 @@ Integration notes
 
 IREF must come from a high-impedance source, because every output current scales with it. RET must be held at mid-supply by the system, within 10 ohm, because the electrode current returns through it. A phase may start only after AMP has been loaded for 2 us, so that the DAC and the dump load settle, and AMP must be cleared after the anodic phase to return to the quiescent current. The trim code is programmed once per part and held on TRIM for as long as VDDA is present.
 
-When VDDD falls below about 0.75 V, the guard's detector forces both phases off, the DAC off and the short on, and at power-up with VDDD absent the short is on and no phase can start. VDDD is reported present at 1.0 V at most and absent at least 50 mV above the level at which any phase or short shifter could fail to change state.
+When VDDD falls below the detector's falling trip, the guard's detector forces both phases off, the DAC off and the short on, and at power-up with VDDD absent the short is on and no phase can start. VDDD is reported present at 1.0 V at most and absent at least 50 mV above the level at which any phase or short shifter could fail to change state.
 
 Control inputs must have edges of 10 ns or more. CATH and ANOD high together select neither phase, and SHORT overrides both.

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the circuit was built and simulated, with its cause and the fix. Figures name the run that made them. In the entries on the first cut, "the CI sign-off run" is `signoff run signoff/hamstim.toml` as `bash .ci/run` ran it on a clean clone of commit 2a54d9d on 2026-12-25; in the later entries it is the run of commit c57e8d5 on the same day, unless an entry names the run of commit 13926e4 or ed2b249; the CPU table uses the run of ed2b249. Block bench figures come from `tools/runblock.sh BLOCK CORNER [SEED]` (what `make block` calls); `signoff sim` figures from runs in the work area, whose cells were those of the entry's own fix.
+Each entry is a failure met while the circuit was built and simulated, with its cause and the fix. Figures name the run that made them. In the entries on the first cut, "the CI sign-off run" is `signoff run signoff/hamstim.toml` as `bash .ci/run` ran it on a clean clone of commit 2a54d9d on 2026-12-25; in the later entries it is the run of commit c57e8d5 on the same day, unless an entry names the run of commit 13926e4, ed2b249 or a97891d; the CPU table uses the run of a97891d. Block bench figures come from `tools/runblock.sh BLOCK CORNER [SEED]` (what `make block` calls); `signoff sim` figures from runs in the work area, whose cells were those of the entry's own fix.
 
 Cascode bias too low for the output mirrors
 -------------------------------------------
@@ -143,7 +143,7 @@ The first placement of the 62 trim units went out from the centre by radius and 
 Sign-off CPU time
 -----------------
 
-The whole sign-off must take at most 200 core-minutes. The table gives each bench's runs in a whole `signoff run` (tools/benchcpu.py --runs) and its CPU a run, the median over the CI sign-off run's folders of commit ed2b249 (tools/benchcpu.py on its build/signoff/hamstim), where signoff/hamstim.toml took 3272 s on 8 cores and the whole `bash .ci/run` 55 minutes.
+The whole sign-off must take at most 200 core-minutes. The table gives each bench's runs in a whole `signoff run` (tools/benchcpu.py --runs) and its CPU a run, the median over the CI sign-off run's folders of commit a97891d (tools/benchcpu.py on its build/signoff/hamstim), where signoff/hamstim.toml took 3760 s on 8 cores and the whole `bash .ci/run` 63 minutes. The flow and the sequencer's Icarus runs print no CPU time; the flow's line is its wall time on its two cores, and the sequencer bench takes a few seconds.
 
 .. list-table::
    :header-rows: 1
@@ -155,19 +155,19 @@ The whole sign-off must take at most 200 core-minutes. The table gives each benc
    * - pulse
      - 72
      - 39 s
-     - 52
+     - 50
    * - leakage
      - 240
-     - 14 s
-     - 57
+     - 13 s
+     - 55
    * - linearity
      - 60
-     - 202 s
-     - 215
+     - 204 s
+     - 211
    * - compliance
      - 63 and 3 fault reruns
      - 32 s
-     - 38
+     - 39
    * - trimstep
      - 60
      - 23 s
@@ -176,24 +176,36 @@ The whole sign-off must take at most 200 core-minutes. The table gives each benc
      - 61
      - 27 s
      - 29
+   * - model
+     - 18 and 3 fault reruns
+     - 114 s
+     - 41
    * - vdddloss
      - 3
-     - 156 s
+     - 158 s
      - 8
    * - misuse
      - 3
-     - 93 s
+     - 96 s
      - 5
+   * - cosim
+     - 1
+     - 131 s
+     - 2
    * - shortres, quiescent
      - 4
-     - 26 to 35 s
+     - 26 to 31 s
      - 2
+   * - flow
+     - 1
+     - 181 s on 2 cores
+     - 6 (wall time times 2)
    * - total
-     -
-     -
-     - 430
+     - 
+     - 
+     - about 480
 
-The first cut's sign-off took about 760 core-minutes, most of it in DNL walks that stopped and restarted. Step pacing ended the stops, and the walk is now the largest share at about 200 s a run, because each of its 128 paced edges takes about 60 time points. The leakage and trim-step benches are bounded by one parse an operating point. The plan's 200 core-minutes are not reached, and the item stays in signoff/pending.
+The first cut's sign-off took about 760 core-minutes, most of it in DNL walks that stopped and restarted. Step pacing ended the stops, and the walk is now the largest share at about 200 s a run, because each of its 128 paced edges takes about 60 time points. The leakage and trim-step benches are bounded by one parse an operating point, and the model bench by its held-output run and the transistors' pulse. The plan's 200 core-minutes are not reached, and the item stays in signoff/pending.
 
 Operating points with the amplitude loaded
 ------------------------------------------

@@ -2,7 +2,7 @@
 
     python3 tools/datasheet_plots.py [FOLDER] --run "CI sign-off run of COMMIT"
 
-FOLDER is the run's build/signoff/hamstim (default). Writes doc/pulse.png, doc/dnl.png, doc/trim.png and
+FOLDER is the run's build/signoff/hamstim (default). Writes doc/biphasic.png, doc/dnl.png, doc/trim.png and
 doc/compliance.png; the layout's picture, doc/core_layout.png, comes from layout/core.py.
 """
 
@@ -67,7 +67,7 @@ def pulse(run, note):
     axis.set_title("full-scale biphasic pulse, tt, 3.3 V, 27 C", fontsize=10)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
-    save(figure, DOC / "pulse.png", note)
+    save(figure, DOC / "biphasic.png", note)
 
 
 def dnl(run, note):
@@ -82,7 +82,7 @@ def dnl(run, note):
         axis.plot(range(1, 64), [(currents[k] - currents[k - 1]) / lsb - 1 for k in range(1, 64)], ".-", label=label)
     axis.set_xlabel("amplitude code")
     axis.set_ylabel("DNL (LSB)")
-    axis.set_title("amplitude DNL, tt, mismatch sample 1, schematic", fontsize=10)
+    axis.set_title("amplitude DNL, tt, mismatch sample 1, extracted core", fontsize=10)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
     save(figure, DOC / "dnl.png", note)

@@ -40,9 +40,11 @@ def corner_of(where, row):
     raise SystemExit(f"row {row['name']}: no corner in {where!r}")
 
 
-def views(names):
-    words = {"schematic": "schematic blocks, extracted core", "extracted": "extracted", "model": "model"}
-    return ", ".join(sorted({words.get(name, name) for name in names}))
+def views(names, row):
+    words = {"schematic": "schematic blocks, extracted core", "extracted": "extracted", "model": "model",
+             "configured": "RTL in Icarus" if row["figure"].startswith("sequencer.") else "routed sequencer"}
+    text = ", ".join(sorted({words.get(name, name) for name in names}))
+    return f"model against {text}" if row["figure"].startswith("model.") else text
 
 
 MODEL_FIGURES = [
@@ -143,7 +145,7 @@ def main():
         cells = [f"{entry['corners'][c]:.4g}" if c in entry["corners"] else "" for c in CORNERS]
         lines += [f"   * - {row['about'][0].upper()}{row['about'][1:]}", f"     - {limit.strip()}"]
         lines += [f"     - {cell}" for cell in cells]
-        lines.append(f"     - {entry['count']}, {views(entry['views'])}")
+        lines.append(f"     - {entry['count']}, {views(entry['views'], row)}")
     lines += model_parameters(Path(arguments.folder))
     TARGET.write_text("\n".join(lines) + "\n")
     print(f"written {TARGET}")
