@@ -1,9 +1,7 @@
 """Net charge of the Verilog-A model against the transistors, on parameters from block runs of the same sample.
 
-One ngspice session on the header and netlist of the run: the zero-amplitude current at three trim codes, one
-transient with ELEC held by a source (each phase at several output voltages and codes), the transistors' full-scale
-pulse into the electrode, then the model's pulse on the parameters fitted from the block runs. Every run of the
-session is one mismatch sample, because the netlist and seed stay.
+Every simulation here runs in one ngspice session on the run's header and netlist, so that all of them see one
+mismatch sample.
 """
 
 import os
