@@ -241,7 +241,7 @@ The sequencer is synthesisable SystemVerilog in the 1.2 V domain. It counts in c
      - 1 each
      - CATH, ANOD and SHORT
 
-A pulse runs through load (AMP driven for ``lead`` cycles), cathodic (CATH), interphase, anodic (ANOD), dead time and short, then returns to idle. Every output comes from a register, CATH and ANOD are never high in the same cycle, and AMP is loaded at least 2 us ahead of the cathodic phase and cleared when the anodic phase ends. The DAC current flows into the dump load while AMP is held without a phase, about 260 uA at full scale, so the amplitude is loaded only around a pulse.
+A pulse runs through load (AMP driven for ``lead`` cycles), cathodic (CATH), interphase, anodic (ANOD), dead time and short, then returns to idle. Every output comes from a register, CATH and ANOD are never high in the same cycle, and AMP is loaded at least 2 us ahead of the cathodic phase and cleared when the anodic phase ends. The DAC current flows into the dump load while AMP is held without a phase, 263 uA at full scale (quiescent testbench at tt, CI sign-off run of commit 36de788), so the amplitude is loaded only around a pulse.
 
 The sequencer is checked by a self-checking testbench around a behavioural model of the macro (benches/sequencer/), which runs 63 pulses, among them the minimum lead, zero widths, a start held high, a start during a pulse and a reset in every state, and counts every miss. A reset test in Icarus fails on any output bit that is unknown during or after reset with every input unknown. The stock OpenROAD flow for ihp-sg13g2 places and routes it (flow/run.sh) with the slow and fast Liberty corners and a 5 % derate. Its rows are in the table above.
 
@@ -256,7 +256,7 @@ model/hamstim.va models the electrode current of the macro in continuous time, w
      - p_c * g_c * LSB * c * (1 + d_c * (63 - c)/63) * (1 + s_c * v) * (1 - exp(-(v - e_c)/k_c))
      + I_0 + t_step * t + t_bow * t^2
 
-where LSB is 2 mA/63, g the phase gain at full scale, d its change towards code 0, s the output conductance about RET, e the compliance edge and k its knee, each for the anodic (a) and the cathodic (c) side. The phase enables p follow the phase selects through a first-order lag whose time constant is the measured start lag while a phase turns on and the end lag while it turns off, so a phase delivers its current for its width less the start lag plus the end lag. The short is a resistance between ELEC and RET while SHORT is high, 95 ohm by default, the worst on-resistance of the short's testbench. The model uses no event functions, because OpenVAF compiles them wrongly, and ``make model`` compiles it with OpenVAF.
+where LSB is 2 mA/63, g the phase gain at full scale, d its change towards code 0, s the output conductance about RET, e the compliance edge and k its knee, each for the anodic (a) and the cathodic (c) side. The phase enables p follow the phase selects through a first-order lag whose time constant is the measured start lag while a phase turns on and the end lag while it turns off, so a phase delivers its current for its width less the start lag plus the end lag. The short is a resistance between ELEC and RET while SHORT is high, 95 ohm by default, the worst on-resistance of the short's testbench in the same run. The model uses no event functions, because OpenVAF compiles them wrongly, and ``make model`` compiles it with OpenVAF.
 
 The model bench (benches/model.py) takes every parameter from block runs of the same hamstim netlist, corner and mismatch sample in one ngspice session: the zero-amplitude current at trim codes -16, 0 and +16, a transient with ELEC held by a source that steps each phase through six output voltages and three codes, and the phase edges of that transient. It then runs the transistors' full-scale pulse and the model's pulse into the electrode model, and prints the difference of their net charges. Its nominal parameters are listed above. ``make model-records`` runs the model over every amplitude code (net charge) and every trim code (zero-amplitude current) at each corner and writes doc/records/model-codes.txt and doc/records/model-trim.txt.
 
@@ -285,7 +285,7 @@ For the push-pull transfer, with S = x^2 + 4*I^2 and the parameter m = x^2/S, ``
      - dbeta*x^2/(16*I)
      - 2*dbeta*x/(3*pi)
 
-Below m = 1e-3 the second harmonic is evaluated as dbeta*x^2/(8*sqrt(S))*2F1(1/2, 3/2; 3; m), because the elliptic form cancels there. The measurement agrees with these forms within 1e-8 relative from x/I = 0.01 to 1e4 (tests/test_harmonics.py).
+Below m = 1e-3 the second harmonic is evaluated as dbeta*x^2/(8*sqrt(S))*2F1(1/2, 3/2; 3; m), because the elliptic form cancels there. The measurement agrees with these forms within 1e-8 relative from x/I = 0.01 to 1e4 (tests/test_harmonics.py, run by `make test` in every CI run).
 
 Integration notes
 -----------------

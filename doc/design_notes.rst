@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the circuit was built and simulated, with its cause and the fix. Figures name the run that made them. In the entries on the first cut, "the CI sign-off run" is `signoff run signoff/hamstim.toml` as `bash .ci/run` ran it on a clean clone of commit 2a54d9d on 2026-12-25; in the later entries it is the run of commit c57e8d5 on the same day, unless an entry names the run of commit 13926e4, ed2b249 or a97891d; the CPU table uses the run of a97891d. Block bench figures come from `tools/runblock.sh BLOCK CORNER [SEED]` (what `make block` calls); `signoff sim` figures from runs in the work area, whose cells were those of the entry's own fix.
+Each entry is a failure met while the circuit was built and simulated, with its cause and the fix. Figures name the run that made them. In the entries on the first cut, "the CI sign-off run" is `signoff run signoff/hamstim.toml` as `bash .ci/run` ran it on a clean clone of commit 2a54d9d on 2026-12-25; in the later entries it is the run of commit c57e8d5 on the same day, unless an entry names the run of commit 13926e4, ed2b249 or 36de788; the CPU table uses the run of 36de788. Block bench figures come from `tools/runblock.sh BLOCK CORNER [SEED]` (what `make block` calls); `signoff sim` figures from runs in the work area, whose cells were those of the entry's own fix.
 
 Cascode bias too low for the output mirrors
 -------------------------------------------
@@ -143,7 +143,7 @@ The first placement of the 62 trim units went out from the centre by radius and 
 Sign-off CPU time
 -----------------
 
-The whole sign-off must take at most 200 core-minutes. The table gives each bench's runs in a whole `signoff run` (tools/benchcpu.py --runs) and its CPU a run, the median over the CI sign-off run's folders of commit a97891d (tools/benchcpu.py on its build/signoff/hamstim), where signoff/hamstim.toml took 3760 s on 8 cores and the whole `bash .ci/run` 63 minutes. The flow and the sequencer's Icarus runs print no CPU time; the flow's line is its wall time on its two cores, and the sequencer bench takes a few seconds.
+The whole sign-off must take at most 200 core-minutes. The table gives each bench's runs in a whole `signoff run` (tools/benchcpu.py --runs) and its CPU a run, the median over the CI sign-off run's folders of commit 36de788 (tools/benchcpu.py on its build/signoff/hamstim), where signoff/hamstim.toml took 3646 s on 8 cores and the whole `bash .ci/run` 62 minutes. The flow and the sequencer's Icarus runs print no CPU time; the flow's line is its wall time on its two cores, and the sequencer bench takes a few seconds.
 
 .. list-table::
    :header-rows: 1
@@ -154,56 +154,56 @@ The whole sign-off must take at most 200 core-minutes. The table gives each benc
      - core-minutes
    * - pulse
      - 72
-     - 39 s
-     - 50
+     - 37 s
+     - 47
    * - leakage
      - 240
      - 13 s
-     - 55
+     - 54
    * - linearity
      - 60
-     - 204 s
-     - 211
+     - 197 s
+     - 201
    * - compliance
      - 63 and 3 fault reruns
      - 32 s
-     - 39
+     - 38
    * - trimstep
      - 60
      - 23 s
      - 24
    * - detector
      - 61
-     - 27 s
-     - 29
+     - 26 s
+     - 28
    * - model
      - 18 and 3 fault reruns
-     - 114 s
-     - 41
+     - 112 s
+     - 40
    * - vdddloss
      - 3
-     - 158 s
+     - 153 s
      - 8
    * - misuse
      - 3
-     - 96 s
+     - 95 s
      - 5
    * - cosim
      - 1
-     - 131 s
+     - 124 s
      - 2
    * - shortres, quiescent
      - 4
-     - 26 to 31 s
+     - 25 to 30 s
      - 2
    * - flow
      - 1
-     - 181 s on 2 cores
+     - 182 s on 2 cores
      - 6 (wall time times 2)
    * - total
      - 
      - 
-     - about 480
+     - about 455
 
 The first cut's sign-off took about 760 core-minutes, most of it in DNL walks that stopped and restarted. Step pacing ended the stops, and the walk is now the largest share at about 200 s a run, because each of its 128 paced edges takes about 60 time points. The leakage and trim-step benches are bounded by one parse an operating point, and the model bench by its held-output run and the transistors' pulse. The plan's 200 core-minutes are not reached, and the item stays in signoff/pending.
 
@@ -282,7 +282,7 @@ The DC sweep of the current forced into X failed with "current source named IIN 
 Second harmonic of the closed form at small drive
 -------------------------------------------------
 
-The elliptic form of the second harmonic has the bracket (2 - m)E(m) - 2(1 - m)K(m), which is of order m^2 and cancels at small drive: against quadrature with mpmath its error was 4e-8 at x/I = 0.01 and 1.3 % at x/I = 0.001. Below m = 1e-3 the closed form takes the same function from its hypergeometric series, 2F1(1/2, 3/2; 3; m). The first tests of the measurement code also passed a result 6e-6 off, because pytest's approx adds an absolute tolerance of 1e-12 and the currents in those tests are of that order; they now compare with no absolute tolerance.
+The elliptic form of the second harmonic has the bracket (2 - m)E(m) - 2(1 - m)K(m), which is of order m^2 and cancels at small drive: against quadrature with mpmath its error was 4e-8 at x/I = 0.01 and 1.3 % at x/I = 0.001 (a check run by hand, not kept). Below m = 1e-3 the closed form takes the same function from its hypergeometric series, 2F1(1/2, 3/2; 3; m). The first tests of the measurement code also passed a result 6e-6 off, because pytest's approx adds an absolute tolerance of 1e-12 and the currents in those tests are of that order; they now compare with no absolute tolerance.
 
 Unknown inputs in the sequencer's macro model
 ---------------------------------------------
@@ -297,4 +297,4 @@ The flow stopped in clock tree synthesis with RSZ-0060 (the buffer limit reached
 Clock of the d_cosim pulse
 --------------------------
 
-The first d_cosim pulse clocked the sequencer from a 10 MHz pulse source with 10 ns edges, through 1 kohm into 2 fF pin loads, and took 698 s against the bench-source pulse's 29 s at tt. Each period sets four breakpoints, after each of which ngspice cuts the step to a tenth, and the pin loads brought the clock nodes into the truncation control. A sine clock with the pulse bench's 200 ns maximum step missed clock edges, because the bridge reads its input only at time points. The clock is now a sine whose rising edge crosses VDDD/2 1 ns after each 100 ns mark, with a 30 ns maximum step and no pin loads, and a run takes 130 to 145 s at tt with every phase width an exact number of cycles. ngspice lowers trtol from 7 to 1 in any circuit with an XSPICE device; setting it back (`set xtrtol=7`) gave 146 s against 129 s and the same figures, so the default was kept.
+The first d_cosim pulse clocked the sequencer from a 10 MHz pulse source with 10 ns edges, through 1 kohm into 2 fF pin loads, and took 698 s against the bench-source pulse's 29 s at tt (`signoff sim signoff/hamstim.toml cosim --corner tt --samples 0`, and the same for pulse). Each period sets four breakpoints, after each of which ngspice cuts the step to a tenth, and the pin loads brought the clock nodes into the truncation control. A sine clock with the pulse bench's 200 ns maximum step missed clock edges, because the bridge reads its input only at time points. The clock is now a sine whose rising edge crosses VDDD/2 1 ns after each 100 ns mark, with a 30 ns maximum step and no pin loads, and a run takes 130 to 145 s at tt with every phase width an exact number of cycles. ngspice lowers trtol from 7 to 1 in any circuit with an XSPICE device; setting it back (`set xtrtol=7`) gave 146 s against 129 s and the same figures, so the default was kept.

@@ -126,7 +126,7 @@ The plan was reviewed before design work started, a second reading added two cas
      - major
      - 200 core-minutes for the whole sign-off, a CPU time a run for every bench, a CPU table in the design notes.
      - CI prints the sign-off wall time; the design notes' CPU table.
-     - Open and listed: 430 core-minutes in the CI sign-off run of ed2b249 (3272 s for signoff/hamstim.toml on 8 cores), against about 760 before. The DNL walk takes 215 of them. The design notes give the CPU table and what bounds each bench.
+     - Open and listed: 430 core-minutes in the CI sign-off run of ed2b249 (3272 s for signoff/hamstim.toml on 8 cores), against about 760 before; about 455 in the CI sign-off run of 36de788 (3646 s), after the model bench (40), the d_cosim pulse (2) and the flow (about 6) were added. The DNL walk takes about 200 of them. The design notes give the CPU table and what bounds each bench.
    * - F20
      - At codes 4 and 16 the mirrors work near weak inversion: net charge sigma about 1.1 % at code 4, so the worst of 20 samples passes 2 %.
      - minor

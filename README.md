@@ -18,7 +18,7 @@ hamstim is a biphasic constant-current stimulator macro for the IHP SG13G2 proce
 
 ## Results
 
-The core (push-pull amplifier, trim array and output mirrors) is drawn by layout/core.py: 272 x 324 um, zero errors in the kit's KLayout DRC deck, LVS matched, and the project's own rule script gives 13.5 um at most from N+ to a substrate tie (LU.b, 20 um) and 0.16 um to spare beside wide metal (signoff/core.toml, SIGNOFF PASS). Every whole-circuit figure below simulates the core from its extraction (capacitance, fingers merged back into the schematic's devices) and every other block as schematic. The figures are from the CI sign-off run of commit a97891d: `bash .ci/run` on a clean clone with an empty HOME on 2026-12-25, which ended with SIGNOFF PASS for both configurations in 63 minutes, 3760 s of it for signoff/hamstim.toml on 8 cores. Later commits change only the documents and the wording of the pending list. Nominal figures are the runs without mismatch. Sampled figures are the worst of 20 mismatch samples at each corner (5 for the model), and for the zero-amplitude currents also of 0 and 70 C and 3.0 and 3.6 V. The datasheet, doc/datasheet.rst, gives every row of the same run at each corner.
+The core (push-pull amplifier, trim array and output mirrors) is drawn by layout/core.py: 272 x 324 um, zero errors in the kit's KLayout DRC deck, LVS matched, and the project's own rule script gives 13.5 um at most from N+ to a substrate tie (LU.b, 20 um) and 0.16 um to spare beside wide metal (signoff/core.toml, SIGNOFF PASS). Every whole-circuit figure below simulates the core from its extraction (capacitance, fingers merged back into the schematic's devices) and every other block as schematic. The figures are from the CI sign-off run of commit 36de788: `bash .ci/run` on a clean clone with an empty HOME on 2026-12-25, which ended with SIGNOFF PASS for both configurations in 62 minutes, 3646 s of it for signoff/hamstim.toml on 8 cores. Later commits change only the documents and the wording of the pending list. Nominal figures are the runs without mismatch. Sampled figures are the worst of 20 mismatch samples at each corner (5 for the model), and for the zero-amplitude currents also of 0 and 70 C and 3.0 and 3.6 V. The datasheet, doc/datasheet.rst, gives every row of the same run at each corner.
 
 ![core layout](doc/core_layout.png)
 
@@ -50,7 +50,7 @@ The core (push-pull amplifier, trim array and output mirrors) is drawn by layout
 
 Every trim code is monotonic in every sample, and S_C opens in every sample of the VDDD-sag case. The stretch rows give 0.64 % phase error at 2.7 V, at most 1.31 % net charge at codes 4 and 16 (nominal), and 50.25 nA for the trimmed zero-amplitude current against a stretch target of 50 nA (one of 240 values, fast_hot, 70 C, 3.6 V). The phase-start overshoot row is nominal; over mismatch samples it reaches 0.61 % at tt, 0.50 % at slow_cold and 7.4 % at fast_hot, and at code 16 it is 9 to 12 % (nominal).
 
-The first operating point of one DNL walk (slow_cold sample 14) comes only through ngspice's transient fallback, so the walk solves it again from the fallback's values and starts from that converged point (0.158 LSB; design notes). The same fallback serves a few mismatch runs of the deck benches (slow_cold samples 10 and 14 of the pulse and compliance benches, sample 5 of the detector bench), which signoff only notes, and the sign-off's CPU time (about 480 core-minutes against 200) is over its budget. Both stay in signoff/pending with their reasons and attempts. All four planted faults are caught: a missing polarity mirror device (full_scale), a trim bias at the full branch current (the model's trim step), missing substrate ties in the core's layout (signoff/core.toml) and AMP held through the dead time in the sequencer (its testbench). The recorded sweeps (mirror mismatch, VDDA sweep, bias margins, crossings, low codes, and the model's net charge at every code and current at every trim code) are in doc/records/.
+The first operating point of one DNL walk (slow_cold sample 14) comes only through ngspice's transient fallback, so the walk solves it again from the fallback's values and starts from that converged point (0.158 LSB; design notes). The same fallback serves a few mismatch runs of the deck benches (slow_cold samples 10 and 14 of the pulse and compliance benches, sample 5 of the detector bench), which signoff only notes, and the sign-off's CPU time (about 455 core-minutes against 200) is over its budget. Both stay in signoff/pending with their reasons and attempts, as does the stretch target for the trimmed zero-amplitude current. All four planted faults are caught: a missing polarity mirror device (full_scale), a trim bias at the full branch current (the model's trim step), missing substrate ties in the core's layout (signoff/core.toml) and AMP held through the dead time in the sequencer (its testbench). The recorded sweeps (mirror mismatch, VDDA sweep, bias margins, crossings, low codes, and the model's net charge at every code and current at every trim code) are in doc/records/.
 
 ## Use
 
