@@ -26,13 +26,14 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-sim:
+# every bench simulates the core from its extraction, and the model and d_cosim benches load their builds
+sim: layout model cosim
 	$(SIGNOFF) sim signoff/hamstim.toml $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
 block:
 	tools/runblock.sh $(BLOCK) $(CORNER)
 
-pulse:
+pulse: layout
 	python3 tools/pulse.py
 
 # the Icarus image that the cosim bench loads through d_cosim

@@ -1,4 +1,5 @@
-"""The whole-circuit pulse at typical: prints the pulse bench's figures and plots electrode current and voltage."""
+"""The whole-circuit pulse at typical, on the view that the sign-off simulates (the core from its merged extraction,
+every other block as schematic): prints the pulse bench's figures and plots electrode current and voltage."""
 
 import os
 import re
@@ -10,8 +11,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from hamstim import corners  # noqa: E402
+from hamstim.ngspice import ERROR  # noqa: E402
 
-CELLS = ["pushpull", "trim", "core", "cdac", "polarity", "biasgen", "lvlshift", "guard", "eshort", "hamstim"]
+CELLS = ["cdac", "polarity", "biasgen", "lvlshift", "guard", "eshort", "hamstim"]
+# the nodesets of benches/pulse.nodeset name the extracted core's nodes, so the core must be its extraction
+CORE = ROOT / "build/extracted/core_merged.spice"
 FIGURES = ("phase_error_pct", "net_charge_pct", "rise_us", "i_cath", "i_anod", "q_cath", "q_anod", "width_cath_us", "width_anod_us")
 
 
@@ -21,7 +25,9 @@ def run(folder):
     bench = bench.replace(".include ../cells/hamstim.sp", "").replace(".include fixture.sp", f".include {ROOT}/benches/fixture.sp")
     bench = bench.replace(".include pulse.nodeset", f".include {ROOT}/benches/pulse.nodeset")
     lines = ["* hamstim pulse at tt", corners.header("tt")]
-    lines += [f".include {ROOT}/cells/{name}.sp" for name in CELLS]
+    if not CORE.is_file():
+        raise SystemExit(f"no extracted core {CORE}: run make layout")
+    lines += [f".include {ROOT}/cells/{name}.sp" for name in CELLS] + [f".include {CORE}"]
     lines.append(bench.replace(".end\n", ""))
     lines += [".control", "run", "wrdata pulse.dat i(vie) v(el,ret)", ".endc", ".end"]
     (folder / "pulse.sp").write_text("\n".join(lines) + "\n")
@@ -30,12 +36,25 @@ def run(folder):
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2")
     done = subprocess.run(["ngspice", "-b", "pulse.sp"], cwd=folder, env=environment, capture_output=True, text=True)
     (folder / "run.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small", done.stdout):
-        raise SystemExit(f"ngspice failed; see {folder / 'run.log'}")
+    # a transient-fallback operating point is refused as any other failure
+    errors = [line for line in done.stdout.splitlines() if ERROR.search(line)]
+    if done.returncode != 0 or errors:
+        raise SystemExit(f"ngspice failed ({errors[0].strip() if errors else f'exit {done.returncode}'}); see {folder / 'run.log'}")
     return done.stdout
 
 
-def plot(folder, target):
+def commit():
+    """The commit that the run simulated, marked when the work tree held changes."""
+    def git(*args):
+        return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
+    head = git("rev-parse", "--short", "HEAD")
+    if head.returncode:
+        return "outside git"
+    changed = git("status", "--porcelain", "--", "cells", "benches", "layout", "signoff", "tools").stdout.strip()
+    return head.stdout.strip() + (" with changes" if changed else "")
+
+
+def plot(folder, target, run_name):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -51,18 +70,21 @@ def plot(folder, target):
     bottom.set_xlabel("time (us)")
     for axis in (top, bottom):
         axis.grid(True, alpha=0.3)
-    figure.suptitle("full-scale biphasic pulse, tt 3.3 V 27 C, schematic", fontsize=10)
+    figure.suptitle(f"full-scale biphasic pulse, tt 3.3 V 27 C, extracted core\n{run_name}", fontsize=9)
     figure.tight_layout()
     figure.savefig(target)
 
 
 def main():
     folder = ROOT / "build/pulse"
+    run_name = f"make pulse at {commit()}"
     text = run(folder)
     for name in FIGURES:
         match = re.search(rf"(?m)^{name}\s*=\s*(\S+)", text)
-        print(f"{name} = {match[1] if match else 'missing'}")
-    plot(folder, ROOT / "doc/pulse.png")
+        if not match:
+            raise SystemExit(f"the pulse run printed no {name}; see {folder / 'run.log'}")
+        print(f"{name} = {match[1]}")
+    plot(folder, ROOT / "doc/pulse.png", run_name)
     print(f"plot: {ROOT / 'doc/pulse.png'}")
 
 
