@@ -20,10 +20,10 @@ XS2 s2 IREF VSS VSS stack8
 XPS VCASN VCASP VDDA VDDA sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XND VCASN VCASN VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* trim bias, about half the vcasp branch: the diode's width at 2.09 times its length, which centres the trim
-* span on 2 uA a side (2.09 uA at twice the length, the extra 4 % from the kit's long-channel current)
-XPT1 pt VCASP VDDA VDDA sg13_hv_pmos w=0.5u l=10.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XPT2 ITB VCASP pt VDDA sg13_hv_pmos w=0.5u l=10.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* trim bias, about half the vcasp branch: the diode's width at 2.06 times its length, which centres the trim
+* span on 2 uA a side between the corners (2.06 to 2.09 uA at twice the length)
+XPT1 pt VCASP VDDA VDDA sg13_hv_pmos w=0.5u l=10.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPT2 ITB VCASP pt VDDA sg13_hv_pmos w=0.5u l=10.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * polarity mirror cascode bias: xr copies x at full scale, VCASM sits a weak-inversion
 * pmos gate-source voltage below it
