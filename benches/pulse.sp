@@ -42,7 +42,8 @@ XPACE4 pace t0=65u
 XPACE5 pace t0=115u
 XPACE6 pace t0=120u
 
-.tran 20n 140u 0 200n
+* the paces keep the steps short at the edges; the settled phases take up to 1 us a step
+.tran 20n 140u 0 1u
 
 * phase currents, settled part of each phase
 .meas tran i_cath_signed avg i(vie) from=15u to=55u
