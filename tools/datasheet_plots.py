@@ -38,7 +38,8 @@ def folder_of(run, bench, corner):
 
 
 def save(figure, path, note):
-    figure.tight_layout()
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
+    figure.text(0.99, 0.01, note, ha="right", va="bottom", fontsize=7, color="dimgray")
     figure.savefig(path, dpi=80)
     plt.close(figure)
     data = path.read_bytes()
