@@ -72,7 +72,7 @@ def spiceinit(folder):
 
 
 START = ROOT / "benches" / "linearity_start.nodeset"
-FALLBACK = re.compile(r"Transient op finished")
+FALLBACK = re.compile(r"Transient op (started|finished)")
 OPERATING_POINT = """.control
 op
 print all

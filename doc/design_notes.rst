@@ -298,3 +298,38 @@ Clock of the d_cosim pulse
 --------------------------
 
 The first d_cosim pulse clocked the sequencer from a 10 MHz pulse source with 10 ns edges, through 1 kohm into 2 fF pin loads, and took 698 s against the bench-source pulse's 29 s at tt (`signoff sim signoff/hamstim.toml cosim --corner tt --samples 0`, and the same for pulse). Each period sets four breakpoints, after each of which ngspice cuts the step to a tenth, and the pin loads brought the clock nodes into the truncation control. A sine clock with the pulse bench's 200 ns maximum step missed clock edges, because the bridge reads its input only at time points. The clock is now a sine whose rising edge crosses VDDD/2 1 ns after each 100 ns mark, with a 30 ns maximum step and no pin loads, and a run takes 130 to 145 s at tt with every phase width an exact number of cycles. ngspice lowers trtol from 7 to 1 in any circuit with an XSPICE device; setting it back (`set xtrtol=7`) gave 146 s against 129 s and the same figures, so the default was kept.
+
+Bench nodes left out of the nodesets
+------------------------------------
+
+tools/nodeset.py wrote nodesets for the nodes of the circuit under test only, and IREF, the gate of the DAC's reference string, is a node of the bench. In the CI sign-off runs slow_cold samples 10 and 14 of the pulse and compliance benches and sample 5 of the detector bench reached their operating point only through ngspice's transient fallback. Op decks cut from `signoff sim` runs of those samples (the run's deck with its transient replaced by an op) failed the same way: detector sample 5 failed Newton and both gmin steppings and completed by source stepping (31 s), pulse sample 14 failed source stepping too and came through the fallback (35 s), and pulse sample 10 needed dynamic gmin stepping (16 s). With one more nodeset, IREF at 0.942 V from a converged neighbouring sample, all three converged at once in 2.1 to 3.2 s. The generator now writes every node of the operating point, the bench's own included, except the pacing sources' and those that a voltage source holds against ground.
+
+The generator failed on the supply-loss bench at slow_cold and 3.0 V, where Newton, gmin stepping, source stepping and then the fallback ("timestep too small") failed from nothing. Started from the slow_cold 3.3 V solution it failed the same way, because that solution held the rails and every node near them 0.3 V above the new supply, and a nodeset on a source-held node fights the source. The generator now solves the three corners at 3.3 V from nothing and every other point from its corner's 3.3 V solution scaled by the ratio of the supplies, which converged at once (1.5 s). A point whose start fails is solved again from nothing, and one reached only through the fallback is solved again from the fallback's values, as before.
+
+With the regenerated nodesets, 20 samples at slow_cold of the detector bench (`signoff sim signoff/hamstim.toml detector --corner slow_cold --samples 20`) reached every operating point by Newton alone, with the transient fallback switched off (below). The margin is at least 75.9 mV (sample 10) and VDDD is reported present at 0.876 V at worst. Sample 5, which had given a falling trip of 0.8115 V and a margin of 97.7 mV through the fallback, now gives 0.8014 V and 87.5 mV.
+
+Transient fallback switched off
+-------------------------------
+
+ngspice arms its transient fallback at start-up with `optran 1 1 1 100n 10u 0`, so an operating point that Newton, gmin stepping and source stepping all miss is replaced by the state after 10 us of transient. The deck benches now have `optran 1 1 1 0 10u 0` among the [spice] init lines of signoff/hamstim.toml. The first three arguments keep Newton, gmin stepping and source stepping, and a step size of 0 disarms the fallback, so such an operating point ends the run with ngspice's error that the operating point could not be simulated, and the run is void. The command benches keep the fallback but treat its "Transient op started" and "Transient op finished" lines as errors (hamstim/ngspice.py), so a run that needs it fails, except that the DNL walk still solves such a first point again from the fallback's node voltages and walks only from a converged one. tests/test_fallback.py holds a deck whose node is held by a capacitor alone, which only the fallback solves: a library session refuses it, and batch ngspice with the deck benches' init lines reports the failed operating point and never starts the fallback.
+
+Leakage bench carried to its condition by a dc sweep
+----------------------------------------------------
+
+Each leakage run solves the trim search at 3.3 V and 27 C (five to seven codes) and then the trimmed code and code 0 at its own supply and temperature, every one as a fresh parse of the deck with its own nodeset. Measured in one library session at tt (sample 1, scratch folder), a `source` of the deck took 1.0 to 1.9 s and an op from the nodesets 0.44 s, while a further point of a dc sweep took about 0.04 s, because a sweep starts each point from the one before. Every op and every new analysis starts from the nodesets alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - way to reuse the session
+     - result
+   * - second op of a deck without nodesets
+     - 17 s, dynamic gmin stepping: the op starts again from its junction initialisation, not from the last solution
+   * - op at a new code with the code-0 nodesets
+     - 11 s (code 1) and 19 s (code 16), gmin stepping
+   * - dc sweep of one trim input from 0 to 1.2 V in 0.1 V steps
+     - no convergence where the level shifter's latch flips, then the transient fallback
+   * - `reset` in place of a new `source`
+     - 0.77 s against about 1 s, and the nodesets stay those of the parse
+
+A code change therefore still needs a parse of its own, so the trim search keeps one parse a code. What changed is that every code solved at the trim condition is carried on to the run's condition by a dc sweep of VRET and the temperature (VDDA is now a behavioural source at twice the return voltage, so the one sweep moves both), and the trimmed and untrimmed currents at that condition come from those sweeps instead of two more parses. All figures are as printed before, in `signoff sim signoff/hamstim.toml leakage --corner tt --samples 0` and `--corner fast_hot --samples 2 --at temp=70 --at vdd=3.6`, and in the trim-step bench at tt nominal and fast_hot samples 1 and 2, which shares the deck. The CPU of a leakage run went from 7.7 and 8.9 s to 5.9 and 7.4 s at fast_hot, and stayed at about 5 s at tt nominal, where the run's condition is the trim condition. The trim-step bench took 16.3 to 16.5 s a run against 17.2 s, within the machine's load, because all its codes are at one condition. Neither bench reaches 3 s a run. tools/typical_op.py writes benches/typical_op.csv from the same deck, and was run again.

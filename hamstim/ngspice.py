@@ -7,8 +7,10 @@ import re
 import sys
 from pathlib import Path
 
+# an operating point from the transient fallback is refused: the fallback integrates for a fixed time and keeps
+# whatever state it reached, settled or not
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|"
-                   r"no such command|Unable to open input file|^Undefined parameter|Transient op finished")
+                   r"no such command|Unable to open input file|^Undefined parameter|Transient op (started|finished)")
 
 
 KIT_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
@@ -91,12 +93,15 @@ class Session:
         if errors or self.exited is not None:
             raise SimulationError(f"ngspice, at '{text}': {errors[0] if errors else f'exit {self.exited}'}")
 
-    def value(self, name):
-        """The last point of a vector of the current plot."""
+    def value(self, name, index=-1):
+        """One point of a vector of the current plot, the last one unless index says otherwise."""
         info = self.library.ngGet_Vec_Info(name.encode())
         if not info or info.contents.length < 1:
             raise SimulationError(f"ngspice has no vector {name}")
-        return info.contents.real[info.contents.length - 1]
+        length = info.contents.length
+        if not -length <= index < length:
+            raise SimulationError(f"ngspice's vector {name} has no point {index} (length {length})")
+        return info.contents.real[index % length]
 
     def vector(self, name):
         """Every point of a vector of the current plot."""
@@ -105,15 +110,15 @@ class Session:
             raise SimulationError(f"ngspice has no vector {name}")
         return [info.contents.real[index] for index in range(info.contents.length)]
 
-    def nodes(self):
-        """{node: volts} at the last point of the current plot, branch currents left out."""
+    def nodes(self, point=-1):
+        """{node: volts} at one point of the current plot, the last one by default, branch currents left out."""
         names = self.library.ngSpice_AllVecs(self.library.ngSpice_CurPlot())
         result, index = {}, 0
         while names and names[index]:
             name = names[index].decode()
             index += 1
             if "#" not in name and not name.endswith("-sweep"):
-                result[name] = self.value(name)
+                result[name] = self.value(name, point)
         if not result:
             raise SimulationError("ngspice has no node voltages in its current plot")
         return result

@@ -30,6 +30,16 @@ def test_reads_a_node_voltage(session):
     assert session.value("v1#branch") == pytest.approx(-0.5e-3)
 
 
+def test_reads_any_point_of_a_sweep(session):
+    session.command("source divider.sp")
+    session.command("dc v1 1 2 1")
+    assert session.value("v(b)", 0) == pytest.approx(0.75)
+    assert session.value("v(b)") == pytest.approx(1.5)
+    assert session.nodes(0)["b"] == pytest.approx(0.75)
+    with pytest.raises(SimulationError):
+        session.value("v(b)", 2)
+
+
 def test_a_missing_vector_fails(session):
     with pytest.raises(SimulationError):
         session.value("v(nowhere)")

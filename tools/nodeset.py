@@ -2,7 +2,9 @@
 and 3.6 V.
 
 Each node's starting value is the quadratic in vdd and vddd through the nine points (vddd tells the corners
-apart), so a run at any corner, sample or supply starts near its own solution:
+apart), so a run at any corner, sample or supply starts near its own solution. The points at 3.3 V are solved
+from nothing and the others from the solution of their corner at 3.3 V, scaled to their supply, because from
+nothing some of them fail every homotopy (the supply-loss bench at slow_cold and 3.0 V):
 python3 tools/nodeset.py benches/detector.sp
 """
 
@@ -44,29 +46,57 @@ def deck_for(bench, corner, cells, vdd=None):
     return "\n".join(body) + "\n"
 
 
-def operating_point(bench, corner, vdd, folder):
+def operating_point(bench, corner, vdd, folder, start=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
                                        + "".join(f"osdi {KIT_MODELS / model}\n" for model in OSDI))
     deck = folder / f"{corner}_{vdd}.sp"
     # the leaf cells as signoff simulates them, so the nodes carry the names of the sign-off's runs
-    deck.write_text(deck_for(bench, corner, typical_op.netlist(folder), vdd))
+    text = deck_for(bench, corner, typical_op.netlist(folder), vdd)
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2")
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True)
-    if "Transient op" in run.stdout and not run.returncode:
-        # the fallback's solution is only a guess: solve again from it, and keep the answer only if that converges
-        guess = "".join(f".nodeset v({node})={volts:.6g}\n" for node, volts in node_table(run.stdout).items())
-        deck.write_text(deck.read_text().replace(".op\n", guess + ".op\n"))
+    held = driven(bench)
+
+    def solve(guess):
+        deck.write_text(text.replace(".op\n", nodeset_lines(guess) + ".op\n") if guess else text)
         run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True)
-    if "Transient op" in run.stdout or run.returncode:
-        raise SystemExit(f"no operating point at {corner}, vdd {vdd}: see {deck}")
-    values = node_table(run.stdout)
+        if "Transient op" in run.stdout and not run.returncode:
+            # the fallback's solution is only a guess: solve again from it, and keep the answer only if that converges
+            return solve(node_table(run.stdout, held)) if guess is None else None
+        return None if "Transient op" in run.stdout or run.returncode else node_table(run.stdout, held)
+
+    # a failed start from the neighbour is tried again from nothing
+    values = (start and solve(start)) or solve(None)
     if not values:
-        raise SystemExit(f"no node voltages in the operating point at {corner}, vdd {vdd}")
+        raise SystemExit(f"no operating point at {corner}, vdd {vdd}: see {deck}")
     return values
 
 
-def node_table(text):
+def driven(bench):
+    """Nodes that a bench's voltage source holds against ground, where a nodeset is at best redundant and one
+    taken from another supply fights the source."""
+    nodes = set()
+    for line in bench.read_text().splitlines():
+        include = re.match(r"\.include\s+(\S+\.sp)\s*$", line, re.I)
+        if include and (bench.parent / include.group(1)).resolve().parent == bench.parent:
+            nodes |= driven(bench.parent / include.group(1))
+        element = re.match(r"\s*([ve]\w*|b\w*(?=.*\bv\s*=))\s+(\S+)\s+(\S+)", line, re.I)
+        if element and element.group(3) in ("0", "gnd"):
+            nodes.add(element.group(2).lower())
+    return nodes
+
+
+def nodeset_lines(values):
+    return "".join(f".nodeset v({node})={volts:.6g}\n" for node, volts in values.items())
+
+
+def node_table(text, held=()):
+    """Every node of the operating point, the bench's own included, except those of the pacing sources and those
+    in held.
+
+    IREF is a bench node and the gate of the DAC's reference string. Left out, it started from wherever the held
+    nodes put it, and a few slow_cold samples then failed Newton and gmin stepping and came only through the
+    transient fallback. Held with the rest, they converge at once.
+    """
     values, table = {}, False
     for line in text.splitlines():
         if re.match(r"\s*Node\s+Voltage", line):
@@ -75,9 +105,29 @@ def node_table(text):
             break
         elif table:
             parts = line.split()
-            if len(parts) == 2 and parts[0].startswith("xdut.") and "#" not in parts[0]:
+            if len(parts) == 2 and "#" not in parts[0] and not parts[0].startswith(("xpace", "-")) \
+                    and parts[0] not in held:
                 values[parts[0]] = float(parts[1])
     return values
+
+
+def neighbour(point):
+    """The grid point a point starts from: its own corner at the middle supply. The middle supplies start from
+    nothing, because from the tt solution the supply-loss bench at slow_cold failed every homotopy, while from
+    nothing it converged by gmin stepping."""
+    name, vdd = point
+    return None if vdd == SUPPLIES[1] else (name, SUPPLIES[1])
+
+
+def waves(grid):
+    """The grid in order of solution, each point after the one it starts from."""
+    remaining, done, result = list(grid), set(), []
+    while remaining:
+        wave = [point for point in remaining if neighbour(point) is None or neighbour(point) in done]
+        result.append(wave)
+        done.update(wave)
+        remaining = [point for point in remaining if point not in done]
+    return result
 
 
 def quadratic(values, step):
@@ -104,11 +154,17 @@ def main():
     bench = args.bench.resolve()
     table = corners()
     grid = [(name, vdd) for name in CORNERS for vdd in SUPPLIES]
-    with tempfile.TemporaryDirectory() as folder:
-        with ProcessPoolExecutor(args.jobs) as pool:
-            solved = list(pool.map(operating_point, [bench] * len(grid), [name for name, _ in grid],
-                                   [vdd for _, vdd in grid], [Path(folder) / f"{name}_{vdd}" for name, vdd in grid]))
-    points = dict(zip(grid, solved))
+    points = {}
+    with tempfile.TemporaryDirectory() as folder, ProcessPoolExecutor(args.jobs) as pool:
+        for wave in waves(grid):
+            # a solution at another supply, scaled to this one: the rails and the nodes near them move with the
+            # supply, and an unscaled one held them above the new rail, where Newton failed
+            starts = [{node: volts * point[1] / neighbour(point)[1] for node, volts in points[neighbour(point)].items()}
+                      if neighbour(point) else None for point in wave]
+            solved = pool.map(operating_point, [bench] * len(wave), [name for name, _ in wave], [vdd for _, vdd in wave],
+                              [Path(folder) / f"{name}_{vdd}" for name, vdd in wave], starts)
+            points.update(zip(wave, solved))
+    solved = [points[point] for point in grid]
     nodes = sorted(set.intersection(*(set(point) for point in solved)))
 
     # quadratic in vdd - 3.3 whose three coefficients are quadratics in vddd - vddd(tt)

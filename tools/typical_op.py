@@ -51,7 +51,6 @@ def solve(point):
         session.command(line)
     def run():
         session.command(f"source {path}")
-        session.command(f"alter VA dc={vdd}")
         session.command(f"alter VRET dc={vdd / 2}")
         session.command(f"option temp={temp}")
         session.command("op")
