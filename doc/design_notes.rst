@@ -306,7 +306,7 @@ tools/nodeset.py wrote nodesets for the nodes of the circuit under test only, an
 
 The generator failed on the supply-loss bench at slow_cold and 3.0 V, where Newton, gmin stepping, source stepping and then the fallback ("timestep too small") failed from nothing. Started from the slow_cold 3.3 V solution it failed the same way, because that solution held the rails and every node near them 0.3 V above the new supply, and a nodeset on a source-held node fights the source. The generator now solves the three corners at 3.3 V from nothing and every other point from its corner's 3.3 V solution scaled by the ratio of the supplies, which converged at once (1.5 s). A point whose start fails is solved again from nothing, and one reached only through the fallback is solved again from the fallback's values, as before.
 
-With the regenerated nodesets, 20 samples at slow_cold of the detector bench (`signoff sim signoff/hamstim.toml detector --corner slow_cold --samples 20`) reached every operating point by Newton alone, with the transient fallback switched off (below). The margin is at least 75.9 mV (sample 10) and VDDD is reported present at 0.876 V at worst. Sample 5, which had given a falling trip of 0.8115 V and a margin of 97.7 mV through the fallback, now gives 0.8014 V and 87.5 mV.
+With the regenerated nodesets, 20 samples at slow_cold of the detector bench (`signoff sim signoff/hamstim.toml detector --corner slow_cold --samples 20`) reached every operating point by Newton alone, with the transient fallback switched off (below). The margin is at least 75.9 mV (sample 10) and VDDD is reported present at 0.876 V at worst. Sample 5, which had given a falling trip of 0.8115 V and a margin of 97.7 mV through the fallback, now gives 0.8014 V and 87.5 mV. The pulse and compliance benches over the same 20 samples also converged by Newton alone and met every row (net charge at most 1.30 %, full-scale error at most 1.73 %), and the misuse and supply-loss benches did at slow_cold and fast_hot without mismatch.
 
 Transient fallback switched off
 -------------------------------

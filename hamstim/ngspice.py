@@ -7,8 +7,8 @@ import re
 import sys
 from pathlib import Path
 
-# an operating point from the transient fallback is refused: the fallback integrates for a fixed time and keeps
-# whatever state it reached, settled or not
+# the transient fallback's operating point is refused, because it is the state after a fixed time of transient,
+# settled or not
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|"
                    r"no such command|Unable to open input file|^Undefined parameter|Transient op (started|finished)")
 
