@@ -53,6 +53,10 @@ typical-op: layout
 nodesets: typical-op
 	@for bench in $(NODESET_BENCHES); do python3 tools/nodeset.py -j 2 benches/$$bench.sp || exit 1; done
 
+# one bench's starting points alone, for example nodeset-linearity_start
+nodeset-%: layout
+	python3 tools/nodeset.py -j 2 benches/$*.sp
+
 bench-cpu:
 	python3 tools/benchcpu.py --runs signoff/hamstim.toml
 	python3 tools/benchcpu.py build/signoff/hamstim

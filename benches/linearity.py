@@ -47,11 +47,19 @@ VSHORT s_short 0 0
 
 * the fixture's pace for 16 ns in place of 32: at every breakpoint ngspice cuts the step to a tenth of the one
 * before, so the 32 ns pace took about 80 of the 104 time points of a code step
+* an amplitude shifter whose input rises flips 6 to 10 ns after the edge starts, and the short steps after the
+* breakpoint at 8 ns carry it through, so those edges are paced for 8 ns; one whose input falls flips 15 to 17 ns
+* in, and at the phase edges the dump switch opens about 10 ns after the phase switch closes, so those keep 16 ns
 .subckt walkpace t0=0
+V1 p 0 pwl(0 0 {{t0}} 0 {{t0+2n}} 1m {{t0+4n}} 0 {{t0+6n}} 1m {{t0+8n}} 0)
+R1 p 0 1g
+.ends walkpace
+
+.subckt walkpacelong t0=0
 V1 p 0 pwl(0 0 {{t0}} 0 {{t0+2n}} 1m {{t0+4n}} 0 {{t0+6n}} 1m {{t0+8n}} 0 {{t0+10n}} 1m {{t0+12n}} 0 {{t0+14n}} 1m
 + {{t0+16n}} 0)
 R1 p 0 1g
-.ends walkpace
+.ends walkpacelong
 
 .control
 save i(ve)

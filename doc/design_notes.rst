@@ -259,6 +259,90 @@ A DNL walk started from the fallback's solution
 
 In the CI sign-off run of 13926e4 one walk of 60, slow_cold sample 14, gave no value: its first operating point, at code 0 in the cathodic phase, failed Newton, gmin and source stepping from the generated nodeset and came only through the transient fallback, which the walk refuses. Op decks cut from that run's deck failed the same way with the nodeset lacking the detector's reference stack or the trim mirror, but converged in 3.4 s with the fallback's own solution as the nodeset, so that solution is a true operating point that the generated nodeset (0.3 V off on those nA nodes) does not reach. The walk now stops a run as soon as ngspice reports the fallback, solves the start again from the fallback's node voltages as a nodeset, and walks from that nodeset only if the op converges without the fallback. Slow_cold sample 14 then gives 0.158 LSB, by hand on the CI run's header and netlist of that sample and again in the CI sign-off run of ed2b249, where all 60 walks give a value. The deck benches cannot do this within one deck, so their fallback runs stay listed.
 
+Newton work of the DNL walk
+---------------------------
+
+In the CI sign-off run of f66cf1a a walk took 107 s of CPU, 42 % of the sign-off (architecture, "Sign-off within 200 core-minutes"). Copies of the tt walk cut off after one to sixteen code steps, with `rusage all`, show where it goes. A step without an edge (the first, at code 0) takes 21 time points and 40 Newton iterations. A step with an edge takes about 82 points and 356 iterations, of which 238 fall within the first 16 ns, 54 between 16 and 50 ns and 64 over the rest of the 2 us. Within those 16 ns the paced points take 2 to 3 iterations each, and the shifter's flip takes the rest: the truncation test holds the step there to 0.1 to 0.2 ns and rejects about a third of the steps tried, and each point needs about 10 iterations. With the pace cut to 4 ns, the rising flip alone took 229 of the step's 383 iterations. Every code edge needs its flip, so the pace decides little of the CPU.
+
+A shifter whose input rises flips 6 to 8 ns after the edge starts at tt and 8.3 to 10 ns at slow_cold. One whose input falls flips 15 to 17 ns in (the latch's falling delay, see "Level shifters and VDDD detector at low VDDD"), and at the phase edges the guard opens the dump switch about 10 ns after the phase switch has closed. The rising amplitude edges are now paced for 8 ns, and the cleared bits and both phase edges keep the 16 ns pace. Run side by side at tt on an otherwise equally loaded machine, the walk went from 10400 to 9597 time points, from 43440 to 40902 Newton iterations and from 121.3 to 116.6 s of CPU. No walk below stopped or restarted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run (`signoff sim signoff/hamstim.toml linearity`)
+     - DNL before
+     - DNL after
+     - CPU before
+     - CPU after
+   * - tt, nominal
+     - 0.04711 LSB
+     - 0.04710 LSB
+     - 153 s
+     - 107 s
+   * - tt, worst of samples 1 to 4 (sample 2)
+     - 0.13032 LSB
+     - 0.12983 LSB
+     - 155 to 177 s
+     - 106 to 117 s
+   * - fast_hot, worst of samples 1 to 4 (sample 2)
+     - 0.12340 LSB
+     - 0.12380 LSB
+     - 126 to 161 s
+     - 97 to 114 s
+
+The before runs are of commit 71694a9 and the after runs of this change, made one after the other in the work area (run folders /work/runs/walk/base_* and pace_*). The CPU of those runs follows the load of the machine, which fell between them, so only the side-by-side figures above measure the change. The LSB currents of every run agree to the 0.1 nA printed, and no step current moved by more than 0.001 LSB. Samples 1 to 4 at slow_cold also ran without a stop (worst DNL 0.13042 LSB, sample 2).
+
+The first sixteen code steps at tt (nominal) measured the other options. A shift is the largest change of a step's window mean against the 16 ns pace with the walk's `trtol=40 chgtol=1e-13`.
+
+.. list-table::
+   :header-rows: 1
+
+   * - walk deck
+     - Newton iterations
+     - largest shift
+   * - 16 ns pace at every edge (before)
+     - 5186
+     - none
+   * - no pace
+     - 5649
+     - 0.00004 LSB
+   * - breakpoints at 2 to 8 ns only
+     - 4246
+     - 0.00005 LSB
+   * - breakpoints every 1 ns for 8 ns
+     - 4550
+     - 0.00007 LSB
+   * - a decaying exponential on a capacitor in place of breakpoints
+     - 4431
+     - 0.00011 LSB
+   * - maximum step 1 us
+     - 5044
+     - 0.005 LSB (code 12)
+   * - trapezoidal integration, breakpoints at 2 to 8 ns
+     - 4354
+     - 0.0023 LSB
+   * - breakpoints at 2 to 8 ns, `trtol=200`
+     - 3446
+     - 0.0034 LSB (code 1)
+   * - breakpoints at 2 to 8 ns, `reltol=1e-3`
+     - 3001
+     - 0.0036 LSB (code 1)
+   * - 8 ns rising and 16 ns falling pace (kept)
+     - 4845
+     - 0.00005 LSB
+   * - the same with `chgtol=1e-12`
+     - 3292
+     - 0.0034 LSB (code 1)
+   * - the same with `chgtol=1e-12 trtol=10`
+     - 3884
+     - 0.0006 LSB (code 1)
+
+Without a pace the steps into the flips are longer, more of them are rejected (176 against 130), and the iterations grow. Looser truncation or Newton tolerances cut the flips' iterations by a third or more, but they move the settled currents of the slow codes, so none is used. The pair `chgtol=1e-12 trtol=10` raises the charge floor of the small logic nodes and tightens the test on the larger charges. It looked neutral on sixteen steps, but over whole walks it moved steps 32 and 48 (the bit 5 edges) by 0.0025 LSB and the DNL of tt sample 1 from 0.0958 to 0.0982 LSB. Against a walk with ngspice's own `trtol=7 chgtol=1e-14` (tt sample 1, steps 0 to 49) it left step 32 0.0105 LSB off, against 0.0081 LSB with the walk's options. That reference also shows that `trtol=40` leaves the bit 5 steps up to 0.008 LSB from a tighter solution, and 0.0015 LSB rms over the fifty steps.
+
+Two shorter paces failed. With an 8 ns pace at every edge the tt walk stopped 15 ns into the CATH edge (127.915 us) and the slow_cold walk 17 ns into a falling edge of AMP0 (134.017 us), and both restarts came only through the transient fallback, which the bench refuses. With the cleared bits at 16 ns but ANOD at 8 ns, fast_hot sample 1 stopped 15 ns into the ANOD edge (127.965 us) and needed one restart (that run also carried `chgtol=1e-12 trtol=10`). The phase edges have kept the 16 ns pace since.
+
+The walk therefore still takes about 100 s a run on an idle machine, and the bench-cpu item stays in signoff/pending. A larger cut needs cheaper flips, which only looser tolerances give, or fewer whole-circuit runs.
+
 Model trim curvature that the probes cannot see
 -----------------------------------------------
 

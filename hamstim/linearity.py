@@ -32,7 +32,8 @@ def _pwl(points):
 
 def sources(first, vddd, lead=0.0):
     """Bench sources for steps first to 127, as deck lines: AMP5..AMP0, CATH and ANOD with 10 ns edges, and an
-    instance of the bench's time-step pacing subcircuit (walkpace) at every edge.
+    instance of the bench's time-step pacing subcircuits at every edge: walkpacelong at the late edges, walkpace
+    at the others.
 
     With a lead, the run holds the amplitude code at 0 in the phase of step first for that long before step first
     begins, so that it starts from the operating point at code 0.
@@ -57,8 +58,10 @@ def sources(first, vddd, lead=0.0):
         t64 = lead + (64 - first) * STEP
         lines.append(f"VCATH s_cath 0 {_pwl([(0.0, vddd), (t64 - CATH_OFF, vddd), (t64 - CATH_OFF + EDGE, 0.0)])}")
         lines.append(f"VANOD s_anod 0 {_pwl([(0.0, 0.0), (t64 - DEAD, 0.0), (t64 - DEAD + EDGE, vddd)])}")
+    late = late_edges(first, lead)
     for number, t in enumerate(edges(first, lead), 1):
-        lines.append(f"XPACE{number} walkpace t0={t:.6g}")
+        pace = "walkpacelong" if t in late else "walkpace"
+        lines.append(f"XPACE{number} {pace} t0={t:.6g}")
     return lines
 
 
@@ -70,6 +73,17 @@ def edges(first, lead=0.0):
         t64 = lead + (64 - first) * STEP
         times += [t64 - CATH_OFF, t64 - DEAD]
     return sorted(times)
+
+
+def late_edges(first, lead=0.0):
+    """Start times of the edges of a run from step `first` after which gates still switch 15 ns in: an amplitude
+    bit cleared, whose shifter flips late, and both phase edges, where the guard opens the dump switch after the
+    phase switch has closed."""
+    times = {lead + (step - first) * STEP for step in range(first + 1, STEPS) if code(step) < code(step - 1)}
+    if not anodic(first):
+        t64 = lead + (64 - first) * STEP
+        times |= {t64 - CATH_OFF, t64 - DEAD}
+    return times
 
 
 def window_mean(times, values, start, stop):
