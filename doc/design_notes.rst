@@ -252,7 +252,7 @@ A mismatch sample of the detector bench whose operating point is reached only th
 DNL walk paced at every edge
 ----------------------------
 
-The DNL walk was stopped with "timestep too small" at code edges (tt sample 2 at steps 40, 64, 72 and 102, where it gave up), and each restart biased its first step, because that step started from code 0 and had not settled by its window: 0.090 LSB at tt sample 2, step 40, and 0.054 and 0.035 LSB at slow_cold sample 1, so that sample gave 0.127 LSB against 0.096 LSB from one unbroken walk. The first operating point at code 0 was also reached only through the transient fallback (tt sample 1) or not at all (fast_hot samples 1 and 2). The walk now places a pace at every control edge, with breakpoints every 2 ns for 16 ns instead of the fixture's 32 ns, because every breakpoint cuts the next step to a tenth of the one before and the 32 ns pace took about 80 of the 104 time points of a code step. Every cathodic run starts from benches/linearity_start.nodeset, written by tools/nodeset.py from benches/linearity_start.sp. Ten walks at tt, slow_cold and fast_hot (samples 1 and 2 of seeds 1 and 3, `signoff sim signoff/hamstim.toml linearity --corner CORNER --samples 2 [--seed 3]` on commit 5b6a17e with the walk's change) ran without a stop or restart, at 166 to 194 s of CPU a run, with DNL within 0.0006 LSB of the 32 ns pace. The 2 us step stays, because at step 32 (code 16 to 48) the current is still 0.013 LSB from its settled value 1.2 us after the edge (tt sample 2).
+The DNL walk was stopped with "timestep too small" at code edges (tt sample 2 at steps 40, 64, 72 and 102, where it gave up), and each restart biased its first step, because that step started from code 0 and had not settled by its window: 0.090 LSB at tt sample 2, step 40, and 0.054 and 0.035 LSB at slow_cold sample 1, so that sample gave 0.127 LSB against 0.096 LSB from one unbroken walk. The first operating point at code 0 was also reached only through the transient fallback (tt sample 1) or not at all (fast_hot samples 1 and 2). The walk now places a pace at every control edge, with breakpoints every 2 ns for 16 ns instead of the fixture's 32 ns, because every breakpoint cuts the next step to a tenth of the one before and the 32 ns pace took about 80 of the 104 time points of a code step. Every cathodic run starts from benches/linearity_start.nodeset, written by tools/nodeset.py from benches/linearity_start.sp (`make nodeset-linearity_start`). Ten walks at tt, slow_cold and fast_hot (samples 1 and 2 of seeds 1 and 3, `signoff sim signoff/hamstim.toml linearity --corner CORNER --samples 2 [--seed 3]` on commit 5b6a17e with the walk's change) ran without a stop or restart, at 166 to 194 s of CPU a run, with DNL within 0.0006 LSB of the 32 ns pace. The 2 us step stays, because at step 32 (code 16 to 48) the current is still 0.013 LSB from its settled value 1.2 us after the edge (tt sample 2).
 
 A DNL walk started from the fallback's solution
 -----------------------------------------------
@@ -264,7 +264,7 @@ Newton work of the DNL walk
 
 In the CI sign-off run of f66cf1a a walk took 107 s of CPU, 42 % of the sign-off (architecture, "Sign-off within 200 core-minutes"). Copies of the tt walk cut off after one to sixteen code steps, with `rusage all`, show where it goes. A step without an edge (the first, at code 0) takes 21 time points and 40 Newton iterations. A step with an edge takes about 82 points and 356 iterations, of which 238 fall within the first 16 ns, 54 between 16 and 50 ns and 64 over the rest of the 2 us. Within those 16 ns the paced points take 2 to 3 iterations each, and the shifter's flip takes the rest: the truncation test holds the step there to 0.1 to 0.2 ns and rejects about a third of the steps tried, and each point needs about 10 iterations. With the pace cut to 4 ns, the rising flip alone took 229 of the step's 383 iterations. Every code edge needs its flip, so the pace decides little of the CPU.
 
-A shifter whose input rises flips 6 to 8 ns after the edge starts at tt and 8.3 to 10 ns at slow_cold. One whose input falls flips 15 to 17 ns in (the latch's falling delay, see "Level shifters and VDDD detector at low VDDD"), and at the phase edges the guard opens the dump switch about 10 ns after the phase switch has closed. The rising amplitude edges are now paced for 8 ns, and the cleared bits and both phase edges keep the 16 ns pace. Run side by side at tt on an otherwise equally loaded machine, the walk went from 10400 to 9597 time points, from 43440 to 40902 Newton iterations and from 121.3 to 116.6 s of CPU. No walk below stopped or restarted.
+A shifter whose input rises flips 6 to 8 ns after the edge starts at tt and 8.3 to 10 ns at slow_cold. One whose input falls flips 15 to 17 ns in (the latch's falling delay, see "Level shifters and VDDD detector at low VDDD"), and at the phase edges the guard opens the dump switch about 10 ns after the phase switch has closed. The rising amplitude edges are now paced for 8 ns, and the cleared bits and both phase edges keep the 16 ns pace. Run side by side at tt, so that both saw the same load, the walk went from 10400 to 9597 time points, from 43440 to 40902 Newton iterations and from 121.3 to 116.6 s of CPU. No walk below stopped or restarted.
 
 .. list-table::
    :header-rows: 1
