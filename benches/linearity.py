@@ -41,9 +41,9 @@ VTRIM1 s_trim1 0 0
 VTRIM0 s_trim0 0 0
 VSHORT s_short 0 0
 
-* the code edges, not the settled windows, take most time points: looser truncation limits cut them to about
-* a third, and moved the DNL of two tt samples by 0.004 LSB
-.option trtol=40 chgtol=1e-13
+* looser truncation limits at the shifters' flips, which take most of the Newton work: the DNL reads up to
+* 0.015 LSB above a walk at ngspice's own trtol=7 chgtol=1e-14, for a third of its cpu time
+.option trtol=200 chgtol=1e-12
 
 * the fixture's pace for 16 ns in place of 32: at every breakpoint ngspice cuts the step to a tenth of the one
 * before, so the 32 ns pace took about 80 of the 104 time points of a code step

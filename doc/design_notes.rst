@@ -337,11 +337,29 @@ The first sixteen code steps at tt (nominal) measured the other options. A shift
      - 3884
      - 0.0006 LSB (code 1)
 
-Without a pace the steps into the flips are longer, more of them are rejected (176 against 130), and the iterations grow. Looser truncation or Newton tolerances cut the flips' iterations by a third or more, but they move the settled currents of the slow codes, so none is used. The pair `chgtol=1e-12 trtol=10` raises the charge floor of the small logic nodes and tightens the test on the larger charges. It looked neutral on sixteen steps, but over whole walks it moved steps 32 and 48 (the bit 5 edges) by 0.0025 LSB and the DNL of tt sample 1 from 0.0958 to 0.0982 LSB. Against a walk with ngspice's own `trtol=7 chgtol=1e-14` (tt sample 1, steps 0 to 49) it left step 32 0.0105 LSB off, against 0.0081 LSB with the walk's options. That reference also shows that `trtol=40` leaves the bit 5 steps up to 0.008 LSB from a tighter solution, and 0.0015 LSB rms over the fifty steps.
+Without a pace the steps into the flips are longer, more of them are rejected (176 against 130), and the iterations grow. Looser truncation or Newton tolerances cut the flips' iterations by a third or more, and they move the settled currents of the slow codes by a few thousandths of an LSB. The pair `chgtol=1e-12 trtol=10` raises the charge floor of the small logic nodes and tightens the test on the larger charges. It looked neutral on sixteen steps, but over whole walks it moved steps 32 and 48 (the bit 5 edges) by 0.0025 LSB and the DNL of tt sample 1 from 0.0958 to 0.0982 LSB. Against a walk with ngspice's own `trtol=7 chgtol=1e-14` (tt sample 1, steps 0 to 49) it left step 32 0.0105 LSB off, against 0.0081 LSB with the walk's options. That reference also shows that `trtol=40` leaves the bit 5 steps up to 0.008 LSB from a tighter solution, and 0.0015 LSB rms over the fifty steps.
 
 Two shorter paces failed. With an 8 ns pace at every edge the tt walk stopped 15 ns into the CATH edge (127.915 us) and the slow_cold walk 17 ns into a falling edge of AMP0 (134.017 us), and both restarts came only through the transient fallback, which the bench refuses. With the cleared bits at 16 ns but ANOD at 8 ns, fast_hot sample 1 stopped 15 ns into the ANOD edge (127.965 us) and needed one restart (that run also carried `chgtol=1e-12 trtol=10`). The phase edges have kept the 16 ns pace since.
 
-The walk therefore still takes about 100 s a run on an idle machine, and the bench-cpu item stays in signoff/pending. A larger cut needs cheaper flips, which only looser tolerances give, or fewer whole-circuit runs.
+The pace alone left a walk at about 100 s on an idle machine, so the walk now runs with `trtol=200 chgtol=1e-12` in place of `trtol=40 chgtol=1e-13`. Over whole walks that costs accuracy that the sixteen steps above did not show, so it was measured against ngspice's own `trtol=7 chgtol=1e-14` on tt samples 1 and 2, the worst of the first four (`signoff sim signoff/hamstim.toml linearity --corner tt --samples 2`, run folders /work/runs/walk/lead_ref_tt_2 and lead_t200_tt_4):
+
+.. list-table::
+   :header-rows: 1
+
+   * - tt sample
+     - ngspice's limits
+     - `trtol=40 chgtol=1e-13`
+     - `trtol=200 chgtol=1e-12`
+   * - 1
+     - 0.0879 LSB, 194 s
+     - 0.0958 LSB, 106 s
+     - 0.1017 LSB, 60 s
+   * - 2
+     - 0.1219 LSB, 199 s
+     - 0.1298 LSB, 117 s
+     - 0.1361 LSB, 65 s
+
+Both looser settings read the DNL high, by up to 0.015 LSB against a limit of 0.5 LSB, and the CPU of a walk falls to about a third of the reference's. Samples 1 to 4 at fast_hot gave at most 0.1294 LSB (sample 2) against 0.1238 LSB with the walk's former limits, at 59 to 65 s a run, with no stop or restart.
 
 Model trim curvature that the probes cannot see
 -----------------------------------------------
