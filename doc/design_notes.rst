@@ -298,3 +298,32 @@ Clock of the d_cosim pulse
 --------------------------
 
 The first d_cosim pulse clocked the sequencer from a 10 MHz pulse source with 10 ns edges, through 1 kohm into 2 fF pin loads, and took 698 s against the bench-source pulse's 29 s at tt (`signoff sim signoff/hamstim.toml cosim --corner tt --samples 0`, and the same for pulse). Each period sets four breakpoints, after each of which ngspice cuts the step to a tenth, and the pin loads brought the clock nodes into the truncation control. A sine clock with the pulse bench's 200 ns maximum step missed clock edges, because the bridge reads its input only at time points. The clock is now a sine whose rising edge crosses VDDD/2 1 ns after each 100 ns mark, with a 30 ns maximum step and no pin loads, and a run takes 130 to 145 s at tt with every phase width an exact number of cycles. ngspice lowers trtol from 7 to 1 in any circuit with an XSPICE device; setting it back (`set xtrtol=7`) gave 146 s against 129 s and the same figures, so the default was kept.
+
+Polarity mirror held between phases
+-----------------------------------
+
+While S_C was open the polarity mirror carried no current, and its common gate MIN (about 10 pF of gate) sat near VDDA. At each cathodic start the DAC current had to slew MIN about 0.55 V down, and D jumped 0.4 V as S_C shared its charge, so the electrode current overshot at low codes: 12.1, 9.2 and 10.0 % at code 16 at tt, slow_cold and fast_hot, against 0.57, 0.40 and 0.89 % at full scale and none at code 4 (`signoff sim signoff/hamstim.toml pulse --corner CORNER --samples 0 --at code=4,16,63` on the cells of commit 71694a9, runs before_tt_codes, before_slow_cold_codes and before_fast_hot_codes in the work area).
+
+The dump switch S_D now ties D to MIN instead of to a diode load, so the DAC current runs through the mirror input whenever AMP is loaded and MIN stays at its cathodic level. The mirror output no longer ends on X. It ends on a node STEER, which a 320 um switch joins to X in the cathodic phase, and a second 320 um switch joins to a load OL at every other time. OL is a copy of the core's PMOS common-gate device (224/0.5 um, gate on VBP, own well), so at the same current it sits where X sits in the cathodic phase, and the overlap of the two switches moves neither node. The load switch is driven by an inverter from SCB, so it opens only after the output switch has closed and closes before it opens. VBP got a 2.6 pF MOS capacitor to VDDA (see the entry on VBP below). With AMP at full scale and no phase, VDDA now carries twice the DAC current, once through the mirror input and once through its output into the load.
+
+Over 20 mismatch samples at full scale the overshoot is at most 0.56, 0.59 and 0.42 % at tt, slow_cold and fast_hot, and at codes 4 and 16 it is 0 % at every corner (nominal), with the full-scale nominal at 0.34, 0.28 and 0.30 % (`signoff sim signoff/hamstim.toml pulse --corner CORNER --samples 20`, runs final_pulse_tt, final_pulse_slow_cold and final_pulse_fast_hot in the work area). The full-scale rise is now 19 to 20 ns against 64 to 100 ns. At tt, sample 13 reached no operating point: Newton, gmin and source stepping and the transient fallback all failed, from the new nodesets and from the old ones, so the tt figure covers 19 samples and that sample stays a failing run (see the entry on operating points below). The output switch's gate charge lengthens the cathodic phase by about 40 ns at full scale and 110 ns at code 4, so the net charge moved from 0.45 to 0.72 % at code 4 at tt and from 1.31 to 1.50 % at fast_hot. Over mismatch the full-scale net charge reaches 1.76, 1.81 and 1.69 % (tt, slow_cold, fast_hot), against 1.36, 1.30 and 1.32 % in the CI sign-off run. The new devices change every later device's mismatch draw, so the samples are not the same ones, but about 0.1 points of the rise is the longer cathodic phase. The polarity block bench gives the mirror output and its cascode 344 and 61 mV above saturation at slow_cold (3.0 V), the output switch 8 mV of drop there, MIN within 0.01 mV and STEER within 3.5 mV of their cathodic levels in the dump, and STEER rises at most 132 mV at either end of the cathodic phase. The steering switch leaves no measurable channel current in X at zero amplitude (below 1e-13 nA at fast_hot, 70 C), and the mirror output no longer ends on X at all (`tools/runblock.sh polarity CORNER` at tt, slow_cold and fast_hot). At fast_hot_3v0 the block bench reached no operating point. The other rows hold in the runs made here: the trimmed zero-amplitude current is at most 17.6 nA and the untrimmed one 149 nA (fast_hot, samples 1 and 2, 0 and 70 C, 3.0 and 3.6 V), the full-scale error at 3.0 V is 0.16 % at slow_cold, the idle supply current 11.9 uA at tt, and the planted fault with eleven output devices still gives 8.0 % full-scale error at tt (runs final_leakage_fast_hot, final_compliance_slow_cold, final_quiescent_tt and fault_compliance_tt). The pulse bench still makes 72 runs in a whole sign-off, because the sampled overshoot row shares its runs with the charge-balance row and the low-code row with the low-code charge row, and its runs took a median of 17 to 19 s of CPU against 20 to 26 s before the change (same machine, nominal runs at codes 4, 16 and 63). doc/phase_start.png, written by tools/phase_start.py, shows the cathodic start at code 16 and full scale before and after (tt, extracted core).
+
+Polarity output steered into D
+------------------------------
+
+The first cut of the fix steered the mirror output into D in the dump, through a 30 um switch driven by SDB, so that the mirror input and output each carried half of the DAC current. The make-before-break overlap of the two output switches then joined X to D and through S_D and S_C to MIN, which at code 4 sat 0.41 V above the idle level of X. At the cathodic start X rose 0.13 V above its settled level and the current overshot 275 % at code 4 (tt), while code 16 gave 0 % and full scale 0.33 % (run wip1_tt_codes). The output now runs into a copy of the common-gate device, which holds it at the level of X.
+
+Output load switched by SDB
+---------------------------
+
+With the load in place but its 320 um switch still driven by SDB, the overshoot was 0, 0 and 0.28 % at codes 4, 16 and 63 (tt, run wip2_tt_codes). The switch's gate loaded the dump select's weak pull-up, so the dump opened 100 to 150 ns after a phase switch had closed instead of about 10 ns. The anodic phase started 80 ns late (anodic width 49.92 us against 49.99 us), and in the anodic phase STEER floated up to VDDA and fell 1.2 V when the dump closed, which pulled VCASM down 0.7 V through the output cascode's gate. The load switch now has its own select from an inverter on SCB and stays closed in the anodic phase, so STEER never floats.
+
+VBP without a hold capacitor
+----------------------------
+
+Without the capacitor on VBP the bias replica's 0.5 uA could not hold VBP against the gates of the common-gate device and of the output load: at a cathodic start VBP rose 0.53 V with X, and the overshoot was 16.9 % at code 16 and 3.9 % at full scale, while the code-4 run stopped with "timestep too small" at the anodic start (tt, run wip3_noxcbp_tt_codes). With 1.3, 2.6 and 5.2 pF each run gave 0 % at codes 4 and 16 (runs wip5, wip4 and wip2). The capacitor is 2.6 pF, twice what was needed at tt.
+
+Operating points from nothing with the steering load
+----------------------------------------------------
+
+At zero amplitude MIN, D, STEER and OL are held only by leakage. With the steering load, tools/typical_op.py found no operating point from nothing at 27 C (3.0 and 3.3 V), and tools/nodeset.py none at fast_hot, 3.6 V for the pulse bench and at any supply of tt for the compliance bench: gmin and source stepping failed and the transient fallback ended in NaN. Both generators now solve such a point again from the converged point nearest in supply, and tools/nodeset.py last from the bench's present nodesets, which lack only the new nodes. The tables and the pulse and compliance nodesets were written that way. The same weakness remains in the runs: pulse tt sample 13 and the polarity block bench at fast_hot_3v0 reach no operating point, and the nodesets of the misuse, supply-loss, detector and DNL-start benches are still those of the circuit before the change, with the old dump load's node removed.

@@ -7,6 +7,7 @@ python3 tools/nodeset.py benches/detector.sp
 """
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -44,26 +45,30 @@ def deck_for(bench, corner, cells, vdd=None):
     return "\n".join(body) + "\n"
 
 
-def operating_point(bench, corner, vdd, folder):
+def operating_point(bench, corner, vdd, folder, guess=None, start=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
                                        + "".join(f"osdi {KIT_MODELS / model}\n" for model in OSDI))
     deck = folder / f"{corner}_{vdd}.sp"
     # the leaf cells as signoff simulates them, so the nodes carry the names of the sign-off's runs
     deck.write_text(deck_for(bench, corner, typical_op.netlist(folder), vdd))
+    if guess:
+        deck.write_text(deck.read_text().replace(".op\n", nodeset_lines(guess) + ".op\n"))
+    if start:
+        deck.write_text(deck.read_text().replace(".op\n", f".include {start}\n.op\n"))
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2")
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True)
-    if "Transient op" in run.stdout and not run.returncode:
+    if "Transient op" in run.stdout and not run.returncode and node_table(run.stdout):
         # the fallback's solution is only a guess: solve again from it, and keep the answer only if that converges
-        guess = "".join(f".nodeset v({node})={volts:.6g}\n" for node, volts in node_table(run.stdout).items())
-        deck.write_text(deck.read_text().replace(".op\n", guess + ".op\n"))
+        deck.write_text(deck.read_text().replace(".op\n", nodeset_lines(node_table(run.stdout)) + ".op\n"))
         run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True)
-    if "Transient op" in run.stdout or run.returncode:
-        raise SystemExit(f"no operating point at {corner}, vdd {vdd}: see {deck}")
-    values = node_table(run.stdout)
-    if not values:
-        raise SystemExit(f"no node voltages in the operating point at {corner}, vdd {vdd}")
-    return values
+    if "Transient op" in run.stdout or run.returncode or not node_table(run.stdout):
+        return None
+    return node_table(run.stdout)
+
+
+def nodeset_lines(values):
+    return "".join(f".nodeset v({node})={volts:.6g}\n" for node, volts in values.items() if math.isfinite(volts))
 
 
 def node_table(text):
@@ -109,6 +114,24 @@ def main():
             solved = list(pool.map(operating_point, [bench] * len(grid), [name for name, _ in grid],
                                    [vdd for _, vdd in grid], [Path(folder) / f"{name}_{vdd}" for name, vdd in grid]))
     points = dict(zip(grid, solved))
+    # a point that fails from nothing starts again from the converged point of its corner nearest in supply
+    failed = [point for point, values in points.items() if values is None]
+    for name, vdd in failed:
+        near = [other for other in SUPPLIES if points[(name, other)] is not None]
+        if near:
+            guess = points[(name, min(near, key=lambda other: abs(other - vdd)))]
+            with tempfile.TemporaryDirectory() as folder:
+                points[(name, vdd)] = operating_point(bench, name, vdd, Path(folder) / f"{name}_{vdd}", guess)
+        if points[(name, vdd)] is None and bench.with_suffix(".nodeset").is_file():
+            # last, the bench's present nodesets, which may lack the nodes of a change but converge where the
+            # netlist's floating nodes at zero amplitude defeat a start from nothing
+            with tempfile.TemporaryDirectory() as folder:
+                points[(name, vdd)] = operating_point(bench, name, vdd, Path(folder) / f"{name}_{vdd}",
+                                                      start=bench.with_suffix(".nodeset"))
+        if points[(name, vdd)] is None:
+            raise SystemExit(f"no operating point at {name}, vdd {vdd}, also from a converged neighbour "
+                             "and from the present nodesets")
+    solved = list(points.values())
     nodes = sorted(set.intersection(*(set(point) for point in solved)))
 
     # quadratic in vdd - 3.3 whose three coefficients are quadratics in vddd - vddd(tt)
