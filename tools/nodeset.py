@@ -9,6 +9,7 @@ python3 tools/nodeset.py benches/detector.sp
 """
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -56,16 +57,19 @@ def operating_point(bench, corner, vdd, folder, start=None):
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2")
     held = driven(bench)
 
-    def solve(guess):
-        deck.write_text(text.replace(".op\n", nodeset_lines(guess) + ".op\n") if guess else text)
+    def solve(guess, include=None):
+        extra = (nodeset_lines(guess) if guess else "") + (f".include {include}\n" if include else "")
+        deck.write_text(text.replace(".op\n", extra + ".op\n"))
         run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True)
-        if "Transient op" in run.stdout and not run.returncode:
+        if "Transient op" in run.stdout and not run.returncode and node_table(run.stdout, held):
             # the fallback's solution is only a guess: solve again from it, and keep the answer only if that converges
-            return solve(node_table(run.stdout, held)) if guess is None else None
-        return None if "Transient op" in run.stdout or run.returncode else node_table(run.stdout, held)
+            return solve(node_table(run.stdout, held)) if guess is None and include is None else None
+        return None if "Transient op" in run.stdout or run.returncode else node_table(run.stdout, held) or None
 
-    # a failed start from the neighbour is tried again from nothing
-    values = (start and solve(start)) or solve(None)
+    # a failed start from the neighbour is tried again from nothing, and last from the bench's present nodesets,
+    # which may lack the nodes of a change but converge where the floating nodes at zero amplitude defeat the others
+    present = bench.with_suffix(".nodeset")
+    values = (start and solve(start)) or solve(None) or (present.is_file() and solve(None, present))
     if not values:
         raise SystemExit(f"no operating point at {corner}, vdd {vdd}: see {deck}")
     return values
@@ -86,7 +90,7 @@ def driven(bench):
 
 
 def nodeset_lines(values):
-    return "".join(f".nodeset v({node})={volts:.6g}\n" for node, volts in values.items())
+    return "".join(f".nodeset v({node})={volts:.6g}\n" for node, volts in values.items() if math.isfinite(volts))
 
 
 def node_table(text, held=()):
