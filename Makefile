@@ -51,11 +51,11 @@ typical-op: layout
 	python3 tools/typical_op.py
 
 nodesets: typical-op
-	@for bench in $(NODESET_BENCHES); do python3 tools/nodeset.py -j 2 benches/$$bench.sp || exit 1; done
+	@for bench in $(NODESET_BENCHES); do python3 tools/nodeset.py -j 2 --start benches/pulse.nodeset benches/$$bench.sp || exit 1; done
 
 # one bench's starting points alone, for example nodeset-linearity_start
 nodeset-%: layout
-	python3 tools/nodeset.py -j 2 benches/$*.sp
+	python3 tools/nodeset.py -j 2 --start benches/pulse.nodeset benches/$*.sp
 
 bench-cpu:
 	python3 tools/benchcpu.py --runs signoff/hamstim.toml

@@ -463,4 +463,4 @@ Without the capacitor on VBP the bias replica's 0.5 uA could not hold VBP agains
 Operating points from nothing with the steering load
 ----------------------------------------------------
 
-At zero amplitude MIN, D, STEER and OL are held only by leakage. With the steering load, tools/typical_op.py found no operating point from nothing at 27 C (3.0 and 3.3 V), and tools/nodeset.py none at fast_hot, 3.6 V for the pulse bench and at any supply of tt for the compliance bench: gmin and source stepping failed and the transient fallback ended in NaN. Both generators now solve such a point again from the converged point nearest in supply, and tools/nodeset.py last from the bench's present nodesets, which lack only the new nodes. The typical table and the nodesets of the pulse, compliance, misuse, detector and DNL-start benches were written that way. The supply-loss bench found no operating point at fast_hot, 3.0 V even so, and its nodesets are still those of the circuit before the change, with the old dump load's node removed. The same weakness remains in the runs: pulse tt sample 13 and the polarity block bench at fast_hot_3v0 reach no operating point.
+At zero amplitude MIN, D, STEER and OL are held only by leakage. With the steering load, tools/typical_op.py found no operating point from nothing at 27 C (3.0 and 3.3 V), and tools/nodeset.py none at fast_hot, 3.6 V for the pulse bench and at any supply of tt for the compliance bench: gmin and source stepping failed and the transient fallback ended in NaN. Both generators now solve such a point again from the converged point nearest in supply, and tools/nodeset.py last from the bench's present nodesets, which lack only the new nodes. With the bench's own nodes such as IREF in the nodesets as well ("Bench nodes left out of the nodesets"), the supply-loss bench still found no operating point at slow_cold, 3.3 V, from nothing or from its nodesets of the circuit before the change, but converged at once from the pulse bench's new nodesets, whose first state (zero amplitude, no phase, VDDD present) is the same. tools/nodeset.py now takes other benches' nodesets as a last start (`--start`, which `make nodesets` gives the pulse bench's). With the nodesets written this way pulse tt sample 13 reaches its operating point and gives 0.44 % overshoot and 0.91 % net charge (`signoff sim signoff/hamstim.toml pulse --corner tt --samples 13`). The polarity block bench at fast_hot_3v0 still reaches no operating point, so that crossing is unmeasured.

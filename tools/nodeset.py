@@ -47,7 +47,7 @@ def deck_for(bench, corner, cells, vdd=None):
     return "\n".join(body) + "\n"
 
 
-def operating_point(bench, corner, vdd, folder, start=None):
+def operating_point(bench, corner, vdd, folder, start=None, others=()):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
                                        + "".join(f"osdi {KIT_MODELS / model}\n" for model in OSDI))
@@ -66,10 +66,12 @@ def operating_point(bench, corner, vdd, folder, start=None):
             return solve(node_table(run.stdout, held)) if guess is None and include is None else None
         return None if "Transient op" in run.stdout or run.returncode else node_table(run.stdout, held) or None
 
-    # a failed start from the neighbour is tried again from nothing, and last from the bench's present nodesets,
-    # which may lack the nodes of a change but converge where the floating nodes at zero amplitude defeat the others
-    present = bench.with_suffix(".nodeset")
-    values = (start and solve(start)) or solve(None) or (present.is_file() and solve(None, present))
+    # a failed start from the neighbour is tried again from nothing, and last from the bench's present nodesets
+    # or another bench's, which converge where the floating nodes at zero amplitude defeat a start from nothing
+    values = (start and solve(start)) or solve(None)
+    for nodesets in [bench.with_suffix(".nodeset"), *others]:
+        if not values and nodesets.is_file():
+            values = solve(None, nodesets)
     if not values:
         raise SystemExit(f"no operating point at {corner}, vdd {vdd}: see {deck}")
     return values
@@ -154,6 +156,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("bench", type=Path)
     parser.add_argument("-j", "--jobs", type=int, default=1)
+    parser.add_argument("--start", type=Path, action="append", default=[],
+                        help="another bench's nodesets, tried last where a point fails from its own")
     args = parser.parse_args()
     bench = args.bench.resolve()
     table = corners()
@@ -166,7 +170,8 @@ def main():
             starts = [{node: volts * point[1] / neighbour(point)[1] for node, volts in points[neighbour(point)].items()}
                       if neighbour(point) else None for point in wave]
             solved = pool.map(operating_point, [bench] * len(wave), [name for name, _ in wave], [vdd for _, vdd in wave],
-                              [Path(folder) / f"{name}_{vdd}" for name, vdd in wave], starts)
+                              [Path(folder) / f"{name}_{vdd}" for name, vdd in wave], starts,
+                              [[path.resolve() for path in args.start]] * len(wave))
             points.update(zip(wave, solved))
     solved = [points[point] for point in grid]
     nodes = sorted(set.intersection(*(set(point) for point in solved)))
