@@ -55,6 +55,13 @@ V1 p 0 pwl(0 0 {{t0}} 0 {{t0+2n}} 1m {{t0+4n}} 0 {{t0+6n}} 1m {{t0+8n}} 0)
 R1 p 0 1g
 .ends walkpace
 
+* 64 ns at the phase edges, where the polarity output's steering switches and their select inverter still
+* move 30 ns after the edge
+.subckt walkpacephase t0=0
+V1 p 0 pwl(0 0 {{t0}} 0 {{t0+2n}} 1m {{t0+4n}} 0 {{t0+6n}} 1m {{t0+8n}} 0 {{t0+10n}} 1m {{t0+12n}} 0 {{t0+14n}} 1m {{t0+16n}} 0 {{t0+18n}} 1m {{t0+20n}} 0 {{t0+22n}} 1m {{t0+24n}} 0 {{t0+26n}} 1m {{t0+28n}} 0 {{t0+30n}} 1m {{t0+32n}} 0 {{t0+34n}} 1m {{t0+36n}} 0 {{t0+38n}} 1m {{t0+40n}} 0 {{t0+42n}} 1m {{t0+44n}} 0 {{t0+46n}} 1m {{t0+48n}} 0 {{t0+50n}} 1m {{t0+52n}} 0 {{t0+54n}} 1m {{t0+56n}} 0 {{t0+58n}} 1m {{t0+60n}} 0 {{t0+62n}} 1m {{t0+64n}} 0)
+R1 p 0 1g
+.ends walkpacephase
+
 .subckt walkpacelong t0=0
 V1 p 0 pwl(0 0 {{t0}} 0 {{t0+2n}} 1m {{t0+4n}} 0 {{t0+6n}} 1m {{t0+8n}} 0 {{t0+10n}} 1m {{t0+12n}} 0 {{t0+14n}} 1m
 + {{t0+16n}} 0)

@@ -361,6 +361,8 @@ The pace alone left a walk at about 100 s on an idle machine, so the walk now ru
 
 Both looser settings read the DNL high, by up to 0.015 LSB against a limit of 0.5 LSB, and the CPU of a walk falls to about a third of the reference's. Samples 1 to 4 at fast_hot gave at most 0.1294 LSB (sample 2) against 0.1238 LSB with the walk's former limits, at 59 to 65 s a run, with no stop or restart.
 
+With the polarity mirror held between phases the tt walk stopped 30 ns after CATH fell (127.93 us, "trouble with node iref"), after the 16 ns pace had ended, because the steering switches and their select inverter were still moving, and the restart from step 64 needed the transient fallback, which the bench refuses. Both phase edges now carry a 64 ns pace. The tt walk (nominal) then ran through in 73 s, and samples 1 to 3 at slow_cold and fast_hot in 63 to 66 s each, without a stop (worst DNL 0.1645 and 0.1551 LSB). The walk's former limits, `trtol=40 chgtol=1e-13`, also ran through at tt, in 111 s.
+
 Model trim curvature that the probes cannot see
 -----------------------------------------------
 

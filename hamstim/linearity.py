@@ -32,8 +32,8 @@ def _pwl(points):
 
 def sources(first, vddd, lead=0.0):
     """Bench sources for steps first to 127, as deck lines: AMP5..AMP0, CATH and ANOD with 10 ns edges, and an
-    instance of the bench's time-step pacing subcircuits at every edge: walkpacelong at the late edges, walkpace
-    at the others.
+    instance of the bench's time-step pacing subcircuits at every edge: walkpacephase at the two phase edges,
+    walkpacelong at the other late edges, walkpace at the rest.
 
     With a lead, the run holds the amplitude code at 0 in the phase of step first for that long before step first
     begins, so that it starts from the operating point at code 0.
@@ -60,7 +60,8 @@ def sources(first, vddd, lead=0.0):
         lines.append(f"VANOD s_anod 0 {_pwl([(0.0, 0.0), (t64 - DEAD, 0.0), (t64 - DEAD + EDGE, vddd)])}")
     late = late_edges(first, lead)
     for number, t in enumerate(edges(first, lead), 1):
-        pace = "walkpacelong" if t in late else "walkpace"
+        phase = not anodic(first) and t in (lead + (64 - first) * STEP - CATH_OFF, lead + (64 - first) * STEP - DEAD)
+        pace = "walkpacephase" if phase else "walkpacelong" if t in late else "walkpace"
         lines.append(f"XPACE{number} {pace} t0={t:.6g}")
     return lines
 
