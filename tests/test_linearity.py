@@ -156,17 +156,18 @@ def test_a_restart_paces_its_lead_edge_and_no_phase_edge():
     assert len(linearity.edges(70)) == 128 - 71
 
 
-def test_cleared_bits_and_phase_edges_get_the_long_pace():
+def test_cleared_bits_get_the_long_pace_and_phase_edges_the_longest():
     lines = linearity.sources(0, 1.2)
     paces = {float(line.split("t0=")[1]): line.split()[1] for line in lines if line.startswith("XPACE")}
     # gray(2) = 3 and gray(3) = 2: bit 0 rises into step 1, falls into step 3
     assert paces[linearity.STEP] == "walkpace"
     assert paces[3 * linearity.STEP] == "walkpacelong"
     t64 = 64 * linearity.STEP
-    assert paces[t64 - linearity.CATH_OFF] == "walkpacelong"
-    assert paces[t64 - linearity.DEAD] == "walkpacelong"
-    # the cathodic half clears 31 bits and the anodic half 32, besides the two phase edges
-    assert list(paces.values()).count("walkpacelong") == 65
+    assert paces[t64 - linearity.CATH_OFF] == "walkpacephase"
+    assert paces[t64 - linearity.DEAD] == "walkpacephase"
+    # the cathodic half clears 31 bits and the anodic half 32
+    assert list(paces.values()).count("walkpacelong") == 63
+    assert list(paces.values()).count("walkpacephase") == 2
 
 
 def test_a_restart_lead_is_paced_short():
