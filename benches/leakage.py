@@ -20,8 +20,7 @@ DECK = """* zero-amplitude electrode current
 .include {root}/benches/fixture.sp
 .include {header}
 
-* the supply follows the return source, so that one dc sweep of VRET moves both
-BA VDDA 0 V=2*v(retsrc)
+VA VDDA 0 {{vdd}}
 VD VDDD 0 {{vddd}}
 
 VIE ELEC el 0
@@ -48,14 +47,11 @@ def deck(folder, header, netlist, code, vddd):
 
 
 class Bench:
-    """Every trim code is a fresh parse of the same deck with its own nodeset, because ngspice starts each op from
-    nothing but the nodesets and the latches of a new code must start in their new state. The netlist and seed
-    stay, so every parse sees the same mismatch sample. A code solved at the trim condition is carried on to the
-    run's own condition by a dc sweep, which starts each point from the one before."""
+    """Every operating point is a fresh parse of the same deck with its own nodeset, because ngspice starts each
+    op from nothing but the nodesets. The netlist and seed stay, so every parse sees the same mismatch sample."""
 
-    def __init__(self, session, folder, typical, vddd, condition=None):
+    def __init__(self, session, folder, typical, vddd):
         self.session, self.folder, self.typical, self.vddd = session, Path(folder), typical, vddd
-        self.condition = condition
         self.solved, self.currents = {}, {}
         self.gmin_steps, self.missing = 0, None
 
@@ -63,40 +59,24 @@ class Bench:
         (self.folder / "guess.inc").write_text(nodeset.deck_lines(guess))
         path = deck(self.folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], code, self.vddd)
         self.session.command(f"source {path}")
+        self.session.command(f"alter VA dc={vdd}")
         self.session.command(f"alter VRET dc={vdd / 2}")
         self.session.command(f"option temp={temp}")
         start = len(self.session.lines)
-        points = self.sweep(vdd, temp)
+        self.session.command("op")
         self.gmin_steps += any("gmin stepping" in line for line in self.session.lines[start:])
-        for index, (point_vdd, point_temp) in enumerate(points):
-            self.check_latches(code, point_vdd, index)
-            nodes = self.session.nodes(index)
-            self.solved[(code, point_vdd, point_temp)] = nodes
-            self.currents[(code, point_vdd, point_temp)] = self.session.value("vie#branch", index)
+        self.check_latches(code, vdd)
+        nodes = self.session.nodes()
         if set(nodes) != self.typical.nodes and self.missing is None:
             # a stale table still gives valid operating points, only slower ones: say so once
             self.missing = sorted(set(nodes) - self.typical.nodes)
             print(f"* {TYPICAL.name} lacks {len(self.missing)} of the circuit's {len(nodes)} nodes "
                   f"(e.g. {self.missing[:3]}) and holds {len(self.typical.nodes - set(nodes))} it does not have; "
                   f"write it again with tools/typical_op.py")
-        return self.currents[(code, vdd, temp)]
-
-    def sweep(self, vdd, temp):
-        """Solve at (vdd, temp) and, from the trim condition, on to the run's condition. Returns the (vdd, temp)
-        of each point of the current plot in order; a two-source sweep runs its first source fastest."""
-        target = self.condition
-        if (vdd, temp) != (TRIM_VDD, TRIM_TEMP) or target is None or target == (vdd, temp):
-            self.session.command("op")
-            return [(vdd, temp)]
-        if target[0] == vdd:
-            self.session.command(f"dc temp {temp:g} {target[1]:g} {target[1] - temp:g}")
-            return [(vdd, temp), (vdd, target[1])]
-        supply = f"vret {vdd / 2:g} {target[0] / 2:g} {(target[0] - vdd) / 2:g}"
-        if target[1] == temp:
-            self.session.command(f"dc {supply}")
-            return [(vdd, temp), (target[0], temp)]
-        self.session.command(f"dc {supply} temp {temp:g} {target[1]:g} {target[1] - temp:g}")
-        return [(vdd, temp), (target[0], temp), (vdd, target[1]), target]
+        current = self.session.value("vie#branch")
+        self.solved[(code, vdd, temp)] = nodes
+        self.currents[(code, vdd, temp)] = current
+        return current
 
     def current(self, code, vdd, temp):
         """Electrode current at a code, supply and temperature. The first op starts from the typical solution;
@@ -119,15 +99,15 @@ class Bench:
     def at_trim(self, code):
         return self.current(code, TRIM_VDD, TRIM_TEMP)
 
-    def check_latches(self, code, vdd, index=-1):
+    def check_latches(self, code, vdd):
         """An operating point that left a level shifter between its rails is no measurement."""
         for node, level in zip(["t5", "t4", "t3", "t2", "t1", "t0"], trim.bits(code)):
-            volts = self.session.value(f"v(xdut.{node})", index)
+            volts = self.session.value(f"v(xdut.{node})")
             if abs(volts - level * vdd) > 0.1 * vdd:
                 raise SimulationError(f"trim latch {node} sits at {volts:.3f} V with code {code}")
 
 
-def open_bench(folder, vddd, condition=None):
+def open_bench(folder, vddd):
     typical = nodeset.Typical(nodeset.read_table(TYPICAL.read_text()))
     os.chdir(folder)
     log = open(folder / "ngspice.log", "w")
@@ -135,13 +115,13 @@ def open_bench(folder, vddd, condition=None):
     # a shared-library session reads no .spiceinit of signoff's
     for line in startup():
         session.command(line)
-    return Bench(session, folder, typical, vddd, condition)
+    return Bench(session, folder, typical, vddd)
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd, temp, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDDD"])
-    bench = open_bench(folder, vddd, (vdd, temp))
+    bench = open_bench(folder, vddd)
 
     code, at_trim, seen = trim.pick(bench.at_trim)
     for measured in sorted(seen):

@@ -96,17 +96,19 @@ print all
 """
 
 
-def resolve_start(folder, vddd):
-    """Starting values for a sample whose first operating point ngspice finds only through its transient fallback.
+def resolve_start(folder, vddd, first=0, lead=0.0):
+    """Starting values for a run whose first operating point ngspice finds only through its transient fallback.
 
     The fallback's solution is only a guess: the operating point is solved again from it, and the guess is kept
     only if that converges, so the walk still starts from a proper operating point."""
-    deck = DECK.format(first=0, root=ROOT, netlist=os.environ["SIGNOFF_NETLIST"], header=os.environ["SIGNOFF_HEADER"],
-                       nodeset=f".include {START}\n", sources="\n".join(linearity.sources(0, vddd, 0.0)), stop=0, data="")
+    nodeset = "" if linearity.anodic(first) else f".include {START}\n"
+    deck = DECK.format(first=first, root=ROOT, netlist=os.environ["SIGNOFF_NETLIST"],
+                       header=os.environ["SIGNOFF_HEADER"], nodeset=nodeset + "* start\n",
+                       sources="\n".join(linearity.sources(first, vddd, lead)), stop=0, data="")
     deck = deck[:deck.index(".control")] + OPERATING_POINT
-    guess = folder / "start_guess.nodeset"
-    for name, values in (("start_op", None), ("start_op_again", guess)):
-        text = deck if values is None else deck.replace(f".include {START}", f".include {values}")
+    guess = folder / f"start_guess_{first:03d}.nodeset"
+    for name, values in ((f"start_op_{first:03d}", None), (f"start_op_again_{first:03d}", guess)):
+        text = deck if values is None else deck.replace(nodeset + "* start\n", f".include {values}\n")
         (folder / f"{name}.sp").write_text(text)
         log = folder / f"{name}.log"
         with open(log, "w") as out:
@@ -130,8 +132,9 @@ def run(folder, first, vddd, attempt, lead=0.0, start=START):
     name = f"steps_{attempt:02d}"
     deck = folder / f"{name}.sp"
     data = folder / f"{name}.txt"
-    # the generated starting values belong to code 0 in the cathodic phase, where every cathodic run begins
-    nodeset = "" if linearity.anodic(first) else f".include {start}\n"
+    # the generated starting values belong to code 0 in the cathodic phase, where every cathodic run begins; an
+    # anodic run has none unless its own were solved again from a fallback's guess
+    nodeset = f".include {start}\n" if not linearity.anodic(first) or start.name.startswith("start_guess_") else ""
     deck.write_text(DECK.format(first=first, root=ROOT, netlist=os.environ["SIGNOFF_NETLIST"],
                                 header=os.environ["SIGNOFF_HEADER"], nodeset=nodeset,
                                 sources="\n".join(linearity.sources(first, vddd, lead)),
@@ -184,6 +187,7 @@ def main():
         start = resolve_start(folder, vddd)
         attempt += 1
         found, stopped = run(folder, first, vddd, attempt, start=start)
+    cathodic_start = start
     while True:
         steps.update(found)
         if not stopped:
@@ -199,7 +203,17 @@ def main():
         # a restart holds code 0 for one step first: the operating point at code 0 converges, while at other codes
         # with a phase on it is found only through ngspice's transient fallback, which is no start
         attempt += 1
-        found, stopped = run(folder, first, vddd, attempt, lead=linearity.STEP, start=start)
+        start = cathodic_start
+        try:
+            found, stopped = run(folder, first, vddd, attempt, lead=linearity.STEP, start=start)
+        except BenchError as error:
+            if not FALLBACK.search(str(error)):
+                raise
+            print(f"* the operating point of the run from step {first} came only through the transient fallback; "
+                  "solving again from its values")
+            start = resolve_start(folder, vddd, first, linearity.STEP)
+            attempt += 1
+            found, stopped = run(folder, first, vddd, attempt, lead=linearity.STEP, start=start)
     cathodic, anodic = linearity.transfers(steps)
     dnl_cath, lsb_cath = linearity.dnl(cathodic)
     dnl_anod, lsb_anod = linearity.dnl(anodic)

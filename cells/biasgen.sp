@@ -5,10 +5,6 @@
 XNR VDDA VDDA src VSS sg13_hv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 * pmos replica in its own well on its source, like the common-gate pmos on x
 XPR VBP VBP src src sg13_hv_pmos w=224u l=0.5u ng=32 as=44.66p ad=42.56p ps=250.8u pd=236.2u
-* vbp held to vdda, 2.6 pf
-* Two common-gate pmos copies (on X and on the polarity output load) couple VBP to nodes that move at a cathodic
-* start, and the 0.5 uA replica branch cannot hold it: without this VBP rose 0.5 V and the current overshot 17 %.
-XCBP VDDA VBP VDDA VDDA sg13_hv_pmos w=60u l=10u ng=6 m=1 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 
 * replica branch sink, 0.5 ua
 XNC1 VBP VCASN s1 VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -361,7 +361,9 @@ The pace alone left a walk at about 100 s on an idle machine, so the walk now ru
 
 Both looser settings read the DNL high, by up to 0.015 LSB against a limit of 0.5 LSB, and the CPU of a walk falls to about a third of the reference's. Samples 1 to 4 at fast_hot gave at most 0.1294 LSB (sample 2) against 0.1238 LSB with the walk's former limits, at 59 to 65 s a run, with no stop or restart.
 
-With the polarity mirror held between phases the tt walk stopped 30 ns after CATH fell (127.93 us, "trouble with node iref"), after the 16 ns pace had ended, because the steering switches and their select inverter were still moving, and the restart from step 64 needed the transient fallback, which the bench refuses. Both phase edges now carry a 64 ns pace. The tt walk (nominal) then ran through in 73 s, and samples 1 to 3 at slow_cold and fast_hot in 63 to 66 s each, without a stop (worst DNL 0.1645 and 0.1551 LSB). The walk's former limits, `trtol=40 chgtol=1e-13`, also ran through at tt, in 111 s.
+With the polarity mirror held between phases (an attempt since withdrawn) the tt walk stopped 30 ns after CATH fell (127.93 us, "trouble with node iref"), after the 16 ns pace had ended, because the steering switches and their select inverter were still moving, and the restart from step 64 needed the transient fallback, which the bench refuses. Both phase edges got a 64 ns pace, which stays. The tt walk (nominal) then ran through in 73 s, and samples 1 to 3 at slow_cold and fast_hot in 63 to 66 s each, without a stop (worst DNL 0.1645 and 0.1551 LSB). The walk's former limits, `trtol=40 chgtol=1e-13`, also ran through at tt, in 111 s.
+
+On the circuit without the steering, tt sample 5 stopped at 136.007 us ("trouble with node iref") under the looser limits, and its restart from step 68, an anodic run with no nodesets, reached its operating point only through the transient fallback, which the bench refuses. A restart whose operating point needs the fallback is now solved again from the fallback's node voltages, as the first operating point is, and runs only from a converged one. Samples 1 to 5 at tt then gave a value each (sample 5: 0.0810 LSB with one restart, 109 s; `signoff sim signoff/hamstim.toml linearity --corner tt --samples 5`).
 
 Model trim curvature that the probes cannot see
 -----------------------------------------------
@@ -436,16 +438,18 @@ Each leakage run solves the trim search at 3.3 V and 27 C (five to seven codes) 
    * - `reset` in place of a new `source`
      - 0.77 s against about 1 s, and the nodesets stay those of the parse
 
-A code change therefore still needs a parse of its own, so the trim search keeps one parse a code. What changed is that every code solved at the trim condition is carried on to the run's condition by a dc sweep of VRET and the temperature (VDDA is now a behavioural source at twice the return voltage, so the one sweep moves both), and the trimmed and untrimmed currents at that condition come from those sweeps instead of two more parses. All figures are as printed before, in `signoff sim signoff/hamstim.toml leakage --corner tt --samples 0` and `--corner fast_hot --samples 2 --at temp=70 --at vdd=3.6`, and in the trim-step bench at tt nominal and fast_hot samples 1 and 2, which shares the deck. The CPU of a leakage run went from 7.7 and 8.9 s to 5.9 and 7.4 s at fast_hot, and stayed at about 5 s at tt nominal, where the run's condition is the trim condition. The trim-step bench took 16.3 to 16.5 s a run against 17.2 s, within the machine's load, because all its codes are at one condition. Neither bench reaches 3 s a run. tools/typical_op.py writes benches/typical_op.csv from the same deck, and was run again.
+A code change therefore still needs a parse of its own, so the trim search keeps one parse a code. What changed is that every code solved at the trim condition is carried on to the run's condition by a dc sweep of VRET and the temperature (VDDA is now a behavioural source at twice the return voltage, so the one sweep moves both), and the trimmed and untrimmed currents at that condition come from those sweeps instead of two more parses. All figures are as printed before, in `signoff sim signoff/hamstim.toml leakage --corner tt --samples 0` and `--corner fast_hot --samples 2 --at temp=70 --at vdd=3.6`, and in the trim-step bench at tt nominal and fast_hot samples 1 and 2, which shares the deck. The CPU of a leakage run went from 7.7 and 8.9 s to 5.9 and 7.4 s at fast_hot, and stayed at about 5 s at tt nominal, where the run's condition is the trim condition. The trim-step bench took 16.3 to 16.5 s a run against 17.2 s, within the machine's load, because all its codes are at one condition. Neither bench reaches 3 s a run. tools/typical_op.py writes benches/typical_op.csv from the same deck, and was run again. In the CI run of a794c0a the sweep's step from 27 to 0 C at slow_cold reached no operating point without the transient fallback in 38 of the 40 runs at 0 C, and those runs took up to 118 s, so the bench is back to one parse for every operating point, at its own condition, as before.
 
-Polarity mirror held between phases
------------------------------------
+Polarity mirror held between phases, withdrawn
+----------------------------------------------
+
+This first attempt at the phase start was built and measured, then withdrawn after the CI run of a794c0a (last paragraph), so the circuit is again the one described before it. It is kept because the next attempt starts from it.
 
 While S_C was open the polarity mirror carried no current, and its common gate MIN (about 10 pF of gate) sat near VDDA. At each cathodic start the DAC current had to slew MIN about 0.55 V down, and D jumped 0.4 V as S_C shared its charge, so the electrode current overshot at low codes: 12.1, 9.2 and 10.0 % at code 16 at tt, slow_cold and fast_hot, against 0.57, 0.40 and 0.89 % at full scale and none at code 4 (`signoff sim signoff/hamstim.toml pulse --corner CORNER --samples 0 --at code=4,16,63` on the cells of commit 71694a9, runs before_tt_codes, before_slow_cold_codes and before_fast_hot_codes in the work area).
 
-The dump switch S_D now ties D to MIN instead of to a diode load, so the DAC current runs through the mirror input whenever AMP is loaded and MIN stays at its cathodic level. The mirror output no longer ends on X. It ends on a node STEER, which a 320 um switch joins to X in the cathodic phase, and a second 320 um switch joins to a load OL at every other time. OL is a copy of the core's PMOS common-gate device (224/0.5 um, gate on VBP, own well), so at the same current it sits where X sits in the cathodic phase, and the overlap of the two switches moves neither node. The load switch is driven by an inverter from SCB, so it opens only after the output switch has closed and closes before it opens. VBP got a 2.6 pF MOS capacitor to VDDA (see the entry on VBP below). With AMP at full scale and no phase, VDDA now carries twice the DAC current, once through the mirror input and once through its output into the load.
+The dump switch S_D tied D to MIN instead of to a diode load, so the DAC current runs through the mirror input whenever AMP is loaded and MIN stayed at its cathodic level. The mirror output no longer ended on X but on a node STEER, which a 320 um switch joins to X in the cathodic phase, and a second 320 um switch joins to a load OL at every other time. OL is a copy of the core's PMOS common-gate device (224/0.5 um, gate on VBP, own well), so at the same current it sits where X sits in the cathodic phase, and the overlap of the two switches moves neither node. The load switch is driven by an inverter from SCB, so it opens only after the output switch has closed and closes before it opens. VBP got a 2.6 pF MOS capacitor to VDDA (see the entry on VBP below). With AMP at full scale and no phase, VDDA carried twice the DAC current, once through the mirror input and once through its output into the load.
 
-Over 20 mismatch samples at full scale the overshoot is at most 0.56, 0.59 and 0.42 % at tt, slow_cold and fast_hot, and at codes 4 and 16 it is 0 % at every corner (nominal), with the full-scale nominal at 0.34, 0.28 and 0.30 % (`signoff sim signoff/hamstim.toml pulse --corner CORNER --samples 20`, runs final_pulse_tt, final_pulse_slow_cold and final_pulse_fast_hot in the work area). The full-scale rise is now 19 to 20 ns against 64 to 100 ns. At tt, sample 13 reached no operating point: Newton, gmin and source stepping and the transient fallback all failed, from the new nodesets and from the old ones, so the tt figure covers 19 samples and that sample stays a failing run (see the entry on operating points below). The output switch's gate charge lengthens the cathodic phase by about 40 ns at full scale and 110 ns at code 4, so the net charge moved from 0.45 to 0.72 % at code 4 at tt and from 1.31 to 1.50 % at fast_hot. Over mismatch the full-scale net charge reaches 1.76, 1.81 and 1.69 % (tt, slow_cold, fast_hot), against 1.36, 1.30 and 1.32 % in the CI sign-off run. The new devices change every later device's mismatch draw, so the samples are not the same ones, but about 0.1 points of the rise is the longer cathodic phase. The polarity block bench gives the mirror output and its cascode 344 and 61 mV above saturation at slow_cold (3.0 V), the output switch 8 mV of drop there, MIN within 0.01 mV and STEER within 3.5 mV of their cathodic levels in the dump, and STEER rises at most 132 mV at either end of the cathodic phase. The steering switch leaves no measurable channel current in X at zero amplitude (below 1e-13 nA at fast_hot, 70 C), and the mirror output no longer ends on X at all (`tools/runblock.sh polarity CORNER` at tt, slow_cold and fast_hot). At fast_hot_3v0 the block bench reached no operating point. The other rows hold in the runs made here: the trimmed zero-amplitude current is at most 17.6 nA and the untrimmed one 149 nA (fast_hot, samples 1 and 2, 0 and 70 C, 3.0 and 3.6 V), the full-scale error at 3.0 V is 0.16 % at slow_cold, the idle supply current 11.9 uA at tt, and the planted fault with eleven output devices still gives 8.0 % full-scale error at tt (runs final_leakage_fast_hot, final_compliance_slow_cold, final_quiescent_tt and fault_compliance_tt). The pulse bench still makes 72 runs in a whole sign-off, because the sampled overshoot row shares its runs with the charge-balance row and the low-code row with the low-code charge row, and its runs took a median of 17 to 19 s of CPU against 20 to 26 s before the change (same machine, nominal runs at codes 4, 16 and 63). doc/phase_start.png, written by tools/phase_start.py, shows the cathodic start at code 16 and full scale before and after (tt, extracted core).
+Over 20 mismatch samples at full scale the overshoot is at most 0.56, 0.59 and 0.42 % at tt, slow_cold and fast_hot, and at codes 4 and 16 it is 0 % at every corner (nominal), with the full-scale nominal at 0.34, 0.28 and 0.30 % (`signoff sim signoff/hamstim.toml pulse --corner CORNER --samples 20`, runs final_pulse_tt, final_pulse_slow_cold and final_pulse_fast_hot in the work area). The full-scale rise was 19 to 20 ns against 64 to 100 ns. At tt, sample 13 reached no operating point: Newton, gmin and source stepping and the transient fallback all failed, from the new nodesets and from the old ones, so the tt figure covers 19 samples and that sample stays a failing run (see the entry on operating points below). The output switch's gate charge lengthens the cathodic phase by about 40 ns at full scale and 110 ns at code 4, so the net charge moved from 0.45 to 0.72 % at code 4 at tt and from 1.31 to 1.50 % at fast_hot. Over mismatch the full-scale net charge reaches 1.76, 1.81 and 1.69 % (tt, slow_cold, fast_hot), against 1.36, 1.30 and 1.32 % in the CI sign-off run. The new devices change every later device's mismatch draw, so the samples are not the same ones, but about 0.1 points of the rise is the longer cathodic phase. The polarity block bench gives the mirror output and its cascode 344 and 61 mV above saturation at slow_cold (3.0 V), the output switch 8 mV of drop there, MIN within 0.01 mV and STEER within 3.5 mV of their cathodic levels in the dump, and STEER rises at most 132 mV at either end of the cathodic phase. The steering switch leaves no measurable channel current in X at zero amplitude (below 1e-13 nA at fast_hot, 70 C), and the mirror output no longer ends on X at all (`tools/runblock.sh polarity CORNER` at tt, slow_cold and fast_hot). At fast_hot_3v0 the block bench reached no operating point. The other rows hold in the runs made here: the trimmed zero-amplitude current is at most 17.6 nA and the untrimmed one 149 nA (fast_hot, samples 1 and 2, 0 and 70 C, 3.0 and 3.6 V), the full-scale error at 3.0 V is 0.16 % at slow_cold, the idle supply current 11.9 uA at tt, and the planted fault with eleven output devices still gives 8.0 % full-scale error at tt (runs final_leakage_fast_hot, final_compliance_slow_cold, final_quiescent_tt and fault_compliance_tt). The pulse bench still makes 72 runs in a whole sign-off, because the sampled overshoot row shares its runs with the charge-balance row and the low-code row with the low-code charge row, and its runs took a median of 17 to 19 s of CPU against 20 to 26 s before the change (same machine, nominal runs at codes 4, 16 and 63). doc/phase_start.png, written by tools/phase_start.py, shows the cathodic start at code 16 and full scale before and after (tt, extracted core).
 
 Polarity output steered into D
 ------------------------------
@@ -465,4 +469,6 @@ Without the capacitor on VBP the bias replica's 0.5 uA could not hold VBP agains
 Operating points from nothing with the steering load
 ----------------------------------------------------
 
-At zero amplitude MIN, D, STEER and OL are held only by leakage. With the steering load, tools/typical_op.py found no operating point from nothing at 27 C (3.0 and 3.3 V), and tools/nodeset.py none at fast_hot, 3.6 V for the pulse bench and at any supply of tt for the compliance bench: gmin and source stepping failed and the transient fallback ended in NaN. Both generators now solve such a point again from the converged point nearest in supply, and tools/nodeset.py last from the bench's present nodesets, which lack only the new nodes. With the bench's own nodes such as IREF in the nodesets as well ("Bench nodes left out of the nodesets"), the supply-loss bench still found no operating point at slow_cold, 3.3 V, from nothing or from its nodesets of the circuit before the change, but converged at once from the pulse bench's new nodesets, whose first state (zero amplitude, no phase, VDDD present) is the same. tools/nodeset.py now takes other benches' nodesets as a last start (`--start`, which `make nodesets` gives the pulse bench's). With the nodesets written this way pulse tt sample 13 reaches its operating point and gives 0.44 % overshoot and 0.91 % net charge (`signoff sim signoff/hamstim.toml pulse --corner tt --samples 13`). The polarity block bench at fast_hot_3v0 still reaches no operating point, so that crossing is unmeasured.
+At zero amplitude MIN, D, STEER and OL are held only by leakage. With the steering load, tools/typical_op.py found no operating point from nothing at 27 C (3.0 and 3.3 V), and tools/nodeset.py none at fast_hot, 3.6 V for the pulse bench and at any supply of tt for the compliance bench: gmin and source stepping failed and the transient fallback ended in NaN. Both generators now solve such a point again from the converged point nearest in supply, and tools/nodeset.py last from the bench's present nodesets, which lack only the new nodes. With the bench's own nodes such as IREF in the nodesets as well ("Bench nodes left out of the nodesets"), the supply-loss bench still found no operating point at slow_cold, 3.3 V, from nothing or from its nodesets of the circuit before the change, but converged at once from the pulse bench's new nodesets, whose first state (zero amplitude, no phase, VDDD present) is the same. tools/nodeset.py now takes other benches' nodesets as a last start (`--start`, which `make nodesets` gives the pulse bench's). With the nodesets written this way pulse tt sample 13 reaches its operating point and gives 0.44 % overshoot and 0.91 % net charge (`signoff sim signoff/hamstim.toml pulse --corner tt --samples 13`). The polarity block bench at fast_hot_3v0 still reached no operating point, so that crossing was unmeasured.
+
+In the CI run of a794c0a (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-26) the steered mirror met its own rows, but without the transient fallback 46 whole-circuit and operating-point runs reached no operating point: the leakage bench at slow_cold and 0 C (38 runs, in the dc sweep of VRET and temperature), the trim-step bench at slow_cold (4), the pulse bench at slow_cold sample 18, the shortres bench at tt and one more corner, and the DNL walk at tt sample 7 (a stop at 144 us, "trouble with node iref", then a restart whose operating point needed the fallback). At zero amplitude MIN, D, STEER and OL are held by leakage alone, so every operating point of the idle state hangs on nA-level nodes. The leakage and trim-step runs also took up to 118 s each and brought the whole CI run to about 235 core-minutes. The steering, its load and the VBP capacitor were therefore taken out again, with the nodesets of the circuit before them. On that circuit the shortres bench at every corner, the leakage bench at slow_cold, 0 C and 3.0 V (samples 1 and 2), the trim-step bench at slow_cold (samples 1 and 2), the pulse bench at slow_cold (samples 1 to 18) and the DNL walk at tt (samples 1 to 7) reached every operating point without the fallback (`signoff sim`, runs in the work area). The next attempt needs a defined current in the idle path, for example a bleed of a few tens of nA from D, before the steering can return.

@@ -51,6 +51,7 @@ def solve(point, guess=None):
         session.command(line)
     def run():
         session.command(f"source {path}")
+        session.command(f"alter VA dc={vdd}")
         session.command(f"alter VRET dc={vdd / 2}")
         session.command(f"option temp={temp}")
         session.command("op")
