@@ -10,7 +10,7 @@ A 6-bit binary-weighted NMOS current DAC scales the reference current IREF to an
     IREF --> cdac --D--> polarity --> X <-- trim (sign and magnitude)       VDDA 3.3 V
     (1 LSB)   6 bit      S_A: D-X       |                                   VDDD 1.2 V
               NMOS       S_C: D-pmirror-+                                   VSS
-                         S_D: D-pmirror, output to a load (no phase)
+                         S_D: D-dump load (no phase)
                                         |
     biasgen -- VBP VCASN VCASP VCASM ITB --> pushpull --> ELEC --> electrode --> RET
                                         NMOS CG -> PMOS 1:8 mirror (anodic)
@@ -241,7 +241,7 @@ The sequencer is synthesisable SystemVerilog in the 1.2 V domain. It counts in c
      - 1 each
      - CATH, ANOD and SHORT
 
-A pulse runs through load (AMP driven for ``lead`` cycles), cathodic (CATH), interphase, anodic (ANOD), dead time and short, then returns to idle. Every output comes from a register, CATH and ANOD are never high in the same cycle, and AMP is loaded at least 2 us ahead of the cathodic phase and cleared when the anodic phase ends. While AMP is held without a phase, the DAC current runs through the polarity mirror's input and again through its output into a load, 515 uA from VDDA at full scale (quiescent testbench at tt, run in the work area after the change of the polarity mirror), so the amplitude is loaded only around a pulse.
+A pulse runs through load (AMP driven for ``lead`` cycles), cathodic (CATH), interphase, anodic (ANOD), dead time and short, then returns to idle. Every output comes from a register, CATH and ANOD are never high in the same cycle, and AMP is loaded at least 2 us ahead of the cathodic phase and cleared when the anodic phase ends. The DAC current flows into the dump load while AMP is held without a phase, 263 uA at full scale (quiescent testbench at tt, CI sign-off run of commit 36de788), so the amplitude is loaded only around a pulse.
 
 The sequencer is checked by a self-checking testbench around a behavioural model of the macro (benches/sequencer/), which runs 63 pulses, among them the minimum lead, zero widths, a start held high, a start during a pulse and a reset in every state, and counts every miss. A reset test in Icarus fails on any output bit that is unknown during or after reset with every input unknown. The stock OpenROAD flow for ihp-sg13g2 places and routes it (flow/run.sh) with the slow and fast Liberty corners and a 5 % derate. Its rows are in the table above.
 
@@ -290,7 +290,7 @@ Below m = 1e-3 the second harmonic is evaluated as dbeta*x^2/(8*sqrt(S))*2F1(1/2
 Integration notes
 -----------------
 
-IREF must come from a high-impedance source, because every output current scales with it. RET must be held at mid-supply by the system, within 10 ohm, because the electrode current returns through it. A phase may start only after AMP has been loaded for 2 us, so that the DAC and the polarity mirror settle, and AMP must be cleared after the anodic phase to return to the quiescent current. The trim code is programmed once per part and held on TRIM for as long as VDDA is present.
+IREF must come from a high-impedance source, because every output current scales with it. RET must be held at mid-supply by the system, within 10 ohm, because the electrode current returns through it. A phase may start only after AMP has been loaded for 2 us, so that the DAC and the dump load settle, and AMP must be cleared after the anodic phase to return to the quiescent current. The trim code is programmed once per part and held on TRIM for as long as VDDA is present.
 
 When VDDD falls below the detector's falling trip, the guard's detector forces both phases off, the DAC off and the short on, and at power-up with VDDD absent the short is on and no phase can start. VDDD is reported present at 1.0 V at most and absent at least 50 mV above the level at which any phase or short shifter could fail to change state.
 
