@@ -1,5 +1,6 @@
 """Zero-amplitude electrode current before and after the production trim."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -55,7 +56,7 @@ class Bench:
         self.solved, self.currents = {}, {}
         self.gmin_steps, self.missing = 0, None
 
-    def solve(self, code, vdd, temp, guess):
+    def solve(self, code, vdd, temp, guess, again=False):
         (self.folder / "guess.inc").write_text(nodeset.deck_lines(guess))
         path = deck(self.folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], code, self.vddd)
         self.session.command(f"source {path}")
@@ -63,7 +64,14 @@ class Bench:
         self.session.command(f"alter VRET dc={vdd / 2}")
         self.session.command(f"option temp={temp}")
         start = len(self.session.lines)
-        self.session.command("op")
+        try:
+            self.session.command("op")
+        except SimulationError as error:
+            if "Transient op" not in str(error) or again:
+                raise
+            # the fallback's state is only a guess: solve again from it, and keep the answer only if that converges
+            fallback = {node: volts for node, volts in self.session.nodes().items() if math.isfinite(volts)}
+            return self.solve(code, vdd, temp, fallback, again=True)
         self.gmin_steps += any("gmin stepping" in line for line in self.session.lines[start:])
         self.check_latches(code, vdd)
         nodes = self.session.nodes()

@@ -20,6 +20,12 @@ from hamstim import linearity  # noqa: E402
 from hamstim.ngspice import ERROR, SimulationError, run_bench, startup  # noqa: E402
 
 ATTEMPTS = 4
+
+# looser truncation limits at the shifters' flips, which take most of the Newton work: the DNL reads up to
+# 0.015 LSB above a walk at ngspice's own trtol=7 chgtol=1e-14, for a third of its cpu time. They stop a few
+# walks, so a restart runs under the former, tighter limits.
+LIMITS = ".option trtol=200 chgtol=1e-12"
+RESTART_LIMITS = ".option trtol=40 chgtol=1e-13"
 STOPPED = re.compile(r"Timestep too small")
 
 DECK = """* amplitude transfer from step {first}
@@ -41,9 +47,7 @@ VTRIM1 s_trim1 0 0
 VTRIM0 s_trim0 0 0
 VSHORT s_short 0 0
 
-* looser truncation limits at the shifters' flips, which take most of the Newton work: the DNL reads up to
-* 0.015 LSB above a walk at ngspice's own trtol=7 chgtol=1e-14, for a third of its cpu time
-.option trtol=200 chgtol=1e-12
+{limits}
 
 * the fixture's pace for 16 ns in place of 32: at every breakpoint ngspice cuts the step to a tenth of the one
 * before, so the 32 ns pace took about 80 of the 104 time points of a code step
@@ -104,7 +108,7 @@ def resolve_start(folder, vddd, first=0, lead=0.0):
     nodeset = "" if linearity.anodic(first) else f".include {START}\n"
     deck = DECK.format(first=first, root=ROOT, netlist=os.environ["SIGNOFF_NETLIST"],
                        header=os.environ["SIGNOFF_HEADER"], nodeset=nodeset + "* start\n",
-                       sources="\n".join(linearity.sources(first, vddd, lead)), stop=0, data="")
+                       sources="\n".join(linearity.sources(first, vddd, lead)), stop=0, data="", limits=LIMITS)
     deck = deck[:deck.index(".control")] + OPERATING_POINT
     guess = folder / f"start_guess_{first:03d}.nodeset"
     for name, values in ((f"start_op_{first:03d}", None), (f"start_op_again_{first:03d}", guess)):
@@ -138,7 +142,8 @@ def run(folder, first, vddd, attempt, lead=0.0, start=START):
     deck.write_text(DECK.format(first=first, root=ROOT, netlist=os.environ["SIGNOFF_NETLIST"],
                                 header=os.environ["SIGNOFF_HEADER"], nodeset=nodeset,
                                 sources="\n".join(linearity.sources(first, vddd, lead)),
-                                stop=lead + (linearity.STEPS - first) * linearity.STEP, data=data.name))
+                                stop=lead + (linearity.STEPS - first) * linearity.STEP, data=data.name,
+                                limits=RESTART_LIMITS if lead else LIMITS))
     log = folder / f"{name}.log"
     with open(log, "w") as out:
         simulator = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started, a second reading added two cases (R1 and R2), and a review of the first whole circuit added F14 to F20. Each finding is listed with its failing case, its severity, the fix, the test or run that covers it and its status. Results name the run that made them. "CI sign-off run" means `signoff run signoff/hamstim.toml` as `bash .ci/run` ran it on a clean clone of the named commit on 2026-12-25, with the core simulated from its drawn layout (Magic's capacitance extraction, fingers merged by layout/pexmerge.py) and every other block as schematic. Block bench figures name their command (`tools/runblock.sh BLOCK CORNER [SEED]`, which `make block` calls) and are schematic. Recorded sweeps are in doc/records/, each with the command that wrote it.
+The plan was reviewed before design work started, a second reading added two cases (R1 and R2), a review of the first whole circuit added F14 to F20, and a review of the whole specification built added F21 to F31 (F26 and F30 concern the modes of later work and are listed with them). Each finding is listed with its failing case, its severity, the fix, the test or run that covers it and its status. Results name the run that made them. "CI sign-off run" means `signoff run signoff/hamstim.toml` as `bash .ci/run` ran it on a clean clone of the named commit on 2026-12-25, with the core simulated from its drawn layout (Magic's capacitance extraction, fingers merged by layout/pexmerge.py) and every other block as schematic. Block bench figures name their command (`tools/runblock.sh BLOCK CORNER [SEED]`, which `make block` calls) and are schematic. Recorded sweeps are in doc/records/, each with the command that wrote it.
 
 .. list-table::
    :header-rows: 1
@@ -145,3 +145,57 @@ The plan was reviewed before design work started, a second reading added two cas
      - A row at every corner with SHORT asserted and VDDD present, ELEC forced 50 mV above and below RET, worst on-resistance at most 200 ohm.
      - Own row short_resistance: shortres bench, every corner.
      - Met in the CI sign-off run of ed2b249: 68 ohm (tt), 95 ohm (slow_cold), 57 ohm (fast_hot). At the crossings the eshort block bench gives at most 110 ohm (doc/records/crossings.txt).
+   * - F21
+     - The CI run of f66cf1a on an otherwise idle machine of 8 cores took 36.5 minutes and about 258 core-minutes, 108 of them in the DNL walk (60 runs at 107 s). On a CI machine of 2 cores `bash .ci/run` would need about 130 minutes against CI's 120.
+     - major
+     - The whole `bash .ci/run` within 200 core-minutes, aiming at about 150, from cheaper solver work with every sample, corner and code still run and the blocks still transistors (F29): looser truncation limits and a shorter pace in the DNL walk, and nodesets with every node.
+     - CI prints the whole run's CPU; the design notes' CPU table from the final CI run.
+     - @F21@
+   * - F22
+     - The phase-start row was nominal. Over mismatch the overshoot reached 7.4 % at fast_hot, and at code 16 it was 9 to 12 % (nominal), because the 1:1 mirror's common gate MIN (about 10 pF) slewed 0.6 V down at every cathodic start and D jumped as S_C shared its charge.
+     - major
+     - Keep the mirror at its operating level between phases, with a defined current in its idle path. The first attempt ran the dump through the mirror input and steered the mirror output between X and a copy of the core's common-gate device, make-before-break from an inverter on SCB, with 2.6 pF on VBP.
+     - phase_start_overshoot (full scale, nominal) today; the rows over 20 samples at every corner and at codes 4 and 16 come with the fix.
+     - @F22@
+   * - F23
+     - Slow_cold samples 10 and 14 of the pulse and compliance benches and sample 5 of the detector bench reached their operating point only through ngspice's transient fallback, which moved the detector's trip by about 10 mV.
+     - major
+     - Nodesets hold every node, the bench's own (IREF) included; the deck benches disarm the fallback (optran in the [spice] init lines) and the command benches treat its messages as errors.
+     - tests/test_fallback.py (a deck only the fallback solves is refused); every run of the sign-off.
+     - @F23@
+   * - F24
+     - The trimmed residual is half the local step at the chosen code plus the drift from 27 C and 3.3 V, so the stretch target of 50 nA missed by 0.25 nA (fast_hot, 70 C, 3.6 V).
+     - minor
+     - Smaller local steps near zero (larger or better matched trim units) or less drift; the span stays 2 uA within 5 %.
+     - Stretch row; its attempts in the design notes.
+     - @F24@
+   * - F25
+     - doc/pulse.png still showed the first cut's 30 to 41 % overshoot.
+     - minor
+     - Every committed plot comes from the present circuit and names its run, view and corner.
+     - `make pulse` writes doc/pulse.png; tools/phase_start.py writes doc/phase_start.png; tools/datasheet_plots.py names the sign-off run.
+     - @F25@
+   * - F27
+     - The plan read the worst local trim step (76.5 nA) as the span; the span is about 2.09 uA a side at tt, and scaling ITB by 2.0/2.37 would have made it 1.76 uA.
+     - minor
+     - I(+31) - I(0) and I(0) - I(-31) measured and bound at 2 uA within 5 %; the trim bias was lengthened 3 % to centre the span between the corners.
+     - Own row trim_span, trimstep bench, 20 samples at every corner.
+     - @F27@
+   * - F28
+     - The plan's first CPU split was guessed; the detector, the model and the single-run benches already exceeded their shares, and later rows were left out.
+     - minor
+     - The CPU table is measured from each final CI run, and every later row is paid for inside the 200 core-minutes.
+     - The design notes' CPU table.
+     - @F28@
+   * - F29
+     - The plan let static benches drive the 3.3 V switch gates from ideal rail sources in place of the shifters and the guard.
+     - major
+     - The shifters and the guard stay transistors behind the fixture's source resistances in every bench; time comes from nodesets, sweeps and solver limits instead.
+     - Every bench deck instantiates hamstim through benches/fixture.sp.
+     - @F29@
+   * - F31
+     - On a fresh clone `make pulse` stopped with a .nodeset syntax error (extracted-core node names in a schematic run), and `make sim BENCH=pulse CORNER=tt` stopped for want of build/extracted/core_merged.spice.
+     - major
+     - `make pulse` builds the layout first and simulates the extracted core that its nodesets name; `make sim` builds the layout, the model and the d_cosim image first.
+     - CI runs `make pulse` on its clean clone.
+     - @F31@
