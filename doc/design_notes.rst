@@ -143,7 +143,7 @@ The first placement of the 62 trim units went out from the centre by radius and 
 Sign-off CPU time
 -----------------
 
-The whole sign-off must take at most 200 core-minutes. The table gives each bench's runs in a whole `signoff run` (tools/benchcpu.py --runs) and its CPU a run, the median over the CI sign-off run's folders of commit 36de788 (tools/benchcpu.py on its build/signoff/hamstim), where signoff/hamstim.toml took 3646 s on 8 cores and the whole `bash .ci/run` 62 minutes. The flow and the sequencer's Icarus runs print no CPU time; the flow's line is its wall time on its two cores, and the sequencer bench takes a few seconds.
+The whole `bash .ci/run` (tests, layout, extraction, both sign-offs, flow) must take at most 200 core-minutes, so that a CI machine of 2 cores finishes inside its 120 minutes. The table gives each bench's runs and CPU a run, the median over the run folders of the CI run of commit 4ebb522 (`bash .ci/run` on a clean clone with an empty HOME on an otherwise idle machine of 8 cores, 30.2 minutes; tools/benchcpu.py on its build/signoff/hamstim). The last line is the user and system time of the whole script as `/usr/bin/time` gave it (12380 s and 149 s). The run of f66cf1a took about 258 core-minutes, 108 of them in the DNL walk.
 
 .. list-table::
    :header-rows: 1
@@ -152,60 +152,52 @@ The whole sign-off must take at most 200 core-minutes. The table gives each benc
      - runs
      - CPU a run
      - core-minutes
-   * - pulse
-     - 72
-     - 37 s
-     - 47
-   * - leakage
-     - 240
-     - 13 s
-     - 54
    * - linearity
      - 60
-     - 197 s
-     - 201
-   * - compliance
-     - 63 and 3 fault reruns
-     - 32 s
-     - 38
-   * - trimstep
-     - 60
-     - 23 s
-     - 24
-   * - detector
-     - 61
-     - 26 s
-     - 28
+     - 63 s
+     - 67.1
+   * - leakage
+     - 240
+     - 8.9 s
+     - 35.8
    * - model
      - 18 and 3 fault reruns
-     - 112 s
-     - 40
-   * - vdddloss
-     - 3
-     - 153 s
-     - 8
-   * - misuse
-     - 3
-     - 95 s
-     - 5
-   * - cosim
-     - 1
-     - 124 s
-     - 2
-   * - shortres, quiescent
-     - 4
-     - 25 to 30 s
-     - 2
-   * - flow
-     - 1
-     - 182 s on 2 cores
-     - 6 (wall time times 2)
-   * - total
+     - 58 s
+     - 20.4
+   * - pulse
+     - 72
+     - 17 s
+     - 20.2
+   * - trimstep
+     - 60
+     - 17 s
+     - 18.3
+   * - compliance
+     - 63 and 3 fault reruns
+     - 16 s
+     - 17.7
+   * - detector
+     - 61
+     - 15 s
+     - 15.4
+   * - vdddloss, misuse, cosim, shortres, quiescent
+     - 11
+     - 15 to 101 s
+     - 9.7
+   * - sign-off runs
      - 
      - 
-     - about 455
+     - 204.3
+   * - tests, layout, extraction, flow, sequencer, faults' patching
+     - 
+     - 
+     - 4.5
+   * - whole `bash .ci/run`
+     - 
+     - 
+     - 208.8
 
-The first cut's sign-off took about 760 core-minutes, most of it in DNL walks that stopped and restarted. Step pacing ended the stops, and the walk is now the largest share at about 200 s a run, because each of its 128 paced edges takes about 60 time points. The leakage and trim-step benches are bounded by one parse an operating point, and the model bench by its held-output run and the transistors' pulse. The plan's 200 core-minutes are not reached, and the item stays in signoff/pending.
+The walk went from 107 to 63 s a run with looser truncation limits and a shorter pace at its rising edges ("Newton work of the DNL walk"), and every operating point now starts from nodesets of every node, which ended the slow gmin stepping and fallback runs. The leakage and trim-step benches are bounded by one parse of the deck an operating point, the walk by the level shifters' flips at its 127 code edges and the model bench by its held-output run and the transistors' pulse. At 208.8 core-minutes the 200 are not reached, and the item stays in signoff/pending.
 
 Operating points with the amplitude loaded
 ------------------------------------------
@@ -363,7 +355,7 @@ Both looser settings read the DNL high, by up to 0.015 LSB against a limit of 0.
 
 With the polarity mirror held between phases (an attempt since withdrawn) the tt walk stopped 30 ns after CATH fell (127.93 us, "trouble with node iref"), after the 16 ns pace had ended, because the steering switches and their select inverter were still moving, and the restart from step 64 needed the transient fallback, which the bench refuses. Both phase edges got a 64 ns pace, which stays. The tt walk (nominal) then ran through in 73 s, and samples 1 to 3 at slow_cold and fast_hot in 63 to 66 s each, without a stop (worst DNL 0.1645 and 0.1551 LSB). The walk's former limits, `trtol=40 chgtol=1e-13`, also ran through at tt, in 111 s.
 
-On the circuit without the steering, tt sample 5 stopped at 136.007 us ("trouble with node iref") under the looser limits, and its restart from step 68, an anodic run with no nodesets, reached its operating point only through the transient fallback, which the bench refuses. A restart whose operating point needs the fallback is now solved again from the fallback's node voltages, as the first operating point is, and runs only from a converged one. Samples 1 to 5 at tt then gave a value each (sample 5: 0.0810 LSB with one restart, 109 s; `signoff sim signoff/hamstim.toml linearity --corner tt --samples 5`).
+On the circuit without the steering, tt sample 5 stopped at 136.007 us ("trouble with node iref") under the looser limits, and its restart from step 68, an anodic run with no nodesets, reached its operating point only through the transient fallback, which the bench refuses. A restart whose operating point needs the fallback is now solved again from the fallback's node voltages, as the first operating point is, and runs only from a converged one. Samples 1 to 5 at tt then gave a value each (sample 5: 0.0810 LSB with one restart, 109 s; `signoff sim signoff/hamstim.toml linearity --corner tt --samples 5`). In the CI run of 10ff3aa the walk of tt sample 8 stopped at step 16 and its restart stopped again before that step was measured, so a restart now runs under the former limits, `trtol=40 chgtol=1e-13`, which no walk has stopped under since the edges were paced. Tt sample 8 then gave 0.0710 LSB with one restart (96 s), and sample 5 0.0806 LSB (`signoff sim signoff/hamstim.toml linearity --corner tt --samples 8`).
 
 Model trim curvature that the probes cannot see
 -----------------------------------------------
@@ -438,7 +430,7 @@ Each leakage run solves the trim search at 3.3 V and 27 C (five to seven codes) 
    * - `reset` in place of a new `source`
      - 0.77 s against about 1 s, and the nodesets stay those of the parse
 
-A code change therefore still needs a parse of its own, so the trim search keeps one parse a code. What changed is that every code solved at the trim condition is carried on to the run's condition by a dc sweep of VRET and the temperature (VDDA is now a behavioural source at twice the return voltage, so the one sweep moves both), and the trimmed and untrimmed currents at that condition come from those sweeps instead of two more parses. All figures are as printed before, in `signoff sim signoff/hamstim.toml leakage --corner tt --samples 0` and `--corner fast_hot --samples 2 --at temp=70 --at vdd=3.6`, and in the trim-step bench at tt nominal and fast_hot samples 1 and 2, which shares the deck. The CPU of a leakage run went from 7.7 and 8.9 s to 5.9 and 7.4 s at fast_hot, and stayed at about 5 s at tt nominal, where the run's condition is the trim condition. The trim-step bench took 16.3 to 16.5 s a run against 17.2 s, within the machine's load, because all its codes are at one condition. Neither bench reaches 3 s a run. tools/typical_op.py writes benches/typical_op.csv from the same deck, and was run again. In the CI run of a794c0a the sweep's step from 27 to 0 C at slow_cold reached no operating point without the transient fallback in 38 of the 40 runs at 0 C, and those runs took up to 118 s, so the bench is back to one parse for every operating point, at its own condition, as before.
+A code change therefore still needs a parse of its own, so the trim search keeps one parse a code. What changed is that every code solved at the trim condition is carried on to the run's condition by a dc sweep of VRET and the temperature (VDDA is now a behavioural source at twice the return voltage, so the one sweep moves both), and the trimmed and untrimmed currents at that condition come from those sweeps instead of two more parses. All figures are as printed before, in `signoff sim signoff/hamstim.toml leakage --corner tt --samples 0` and `--corner fast_hot --samples 2 --at temp=70 --at vdd=3.6`, and in the trim-step bench at tt nominal and fast_hot samples 1 and 2, which shares the deck. The CPU of a leakage run went from 7.7 and 8.9 s to 5.9 and 7.4 s at fast_hot, and stayed at about 5 s at tt nominal, where the run's condition is the trim condition. The trim-step bench took 16.3 to 16.5 s a run against 17.2 s, within the machine's load, because all its codes are at one condition. Neither bench reaches 3 s a run. tools/typical_op.py writes benches/typical_op.csv from the same deck, and was run again. In the CI run of a794c0a the sweep's step from 27 to 0 C at slow_cold reached no operating point without the transient fallback in 38 of the 40 runs at 0 C, and those runs took up to 118 s, so the bench is back to one parse for every operating point, at its own condition, as before. In the CI run of 10ff3aa the trim-step bench's op at one trim code of slow_cold sample 12 came only through the fallback, which the session refuses. The leakage and trim-step benches now solve such a point again from the fallback's state and keep it only if that converges without the fallback, as the DNL walk does, and that sample then gave all its figures (`signoff sim signoff/hamstim.toml trimstep --corner slow_cold --samples 12`).
 
 Polarity mirror held between phases, withdrawn
 ----------------------------------------------
@@ -472,3 +464,10 @@ Operating points from nothing with the steering load
 At zero amplitude MIN, D, STEER and OL are held only by leakage. With the steering load, tools/typical_op.py found no operating point from nothing at 27 C (3.0 and 3.3 V), and tools/nodeset.py none at fast_hot, 3.6 V for the pulse bench and at any supply of tt for the compliance bench: gmin and source stepping failed and the transient fallback ended in NaN. Both generators now solve such a point again from the converged point nearest in supply, and tools/nodeset.py last from the bench's present nodesets, which lack only the new nodes. With the bench's own nodes such as IREF in the nodesets as well ("Bench nodes left out of the nodesets"), the supply-loss bench still found no operating point at slow_cold, 3.3 V, from nothing or from its nodesets of the circuit before the change, but converged at once from the pulse bench's new nodesets, whose first state (zero amplitude, no phase, VDDD present) is the same. tools/nodeset.py now takes other benches' nodesets as a last start (`--start`, which `make nodesets` gives the pulse bench's). With the nodesets written this way pulse tt sample 13 reaches its operating point and gives 0.44 % overshoot and 0.91 % net charge (`signoff sim signoff/hamstim.toml pulse --corner tt --samples 13`). The polarity block bench at fast_hot_3v0 still reached no operating point, so that crossing was unmeasured.
 
 In the CI run of a794c0a (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-26) the steered mirror met its own rows, but without the transient fallback 46 whole-circuit and operating-point runs reached no operating point: the leakage bench at slow_cold and 0 C (38 runs, in the dc sweep of VRET and temperature), the trim-step bench at slow_cold (4), the pulse bench at slow_cold sample 18, the shortres bench at tt and one more corner, and the DNL walk at tt sample 7 (a stop at 144 us, "trouble with node iref", then a restart whose operating point needed the fallback). At zero amplitude MIN, D, STEER and OL are held by leakage alone, so every operating point of the idle state hangs on nA-level nodes. The leakage and trim-step runs also took up to 118 s each and brought the whole CI run to about 235 core-minutes. The steering, its load and the VBP capacitor were therefore taken out again, with the nodesets of the circuit before them. On that circuit the shortres bench at every corner, the leakage bench at slow_cold, 0 C and 3.0 V (samples 1 and 2), the trim-step bench at slow_cold (samples 1 and 2), the pulse bench at slow_cold (samples 1 to 18) and the DNL walk at tt (samples 1 to 7) reached every operating point without the fallback (`signoff sim`, runs in the work area). The next attempt needs a defined current in the idle path, for example a bleed of a few tens of nA from D, before the steering can return.
+
+Trim span and the stretch target
+--------------------------------
+
+The trim-step bench measured only the local steps within 8 codes of zero, so nothing held the span of the trim, which the specification gives as 2 uA a side. It now measures I(+31) - I(0) and I(0) - I(-31) in the same run, and an own row, trim_span, bounds the worse side at 2 uA within 5 % over 20 samples at every corner. At twice the diode's length the trim bias gave about 2.09 uA a side at tt. The bias devices were drawn 3 % longer (l = 10.3 um, 2.06 times the diode's length), which centres the span between the corners: in the CI run of 4ebb522 the worst side is 4.81 % at tt and 4.42 % at slow_cold, but 5.11 % at fast_hot sample 10, one of 60 values over the 5 %, so the row is listed as unmet.
+
+That change was also the first attempt at the stretch target of 50 nA for the trimmed zero-amplitude current, because a shorter step lowers half the local step that the trim leaves. It changed nothing at the worst value. Fast_hot sample 11 still trims to code 0, with 31.5 nA left at 27 C and 3.3 V, which a smaller step does not reach while that residual stays under half a step, and its drift of 19 nA to 70 C and 3.6 V gives 50.25 nA against 50 nA (CI run of 4ebb522). The stretch needs a smaller residual at code 0 or less drift, for example trim units whose local steps near zero are at most about 62 nA, and stays listed.

@@ -120,13 +120,13 @@ The plan was reviewed before design work started, a second reading added two cas
      - major
      - Settings over every sample at every corner; operating points from nodesets of every node.
      - Every sampled run of every row gives its value; no run's log holds 'Transient op'.
-     - Cause found and fixed (design notes): the kit's MOS models have no voltage limiting, and ngspice restarts a rejected step from the diverged Newton iterate, which turns to NaN. Step pacing at every control edge, and step limiters in the detector bench, keep the steps short where gates switch. In the CI sign-off run of ed2b249 no run stopped, and charge_balance (at most 1.36 %) and full_scale_mismatch are met over all 60 samples. In the CI sign-off run of 13926e4 the DNL walk of slow_cold sample 14 refused a start from the fallback (59 of 60 walks); the walk now solves such a start again from the fallback's values and gives 0.158 LSB for that sample, and in the CI sign-off run of ed2b249 all 60 walks give a value, at most 0.211 LSB (design notes). Open: slow_cold samples 10 and 14 of the pulse and compliance benches and sample 5 of the detector bench reach their operating point only through the transient fallback, which signoff only notes, so these runs are listed.
+     - Cause found and fixed (design notes): the kit's MOS models have no voltage limiting, and ngspice restarts a rejected step from the diverged Newton iterate, which turns to NaN. Step pacing at every control edge, and step limiters in the detector bench, keep the steps short where gates switch. In the CI sign-off run of ed2b249 no run stopped, and charge_balance (at most 1.36 %) and full_scale_mismatch are met over all 60 samples. In the CI sign-off run of 13926e4 the DNL walk of slow_cold sample 14 refused a start from the fallback (59 of 60 walks); the walk now solves such a start again from the fallback's values and gives 0.158 LSB for that sample, and in the CI sign-off run of ed2b249 all 60 walks give a value, at most 0.211 LSB (design notes). Open: slow_cold samples 10 and 14 of the pulse and compliance benches and sample 5 of the detector bench reach their operating point only through the transient fallback, which signoff only notes, so these runs are listed. Since closed under F23: no run of the CI run of 4ebb522 uses the fallback.
    * - F19
      - The first cut's sign-off took 340 to 440 core-minutes, so CI on 2 cores would pass its two hours.
      - major
      - 200 core-minutes for the whole sign-off, a CPU time a run for every bench, a CPU table in the design notes.
      - CI prints the sign-off wall time; the design notes' CPU table.
-     - Open and listed: 430 core-minutes in the CI sign-off run of ed2b249 (3272 s for signoff/hamstim.toml on 8 cores), against about 760 before; about 455 in the CI sign-off run of 36de788 (3646 s), after the model bench (40), the d_cosim pulse (2) and the flow (about 6) were added. The DNL walk takes about 200 of them. The design notes give the CPU table and what bounds each bench.
+     - Open and listed: 430 core-minutes in the CI sign-off run of ed2b249 (3272 s for signoff/hamstim.toml on 8 cores), against about 760 before; about 455 in the CI sign-off run of 36de788 (3646 s), after the model bench (40), the d_cosim pulse (2) and the flow (about 6) were added. The DNL walk takes about 200 of them. The design notes give the CPU table and what bounds each bench. Followed under F21: 208.8 core-minutes in the CI run of 4ebb522.
    * - F20
      - At codes 4 and 16 the mirrors work near weak inversion: net charge sigma about 1.1 % at code 4, so the worst of 20 samples passes 2 %.
      - minor
@@ -150,52 +150,52 @@ The plan was reviewed before design work started, a second reading added two cas
      - major
      - The whole `bash .ci/run` within 200 core-minutes, aiming at about 150, from cheaper solver work with every sample, corner and code still run and the blocks still transistors (F29): looser truncation limits and a shorter pace in the DNL walk, and nodesets with every node.
      - CI prints the whole run's CPU; the design notes' CPU table from the final CI run.
-     - @F21@
+     - Open and listed (bench-cpu): 208.8 core-minutes for the whole `bash .ci/run` of 4ebb522 (30.2 minutes on 8 cores), against about 258 for f66cf1a. The DNL walk went from 107 to 63 s a run. The aim of about 150 is not reached; the design notes' CPU table gives each bench.
    * - F22
      - The phase-start row was nominal. Over mismatch the overshoot reached 7.4 % at fast_hot, and at code 16 it was 9 to 12 % (nominal), because the 1:1 mirror's common gate MIN (about 10 pF) slewed 0.6 V down at every cathodic start and D jumped as S_C shared its charge.
      - major
      - Keep the mirror at its operating level between phases, with a defined current in its idle path. The first attempt ran the dump through the mirror input and steered the mirror output between X and a copy of the core's common-gate device, make-before-break from an inverter on SCB, with 2.6 pF on VBP.
      - phase_start_overshoot (full scale, nominal) today; the rows over 20 samples at every corner and at codes 4 and 16 come with the fix.
-     - @F22@
+     - Open and listed (phase-start-mismatch). The first attempt met its rows (at most 0.59 % over 20 samples at every corner, 0 % at codes 4 and 16) but was withdrawn: at zero amplitude its idle path was held by leakage alone, and in the CI run of a794c0a 46 runs reached no operating point without the fallback. The nominal row gives at most 0.89 % (fast_hot) in the CI run of 4ebb522.
    * - F23
      - Slow_cold samples 10 and 14 of the pulse and compliance benches and sample 5 of the detector bench reached their operating point only through ngspice's transient fallback, which moved the detector's trip by about 10 mV.
      - major
      - Nodesets hold every node, the bench's own (IREF) included; the deck benches disarm the fallback (optran in the [spice] init lines) and the command benches treat its messages as errors.
      - tests/test_fallback.py (a deck only the fallback solves is refused); every run of the sign-off.
-     - @F23@
+     - Fixed. In the CI run of 4ebb522 every run of every bench reached its operating point without the transient fallback, which the deck benches disarm and the command benches refuse (the DNL walk and the leakage and trim-step benches solve such a point again from the fallback's state and keep it only if that converges). tests/test_fallback.py passes. The former cases converge by Newton alone (detector slow_cold sample 5: falling trip 0.8014 V against 0.8115 V through the fallback).
    * - F24
      - The trimmed residual is half the local step at the chosen code plus the drift from 27 C and 3.3 V, so the stretch target of 50 nA missed by 0.25 nA (fast_hot, 70 C, 3.6 V).
      - minor
      - Smaller local steps near zero (larger or better matched trim units) or less drift; the span stays 2 uA within 5 %.
      - Stretch row; its attempts in the design notes.
-     - @F24@
+     - Open and listed (stretch-zero-current): attempt 1 (trim bias 3 % longer) left the worst value at 50.25 nA in the CI run of 4ebb522 (fast_hot sample 11, 70 C, 3.6 V); the design notes give why.
    * - F25
      - doc/pulse.png still showed the first cut's 30 to 41 % overshoot.
      - minor
      - Every committed plot comes from the present circuit and names its run, view and corner.
      - `make pulse` writes doc/pulse.png; tools/phase_start.py writes doc/phase_start.png; tools/datasheet_plots.py names the sign-off run.
-     - @F25@
+     - Fixed: doc/pulse.png from `make pulse` at 0dec4e4 (the present circuit, extracted core, tt), and the datasheet's curves from the CI run of 4ebb522, each naming its run. The withdrawn attempt's phase-start plot is not committed.
    * - F27
      - The plan read the worst local trim step (76.5 nA) as the span; the span is about 2.09 uA a side at tt, and scaling ITB by 2.0/2.37 would have made it 1.76 uA.
      - minor
      - I(+31) - I(0) and I(0) - I(-31) measured and bound at 2 uA within 5 %; the trim bias was lengthened 3 % to centre the span between the corners.
      - Own row trim_span, trimstep bench, 20 samples at every corner.
-     - @F27@
+     - Row in place and listed as unmet (hamstim:spec:trim_span): in the CI run of 4ebb522 the worst side is 4.81 % at tt and 4.42 % at slow_cold, and 5.11 % at fast_hot sample 10, one of 60 values.
    * - F28
      - The plan's first CPU split was guessed; the detector, the model and the single-run benches already exceeded their shares, and later rows were left out.
      - minor
      - The CPU table is measured from each final CI run, and every later row is paid for inside the 200 core-minutes.
      - The design notes' CPU table.
-     - @F28@
+     - The design notes' CPU table gives the measured split of the CI run of 4ebb522.
    * - F29
      - The plan let static benches drive the 3.3 V switch gates from ideal rail sources in place of the shifters and the guard.
      - major
      - The shifters and the guard stay transistors behind the fixture's source resistances in every bench; time comes from nodesets, sweeps and solver limits instead.
      - Every bench deck instantiates hamstim through benches/fixture.sp.
-     - @F29@
+     - Kept in every bench changed here: the benches drive only the macro's pins through benches/fixture.sp, and the changes are solver limits, pacing and nodesets. The model bench's transfer run forces a probe current into X beside the polarity pair, as before, to read the push-pull's transfer.
    * - F31
      - On a fresh clone `make pulse` stopped with a .nodeset syntax error (extracted-core node names in a schematic run), and `make sim BENCH=pulse CORNER=tt` stopped for want of build/extracted/core_merged.spice.
      - major
      - `make pulse` builds the layout first and simulates the extracted core that its nodesets name; `make sim` builds the layout, the model and the d_cosim image first.
      - CI runs `make pulse` on its clean clone.
-     - @F31@
+     - Fixed: `make pulse` and `make sim BENCH=pulse CORNER=tt` ran to the end on fresh clones of 71694a9 with an empty HOME, and CI runs `make pulse` on its clean clone (CI runs of 10ff3aa and 4ebb522).

@@ -4,7 +4,6 @@ extraction, every other block as schematic). Writes doc/phase_start.png:
 python3 tools/phase_start.py
 """
 
-import os
 import re
 import subprocess
 import sys
@@ -16,8 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 
 from hamstim import corners  # noqa: E402
-from hamstim.ngspice import ERROR  # noqa: E402
-from pulse import CELLS, CORE, commit  # noqa: E402
+from pulse import CELLS, CORE, commit, simulate  # noqa: E402
 
 BEFORE = "71694a9"
 CODES = (16, 63)
@@ -62,15 +60,7 @@ def run(view, code):
     lines += [f".include {path}" for path in cells] + [f".include {CORE}"]
     lines.append(bench)
     lines += [".control", "run", "wrdata start.dat i(vie)", ".endc", ".end"]
-    (folder / "start.sp").write_text("\n".join(lines) + "\n")
-    init = ["set num_threads=1"] + [f"osdi {path}" for path in sorted(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2")
-    done = subprocess.run(["ngspice", "-b", "start.sp"], cwd=folder, env=environment, capture_output=True, text=True)
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    errors = [line for line in done.stdout.splitlines() if ERROR.search(line)]
-    if done.returncode != 0 or errors:
-        raise SystemExit(f"ngspice failed ({errors[0].strip() if errors else f'exit {done.returncode}'}); see {folder / 'run.log'}")
+    simulate(folder, "start.sp", lines)
     return folder / "start.dat"
 
 

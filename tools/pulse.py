@@ -30,11 +30,16 @@ def run(folder):
     lines += [f".include {ROOT}/cells/{name}.sp" for name in CELLS] + [f".include {CORE}"]
     lines.append(bench.replace(".end\n", ""))
     lines += [".control", "run", "wrdata pulse.dat i(vie) v(el,ret)", ".endc", ".end"]
-    (folder / "pulse.sp").write_text("\n".join(lines) + "\n")
+    return simulate(folder, "pulse.sp", lines)
+
+
+def simulate(folder, name, lines):
+    """Batch ngspice on a deck written into folder; its output, or an exit on any error."""
+    (folder / name).write_text("\n".join(lines) + "\n")
     init = ["set num_threads=1"] + [f"osdi {path}" for path in sorted(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))]
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2")
-    done = subprocess.run(["ngspice", "-b", "pulse.sp"], cwd=folder, env=environment, capture_output=True, text=True)
+    done = subprocess.run(["ngspice", "-b", name], cwd=folder, env=environment, capture_output=True, text=True)
     (folder / "run.log").write_text(done.stdout + done.stderr)
     # a transient-fallback operating point is refused as any other failure
     errors = [line for line in done.stdout.splitlines() if ERROR.search(line)]

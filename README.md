@@ -18,7 +18,7 @@ hamstim is a biphasic constant-current stimulator macro for the IHP SG13G2 proce
 
 ## Results
 
-The core (push-pull amplifier, trim array and output mirrors) is drawn by layout/core.py: 272 x 324 um, zero errors in the kit's KLayout DRC deck, LVS matched, and the project's own rule script gives 13.5 um at most from N+ to a substrate tie (LU.b, 20 um) and 0.16 um to spare beside wide metal (signoff/core.toml, SIGNOFF PASS). Every whole-circuit figure below simulates the core from its extraction (capacitance, fingers merged back into the schematic's devices) and every other block as schematic. The figures are from the CI sign-off run of commit 36de788: `bash .ci/run` on a clean clone with an empty HOME on 2026-12-25, which ended with SIGNOFF PASS for both configurations in 62 minutes, 3646 s of it for signoff/hamstim.toml on 8 cores. Later commits change only the documents and the wording of the pending list. Nominal figures are the runs without mismatch. Sampled figures are the worst of 20 mismatch samples at each corner (5 for the model), and for the zero-amplitude currents also of 0 and 70 C and 3.0 and 3.6 V. The datasheet, doc/datasheet.rst, gives every row of the same run at each corner.
+The core (push-pull amplifier, trim array and output mirrors) is drawn by layout/core.py: 272 x 324 um, zero errors in the kit's KLayout DRC deck, LVS matched, and the project's own rule script gives 13.5 um at most from N+ to a substrate tie (LU.b, 20 um) and 0.16 um to spare beside wide metal (signoff/core.toml, SIGNOFF PASS). Every whole-circuit figure below simulates the core from its extraction (capacitance, fingers merged back into the schematic's devices) and every other block as schematic. The figures are from the CI run of commit 4ebb522: `bash .ci/run` on a clean clone with an empty HOME on 2026-12-26, 30.2 minutes on 8 cores and 208.8 core-minutes. Its sign-off of signoff/hamstim.toml measured every row at every sample and ended with SIGNOFF FAIL on one own row, the trim span (5.11 % at one of 60 values against 5 %), which is now in signoff/pending, so the same runs give SIGNOFF OPEN. Later commits change only the documents and the pending list. Nominal figures are the runs without mismatch. Sampled figures are the worst of 20 mismatch samples at each corner (5 for the model), and for the zero-amplitude currents also of 0 and 70 C and 3.0 and 3.6 V. The datasheet, doc/datasheet.rst, gives every row of the same run at each corner.
 
 ![core layout](doc/core_layout.png)
 
@@ -28,13 +28,14 @@ The core (push-pull amplifier, trim array and output mirrors) is drawn by layout
 | net charge before shorting, nominal | 2 % | 0.080 % | 0.13 % | 0.072 % | pulse, extracted core |
 | net charge, worst mismatch sample | 2 % | 1.36 % | 1.30 % | 1.32 % | pulse, extracted core |
 | rise time, 10 to 90 % | 2 us | 0.081 us | 0.064 us | 0.100 us | pulse, extracted core |
-| phase-start overshoot, nominal | 5 % (own row) | 0.58 % | 0.40 % | 0.89 % | pulse, extracted core |
+| phase-start overshoot, nominal | 5 % (own row) | 0.57 % | 0.40 % | 0.89 % | pulse, extracted core |
 | full-scale error at 3.0 V, ELEC at RET -0.9 and +0.9 V, nominal | 5 % | 0.41 % | 0.15 % | 0.69 % | compliance, extracted core |
 | the same, worst mismatch sample | 5 % (own row) | 1.98 % | 1.73 % | 2.16 % | compliance, extracted core |
 | zero-amplitude current before trim | reported | 165 nA | 153 nA | 179 nA | leakage, extracted core |
 | zero-amplitude current after trim | 100 nA | 44.1 nA | 40.5 nA | 50.2 nA | leakage, extracted core |
-| trim step within 8 codes of zero | 80 nA (own row) | 76.5 nA | 77.0 nA | 75.8 nA | trimstep, extracted core |
-| amplitude DNL, worst mismatch sample | 0.5 LSB | 0.208 LSB | 0.205 LSB | 0.211 LSB | linearity, extracted core |
+| trim step within 8 codes of zero | 80 nA (own row) | 74.3 nA | 74.7 nA | 73.5 nA | trimstep, extracted core |
+| trim span, I(+31) - I(0) and I(0) - I(-31) against 2 uA, worse side | 5 % (own row) | 4.81 % | 4.42 % | 5.11 % (one sample, listed) | trimstep, extracted core |
+| amplitude DNL, worst mismatch sample | 0.5 LSB | 0.207 LSB | 0.204 LSB | 0.209 LSB | linearity, extracted core |
 | VDDD reported present, worst sample | 1.0 V (own row) | 0.82 V | 0.88 V | 0.74 V | detector, extracted core |
 | detector margin above the shifters, worst sample | 50 mV (own row) | 113 mV | 76 mV | 153 mV | detector, extracted core |
 | supply current at zero amplitude | 25 uA | 11.9 uA | | | quiescent, extracted core |
@@ -43,14 +44,14 @@ The core (push-pull amplifier, trim array and output mirrors) is drawn by layout
 | charge at power-up without VDDD | 1 nC (own row) | 0.005 nC | 0.004 nC | 0.006 nC | vdddloss, extracted core |
 | electrode short on-resistance | 200 ohm (own row) | 68 ohm | 95 ohm | 57 ohm | shortres, extracted core |
 | net charge, Verilog-A model against transistors, worst mismatch sample | 0.3 points | 0.049 | 0.052 | 0.052 | model, against the extracted core |
-| trim step of the model, from the transistors | 80 nA (own row) | 67.3 nA | 67.0 nA | 67.7 nA | model, against the extracted core |
+| trim step of the model, from the transistors | 80 nA (own row) | 65.3 nA | 65.0 nA | 65.7 nA | model, against the extracted core |
 | phase error and net charge, sequencer in d_cosim | 5 % and 2 % (own rows) | 0.52 % and 0.079 % | | | cosim, extracted core |
 | sequencer testbench misses, reset unknowns | 0 and 0 | 0 and 0 | | | sequencer, RTL in Icarus |
 | sequencer setup and hold slack, slow and fast Liberty, 5 % derate; routing violations | 0 ns, 0 ns, 0 | 77.5 ns, 0.053 ns, 0 | | | flow, routed sequencer |
 
-Every trim code is monotonic in every sample, and S_C opens in every sample of the VDDD-sag case. The stretch rows give 0.64 % phase error at 2.7 V, at most 1.31 % net charge at codes 4 and 16 (nominal), and 50.25 nA for the trimmed zero-amplitude current against a stretch target of 50 nA (one of 240 values, fast_hot, 70 C, 3.6 V). The phase-start overshoot row is nominal; over mismatch samples it reaches 0.61 % at tt, 0.50 % at slow_cold and 7.4 % at fast_hot, and at code 16 it is 9 to 12 % (nominal).
+Every trim code is monotonic in every sample, and S_C opens in every sample of the VDDD-sag case. The stretch rows give 0.64 % phase error at 2.7 V, at most 1.31 % net charge at codes 4 and 16 (nominal), and 50.25 nA for the trimmed zero-amplitude current against a stretch target of 50 nA (one of 240 values, fast_hot, 70 C, 3.6 V). The phase-start overshoot row is nominal; over mismatch samples it reaches 7.4 % at fast_hot, and at code 16 it is 9 to 12 % (nominal). A first fix held the polarity mirror at its level between phases and met 5 % everywhere, but was withdrawn because its idle operating points failed without the transient fallback (design notes).
 
-The first operating point of one DNL walk (slow_cold sample 14) comes only through ngspice's transient fallback, so the walk solves it again from the fallback's values and starts from that converged point (0.158 LSB; design notes). The same fallback serves a few mismatch runs of the deck benches (slow_cold samples 10 and 14 of the pulse and compliance benches, sample 5 of the detector bench), which signoff only notes, and the sign-off's CPU time (about 455 core-minutes against 200) is over its budget. Both stay in signoff/pending with their reasons and attempts, as does the stretch target for the trimmed zero-amplitude current. All four planted faults are caught: a missing polarity mirror device (full_scale), a trim bias at the full branch current (the model's trim step), missing substrate ties in the core's layout (signoff/core.toml) and AMP held through the dead time in the sequencer (its testbench). The recorded sweeps (mirror mismatch, VDDA sweep, bias margins, crossings, low codes, and the model's net charge at every code and current at every trim code) are in doc/records/.
+Every operating point of the sign-off is reached without ngspice's transient fallback: the deck benches disarm it and the command benches refuse it, and the nodesets hold every node, the bench's own included. The DNL walk runs under looser truncation limits, which read its DNL up to 0.015 LSB high, and cost about a third of the CPU of ngspice's own limits. Open in signoff/pending with their reasons and attempts: the CPU of the whole CI run (208.8 core-minutes against 200), the phase start over mismatch and at low codes, the trim span at one sample and the stretch target for the trimmed zero-amplitude current. All four planted faults are caught: a missing polarity mirror device (full_scale), a trim bias at the full branch current (the model's trim step), missing substrate ties in the core's layout (signoff/core.toml) and AMP held through the dead time in the sequencer (its testbench). The recorded sweeps (mirror mismatch, VDDA sweep, bias margins, crossings, low codes, and the model's net charge at every code and current at every trim code) are in doc/records/.
 
 ## Use
 
