@@ -441,7 +441,7 @@ While S_C was open the polarity mirror carried no current, and its common gate M
 
 The dump switch S_D tied D to MIN instead of to a diode load, so the DAC current runs through the mirror input whenever AMP is loaded and MIN stayed at its cathodic level. The mirror output no longer ended on X but on a node STEER, which a 320 um switch joins to X in the cathodic phase, and a second 320 um switch joins to a load OL at every other time. OL is a copy of the core's PMOS common-gate device (224/0.5 um, gate on VBP, own well), so at the same current it sits where X sits in the cathodic phase, and the overlap of the two switches moves neither node. The load switch is driven by an inverter from SCB, so it opens only after the output switch has closed and closes before it opens. VBP got a 2.6 pF MOS capacitor to VDDA (see the entry on VBP below). With AMP at full scale and no phase, VDDA carried twice the DAC current, once through the mirror input and once through its output into the load.
 
-Over 20 mismatch samples at full scale the overshoot is at most 0.56, 0.59 and 0.42 % at tt, slow_cold and fast_hot, and at codes 4 and 16 it is 0 % at every corner (nominal), with the full-scale nominal at 0.34, 0.28 and 0.30 % (`signoff sim signoff/hamstim.toml pulse --corner CORNER --samples 20`, runs final_pulse_tt, final_pulse_slow_cold and final_pulse_fast_hot in the work area). The full-scale rise was 19 to 20 ns against 64 to 100 ns. At tt, sample 13 reached no operating point: Newton, gmin and source stepping and the transient fallback all failed, from the new nodesets and from the old ones, so the tt figure covers 19 samples and that sample stays a failing run (see the entry on operating points below). The output switch's gate charge lengthens the cathodic phase by about 40 ns at full scale and 110 ns at code 4, so the net charge moved from 0.45 to 0.72 % at code 4 at tt and from 1.31 to 1.50 % at fast_hot. Over mismatch the full-scale net charge reaches 1.76, 1.81 and 1.69 % (tt, slow_cold, fast_hot), against 1.36, 1.30 and 1.32 % in the CI sign-off run. The new devices change every later device's mismatch draw, so the samples are not the same ones, but about 0.1 points of the rise is the longer cathodic phase. The polarity block bench gives the mirror output and its cascode 344 and 61 mV above saturation at slow_cold (3.0 V), the output switch 8 mV of drop there, MIN within 0.01 mV and STEER within 3.5 mV of their cathodic levels in the dump, and STEER rises at most 132 mV at either end of the cathodic phase. The steering switch leaves no measurable channel current in X at zero amplitude (below 1e-13 nA at fast_hot, 70 C), and the mirror output no longer ends on X at all (`tools/runblock.sh polarity CORNER` at tt, slow_cold and fast_hot). At fast_hot_3v0 the block bench reached no operating point. The other rows hold in the runs made here: the trimmed zero-amplitude current is at most 17.6 nA and the untrimmed one 149 nA (fast_hot, samples 1 and 2, 0 and 70 C, 3.0 and 3.6 V), the full-scale error at 3.0 V is 0.16 % at slow_cold, the idle supply current 11.9 uA at tt, and the planted fault with eleven output devices still gives 8.0 % full-scale error at tt (runs final_leakage_fast_hot, final_compliance_slow_cold, final_quiescent_tt and fault_compliance_tt). The pulse bench still makes 72 runs in a whole sign-off, because the sampled overshoot row shares its runs with the charge-balance row and the low-code row with the low-code charge row, and its runs took a median of 17 to 19 s of CPU against 20 to 26 s before the change (same machine, nominal runs at codes 4, 16 and 63). tools/phase_start.py plots the cathodic start at code 16 and full scale of the cells in the work tree against those of 71694a9 (tt, extracted core). Run on the attempt (commit 52fbf4b), it gave 12.2 % before and 0.0 % after at code 16 and 0.6 % and 0.2 % at full scale; that plot is not committed, because the attempt was withdrawn.
+Over 20 mismatch samples at full scale the overshoot is at most 0.56, 0.59 and 0.42 % at tt, slow_cold and fast_hot, and at codes 4 and 16 it is 0 % at every corner (nominal), with the full-scale nominal at 0.34, 0.28 and 0.30 % (`signoff sim signoff/hamstim.toml pulse --corner CORNER --samples 20`, runs final_pulse_tt, final_pulse_slow_cold and final_pulse_fast_hot in the work area). The full-scale rise was 19 to 20 ns against 64 to 100 ns. At tt, sample 13 reached no operating point: Newton, gmin and source stepping and the transient fallback all failed, from the new nodesets and from the old ones, so the tt figure covers 19 samples and that sample stays a failing run (see the entry on operating points below). The output switch's gate charge lengthens the cathodic phase by about 40 ns at full scale and 110 ns at code 4, so the net charge moved from 0.45 to 0.72 % at code 4 at tt and from 1.31 to 1.50 % at fast_hot. Over mismatch the full-scale net charge reaches 1.76, 1.81 and 1.69 % (tt, slow_cold, fast_hot), against 1.36, 1.30 and 1.32 % in the CI sign-off run. The new devices change every later device's mismatch draw, so the samples are not the same ones, but about 0.1 points of the rise is the longer cathodic phase. The polarity block bench gives the mirror output and its cascode 344 and 61 mV above saturation at slow_cold (3.0 V), the output switch 8 mV of drop there, MIN within 0.01 mV and STEER within 3.5 mV of their cathodic levels in the dump, and STEER rises at most 132 mV at either end of the cathodic phase. The steering switch leaves no measurable channel current in X at zero amplitude (below 1e-13 nA at fast_hot, 70 C), and the mirror output no longer ends on X at all (`tools/runblock.sh polarity CORNER` at tt, slow_cold and fast_hot). At fast_hot_3v0 the block bench reached no operating point. The other rows hold in the runs made here: the trimmed zero-amplitude current is at most 17.6 nA and the untrimmed one 149 nA (fast_hot, samples 1 and 2, 0 and 70 C, 3.0 and 3.6 V), the full-scale error at 3.0 V is 0.16 % at slow_cold, the idle supply current 11.9 uA at tt, and the planted fault with eleven output devices still gives 8.0 % full-scale error at tt (runs final_leakage_fast_hot, final_compliance_slow_cold, final_quiescent_tt and fault_compliance_tt). The pulse bench still makes 72 runs in a whole sign-off, because the sampled overshoot row shares its runs with the charge-balance row and the low-code row with the low-code charge row, and its runs took a median of 17 to 19 s of CPU against 20 to 26 s before the change (same machine, nominal runs at codes 4, 16 and 63). A plot of the cathodic start at code 16 and full scale, the attempt's cells against those of 71694a9 (tools/phase_start.py of commit 52fbf4b, tt, extracted core), gave 12.2 % before and 0.0 % after at code 16 and 0.6 % and 0.2 % at full scale; the plot and its tool were not kept, because the attempt was withdrawn.
 
 Polarity output steered into D
 ------------------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started, a second reading added two cases (R1 and R2), a review of the first whole circuit added F14 to F20, and a review of the whole specification built added F21 to F31 (F26 and F30 concern the modes of later work and are listed with them). Each finding is listed with its failing case, its severity, the fix, the test or run that covers it and its status. Results name the run that made them. "CI sign-off run" means `signoff run signoff/hamstim.toml` as `bash .ci/run` ran it on a clean clone of the named commit on 2026-12-25, with the core simulated from its drawn layout (Magic's capacitance extraction, fingers merged by layout/pexmerge.py) and every other block as schematic. Block bench figures name their command (`tools/runblock.sh BLOCK CORNER [SEED]`, which `make block` calls) and are schematic. Recorded sweeps are in doc/records/, each with the command that wrote it.
+The plan was reviewed before design work started, a second reading added two cases (R1 and R2), a review of the first whole circuit added F14 to F20, and a review of the whole specification built added F21 to F31 (F26 and F30 concern the modes of later work). Each finding is listed with its failing case, its severity, the fix, the test or run that covers it and its status. Results name the run that made them. "CI sign-off run" means `signoff run signoff/hamstim.toml` as `bash .ci/run` ran it on a clean clone of the named commit on 2026-12-25, with the core simulated from its drawn layout (Magic's capacitance extraction, fingers merged by layout/pexmerge.py) and every other block as schematic. Block bench figures name their command (`tools/runblock.sh BLOCK CORNER [SEED]`, which `make block` calls) and are schematic. Recorded sweeps are in doc/records/, each with the command that wrote it.
 
 .. list-table::
    :header-rows: 1
@@ -199,3 +199,15 @@ The plan was reviewed before design work started, a second reading added two cas
      - `make pulse` builds the layout first and simulates the extracted core that its nodesets name; `make sim` builds the layout, the model and the d_cosim image first.
      - CI runs `make pulse` on its clean clone.
      - Fixed: `make pulse` and `make sim BENCH=pulse CORNER=tt` ran to the end on fresh clones of 71694a9 with an empty HOME, and CI runs `make pulse` on its clean clone (CI runs of 10ff3aa and 4ebb522).
+   * - F26
+     - A power-down that blocks the IREF pin while the reference source stays on drives the pin to the source's compliance, and the bias generator's diode-fed branch then draws 40 to 70 uA.
+     - major
+     - In power-down the macro ties its IREF node to VSS; the power-down row runs with the source off and on; wake-up includes recharging the IREF node.
+     - Own rows on power-down current and wake-up time, with the modes.
+     - Open: power-down is not built yet (modes, later work).
+   * - F30
+     - A 1 nA limit on the average electrode current of a train measures the electrode model, whose 100 kohm passes about 60 pC a full-scale pulse.
+     - minor
+     - The train is judged by its phase currents and per-pulse net charge; shorted idle by its idle DC current into the electrode, at most 1 nA.
+     - Own rows on the d_cosim train and the shorted-idle current, with the modes.
+     - Open: the modes are not built yet (later work).
