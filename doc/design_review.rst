@@ -173,7 +173,7 @@ The plan was reviewed before design work started, a second reading added two cas
      - doc/pulse.png still showed the first cut's 30 to 41 % overshoot.
      - minor
      - Every committed plot comes from the present circuit and names its run, view and corner.
-     - `make pulse` writes doc/pulse.png; tools/phase_start.py writes doc/phase_start.png; tools/datasheet_plots.py names the sign-off run.
+     - `make pulse` writes doc/pulse.png; tools/datasheet_plots.py names the sign-off run.
      - Fixed: doc/pulse.png from `make pulse` at 0dec4e4 (the present circuit, extracted core, tt), and the datasheet's curves from the CI run of 4ebb522, each naming its run. The withdrawn attempt's phase-start plot is not committed.
    * - F27
      - The plan read the worst local trim step (76.5 nA) as the span; the span is about 2.09 uA a side at tt, and scaling ITB by 2.0/2.37 would have made it 1.76 uA.
