@@ -45,6 +45,8 @@ XPACE7 pace t0=60u
 XPACE8 pace t0=65u
 XPACE9 pace t0=80u
 
+* a looser truncation test, since every figure is a settled average: 0.0015 uA of misuse_ua at tt
+.option trtol=40
 .tran 20n 85u
 
 .meas tran idle_full avg v(iamp) from=3u to=5u

@@ -141,13 +141,13 @@ The curves are drawn by tools/datasheet_plots.py from the run folders of the sam
 Production trim
 ---------------
 
-The trim is set once for every part at 3.3 V and 27 C, with the amplitude code at zero. The electrode current is measured at code 0 and at a probe code 16 steps against its sign (code -16 for a positive current). The nulling code is interpolated from these two currents, and the estimate and its two neighbours are measured. While the best of them lies at the edge of the codes measured, the search moves one code further in that direction, for at most six more codes. The code with the smallest current magnitude is programmed, the code nearer zero winning a tie. A positive code raises the electrode current. TRIM[5] holds the sign, set for a negative code, and TRIM[4:0] the magnitude.
+The trim is set once for every part at 3.3 V and 27 C, with the amplitude code at zero. The electrode current is measured at code 0 and at a probe code 16 steps against its sign (code -16 for a positive current). The nulling code is interpolated from these two currents and measured. Where its current is within half the interpolated step of zero, it is programmed, so most parts take three measurements. Otherwise the neighbouring code towards the null is measured, and the search moves on in that direction while the new code is better and still more than half a step off, for at most six more codes. The code with the smallest current magnitude is programmed, the code nearer zero winning a tie. A positive code raises the electrode current. TRIM[5] holds the sign, set for a negative code, and TRIM[4:0] the magnitude.
 
 The search keeps no state, so the tester calls it with every current measured so far and is told the next step:
 
 .. code-block:: none
 
-   python3 -m hamstim.trim 0=100e-9 -16=-900e-9 -3=-60e-9 -2=-10e-9 -1=12e-9
+   python3 -m hamstim.trim 0=100e-9 -16=-900e-9 -2=-10e-9
 
 Each argument is a code from -31 to 31 and the current at it in amperes. The first call holds code 0 alone.
 

@@ -38,8 +38,9 @@ def next_step(measured):
     """(code to measure next, None) while the search goes on, then (None, chosen code).
 
     measured holds the current in amperes at every code measured so far. The search measures code 0 and a probe
-    code, interpolates, then keeps the best of the estimate and its two neighbours, walking on for a bounded
-    number of steps while a neighbour beats it. A positive code sinks current from the amplifier's input, which
+    code, interpolates, and verifies the estimate. Only where the verified current exceeds half the interpolated
+    step does it measure the neighbour towards the null, walking on for a bounded number of steps while the new
+    code is better and still over half a step. A positive code sinks current from the amplifier's input, which
     raises the electrode current, so the probe goes against the sign of the offset. A code that the search has
     not asked for is refused, since a tester that measured it has left the procedure (a swapped sign, say).
     """
@@ -91,18 +92,20 @@ def _search(current, seen):
     if slope <= 0:
         raise WrongWay(f"trim search: the current moves the wrong way with the code ({offset:.3g} A at 0, "
                        f"{seen[probe]:.3g} A at {probe})")
-    estimate = clamp(round(-offset / slope))
-    for code in (estimate - 1, estimate, estimate + 1):
-        current(clamp(code))
+    current(clamp(round(-offset / slope)))
 
-    # walk on while a neighbour beats the estimate, for a bounded number of steps
+    # a neighbour only while the best code is more than half a step off the null
     best = _best(seen)
     for _ in range(STEPS):
-        step = (best > estimate) - (best < estimate)
-        if step == 0 or clamp(best + step) in seen:
+        if abs(seen[best]) <= slope / 2:
             break
-        current(clamp(best + step))
-        estimate, best = best, _best(seen)
+        following = clamp(best - 1 if seen[best] > 0 else best + 1)
+        if following in seen:
+            break
+        current(following)
+        if _best(seen) == best:
+            break
+        best = _best(seen)
     return best
 
 

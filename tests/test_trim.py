@@ -17,9 +17,10 @@ def linear(offset, step=64.5e-9, bow=0.0):
 
 @pytest.mark.parametrize("offset", [-1.3e-6, -200e-9, -20e-9, 0.0, 31e-9, 450e-9, 1.7e-6])
 def test_pick_nulls_offsets_of_both_signs(offset):
-    code, current, _ = trim.pick(linear(offset))
+    code, current, seen = trim.pick(linear(offset))
     assert abs(current) <= 64.5e-9 / 2 + 1e-15
     assert code == round(-offset / 64.5e-9)
+    assert len(seen) <= 3
 
 
 def test_pick_finds_the_best_neighbour_of_a_bent_trim():
@@ -30,10 +31,10 @@ def test_pick_finds_the_best_neighbour_of_a_bent_trim():
 
 
 def test_pick_prefers_the_smaller_current_whichever_order_it_was_seen():
-    currents = {0: 100e-9, -16: -900e-9, -2: -10e-9, -1: 12e-9, -3: -60e-9}
+    currents = {0: 100e-9, -16: -900e-9, -2: 40e-9, -3: -35e-9}
+    assert trim.pick(lambda code: currents[code])[0] == -3
+    currents = {0: 100e-9, -16: -900e-9, -2: 35e-9, -3: -40e-9}
     assert trim.pick(lambda code: currents[code])[0] == -2
-    currents = {0: 100e-9, -16: -900e-9, -2: 12e-9, -1: -10e-9, -3: 60e-9}
-    assert trim.pick(lambda code: currents[code])[0] == -1
 
 
 def test_pick_stops_at_the_end_of_the_range():
@@ -141,26 +142,36 @@ def test_next_step_starts_at_zero_and_probes_against_the_offset():
     assert trim.next_step({}) == (0, None)
     assert trim.next_step({0: 250e-9}) == (-16, None)
     assert trim.next_step({0: -250e-9}) == (16, None)
-    assert trim.next_step({0: 250e-9, -16: -782e-9}) == (-5, None)
-    assert trim.next_step({0: -250e-9, 16: 782e-9}) == (3, None)
+    assert trim.next_step({0: 250e-9, -16: -782e-9}) == (-4, None)
+    assert trim.next_step({0: -250e-9, 16: 782e-9}) == (4, None)
+
+
+def test_next_step_takes_the_verified_estimate_within_half_a_step():
+    # 62.5 nA a code from the probe: the estimate -2 is verified at 10 nA, and no neighbour is measured
+    assert trim.next_step({0: 100e-9, -16: -900e-9}) == (-2, None)
+    assert trim.next_step({0: 100e-9, -16: -900e-9, -2: -10e-9}) == (None, -2)
+    assert trim.next_step({0: 100e-9, -16: -900e-9, -2: 31e-9}) == (None, -2)
 
 
 def test_next_step_prefers_the_smaller_current_whichever_order_it_was_seen():
-    measured = {0: 100e-9, -16: -900e-9, -3: -60e-9, -2: -10e-9, -1: 12e-9}
+    measured = {-3: -35e-9, -2: 40e-9, -16: -900e-9, 0: 100e-9}
+    assert trim.next_step(measured) == (None, -3)
+    measured = {-3: -40e-9, -2: 35e-9, -16: -900e-9, 0: 100e-9}
     assert trim.next_step(measured) == (None, -2)
-    measured = {0: 100e-9, -16: -900e-9, -3: 60e-9, -2: 12e-9, -1: -10e-9}
-    assert trim.next_step(measured) == (None, -1)
 
 
 def test_next_step_walks_on_while_a_neighbour_is_better():
-    measured = {0: 100e-9, -16: -900e-9, -3: -60e-9, -2: -30e-9, -1: -20e-9}
-    assert trim.next_step(measured) == (None, -1)
-    measured = {0: 100e-9, -16: -900e-9, -3: 15e-9, -2: 30e-9, -1: 60e-9}
+    measured = {0: 100e-9, -16: -900e-9, -2: 90e-9}
+    assert trim.next_step(measured) == (-3, None)
+    measured[-3] = 60e-9
     assert trim.next_step(measured) == (-4, None)
-    measured[-4] = 5e-9
-    assert trim.next_step(measured) == (-5, None)
-    measured[-5] = -8e-9
+    measured[-4] = 20e-9
     assert trim.next_step(measured) == (None, -4)
+    # the null lies the other way when the estimate overshoots it
+    measured = {0: 100e-9, -16: -900e-9, -2: -50e-9}
+    assert trim.next_step(measured) == (-1, None)
+    measured[-1] = 15e-9
+    assert trim.next_step(measured) == (None, -1)
 
 
 @pytest.mark.parametrize("measured", [{0: 100e-9, 16: -900e-9}, {0: 100e-9, -16: -900e-9, 5: 1e-9},
@@ -193,14 +204,14 @@ def run(capsys, *arguments):
 def test_command_line_asks_for_the_next_code(capsys):
     assert run(capsys, "0=1.2e-7") == (0, "measure -16\n", "")
     assert run(capsys, "0=-1.2e-7") == (0, "measure 16\n", "")
-    assert run(capsys, "0=1.2e-7", "-16=-9.0e-7") == (0, "measure -3\n", "")
+    assert run(capsys, "0=1.2e-7", "-16=-9.0e-7") == (0, "measure -2\n", "")
 
 
 def test_command_line_prints_the_trim_code_and_its_current(capsys):
-    arguments = ["0=100e-9", "-16=-900e-9", "-3=-60e-9", "-2=-10e-9", "-1=12e-9"]
+    arguments = ["0=100e-9", "-16=-900e-9", "-2=-10e-9"]
     assert run(capsys, *arguments) == (0, "trim -2 -1e-08\n", "")
     assert run(capsys, *reversed(arguments)) == (0, "trim -2 -1e-08\n", "")
-    arguments = ["0=-100e-9", "+16=900e-9", "1=-12e-9", "2=10e-9", "3=60e-9"]
+    arguments = ["0=-100e-9", "+16=900e-9", "2=10e-9"]
     assert run(capsys, *arguments) == (0, "trim 2 1e-08\n", "")
 
 
@@ -223,7 +234,7 @@ def test_command_line_refuses_a_trim_that_moves_the_wrong_way(capsys):
 def test_command_line_as_a_module():
     result = subprocess.run([sys.executable, "-m", "hamstim.trim", "0=1.2e-7", "-16=-9.0e-7"], capture_output=True,
                             text=True, cwd=ROOT)
-    assert (result.returncode, result.stdout, result.stderr) == (0, "measure -3\n", "")
+    assert (result.returncode, result.stdout, result.stderr) == (0, "measure -2\n", "")
     result = subprocess.run([sys.executable, "-m", "hamstim.trim", "0=1.2e-7", "-16"], capture_output=True,
                             text=True, cwd=ROOT)
     assert result.returncode == 2 and result.stdout == "" and len(result.stderr.strip().splitlines()) == 1
@@ -233,5 +244,5 @@ def test_the_walk_stops_after_six_codes():
     # a probe far steeper than the codes near zero puts the estimate well short of the null
     measure = lambda code: -900e-9 if code == -16 else 100e-9 + 5e-9 * code  # noqa: E731
     asked, chosen = replay(measure)
-    assert asked == [0, -16, -3, -2, -1, -4, -5, -6, -7, -8, -9]
-    assert chosen == -9
+    assert asked == [0, -16, -2, -3, -4, -5, -6, -7, -8]
+    assert chosen == -8

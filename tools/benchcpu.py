@@ -98,13 +98,16 @@ def main(argv=None):
     total = 0.0
     for bench in sorted(set(runs) | set(unread)):
         seconds = runs.get(bench, [])
+        note = f" ({len(unread[bench])} unread)" if unread.get(bench) else ""
+        if not seconds:
+            # nothing read is no zero
+            print(f"| {bench} | {len(seconds)}{note} | unread | unread | unread |")
+            continue
         minutes = sum(seconds) / 60
         total += minutes
-        median = f"{statistics.median(seconds):.1f}" if seconds else "-"
-        largest = f"{max(seconds):.1f}" if seconds else "-"
-        note = f" ({len(unread[bench])} unread)" if unread.get(bench) else ""
-        print(f"| {bench} | {len(seconds)}{note} | {median} | {largest} | {minutes:.1f} |")
-    print(f"| all | | | | {total:.1f} |")
+        print(f"| {bench} | {len(seconds)}{note} | {statistics.median(seconds):.1f} | {max(seconds):.1f} | {minutes:.1f} |")
+    label = "read folders" if unread else "all"
+    print(f"| {label} | | | | {total:.1f} |")
     if unread:
         sys.exit(1)
 
