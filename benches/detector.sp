@@ -68,8 +68,6 @@ CLIMIT7 limit7 0 1n
 XPACE pace t0=52u
 
 .save v(VDDD) v(VDDA) v(vtrip) v(xdut.xguard.present) v(xdut.xlc.set) v(xdut.xls.set) v(xdut.scb)
-* a looser truncation test on the slow ramps: the trips move by under 0.4 mV at tt, 3.6 V
-.option trtol=40
 .tran 20n 52.5u 0 500n
 
 * detector trips
