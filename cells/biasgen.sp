@@ -11,7 +11,12 @@ XNC1 VBP VCASN s1 VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XS1 s1 IREF VSS VSS stack8
 
 * vcasp diode: 1.3 v below vdda at 0.5 ua
-XPD VCASP VCASP VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* four 2/10 um units in series, w/l 0.05 and 80 um2: the trim span follows its match to the trim bias
+* fingers of 0.5 um, because 2 um fingers lose the narrow-width threshold shift and put VCASP 43 mv lower
+XPD1 pd1 VCASP VDDA VDDA sg13_hv_pmos w=2u l=10u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u
+XPD2 pd2 VCASP pd1 VDDA sg13_hv_pmos w=2u l=10u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u
+XPD3 pd3 VCASP pd2 VDDA sg13_hv_pmos w=2u l=10u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u
+XPD4 VCASP VCASP pd3 VDDA sg13_hv_pmos w=2u l=10u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u
 * level shift, not a cascode: gated by VCASN it closed a loop through XPS with a zero-current state
 XNC2 VCASP VCASP s2 VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XS2 s2 IREF VSS VSS stack8
@@ -20,10 +25,19 @@ XS2 s2 IREF VSS VSS stack8
 XPS VCASN VCASP VDDA VDDA sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XND VCASN VCASN VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* trim bias, about half the vcasp branch: the diode's width at 2.06 times its length, which centres the trim
-* span on 2 uA a side between the corners (2.06 to 2.09 uA at twice the length)
-XPT1 pt VCASP VDDA VDDA sg13_hv_pmos w=0.5u l=10.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XPT2 ITB VCASP pt VDDA sg13_hv_pmos w=0.5u l=10.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* trim bias, a stack of the diode's units: two positions of seven in parallel, then eight single units,
+* 0.483 of the diode's w/l; ITB is 0.484 of the branch at every corner (248 na at tt), which centres
+* the trim span at 1.99 to 2.02 ua a side over the corners
+XPT1 pt1 VCASP VDDA VDDA sg13_hv_pmos w=2u l=10u ng=4 m=7 as=0.53p ad=0.38p ps=5.12u pd=3.52u
+XPT2 pt2 VCASP pt1 VDDA sg13_hv_pmos w=2u l=10u ng=4 m=7 as=0.53p ad=0.38p ps=5.12u pd=3.52u
+XPT3 pt3 VCASP pt2 VDDA sg13_hv_pmos w=2u l=10u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u
+XPT4 pt4 VCASP pt3 VDDA sg13_hv_pmos w=2u l=10u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u
+XPT5 pt5 VCASP pt4 VDDA sg13_hv_pmos w=2u l=10u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u
+XPT6 pt6 VCASP pt5 VDDA sg13_hv_pmos w=2u l=10u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u
+XPT7 pt7 VCASP pt6 VDDA sg13_hv_pmos w=2u l=10u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u
+XPT8 pt8 VCASP pt7 VDDA sg13_hv_pmos w=2u l=10u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u
+XPT9 pt9 VCASP pt8 VDDA sg13_hv_pmos w=2u l=10u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u
+XPT10 ITB VCASP pt9 VDDA sg13_hv_pmos w=2u l=10u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u
 
 * polarity mirror cascode bias: xr copies x at full scale, VCASM sits a weak-inversion
 * pmos gate-source voltage below it

@@ -44,7 +44,7 @@ foreach dev xnr xnc1 xs1.xu1 xnc2 xs2.xu1 xnd xnc4 xs4.xu1 xnc5 xs5.xu1
   let margins[k] = m
   let k = k + 1
 end
-foreach dev xpr xpd xps xpt2 xpf xpm xprm xpdm
+foreach dev xpr xpd4 xps xpt10 xpf xpm xprm xpdm
   let m = (abs(@n.xdut.xbias.{$dev}.nsg13_hv_pmos[vds]) - abs(@n.xdut.xbias.{$dev}.nsg13_hv_pmos[vdss]))*1e3
   echo margin_{$dev}_mv = $&m
   let margins[k] = m
@@ -54,8 +54,8 @@ let vbp = v(xdut.vbp)
 let vcasn = v(xdut.vcasn)
 let vcasp = v(xdut.vcasp)
 let vcasm = v(xdut.vcasm)
-let itb_na = abs(@n.xdut.xbias.xpt2.nsg13_hv_pmos[ids])*1e9
-let bias_ua = (abs(@n.xdut.xbias.xnr.nsg13_hv_nmos[ids]) + abs(@n.xdut.xbias.xpd.nsg13_hv_pmos[ids]) + abs(@n.xdut.xbias.xps.nsg13_hv_pmos[ids]) + abs(@n.xdut.xbias.xpt2.nsg13_hv_pmos[ids]) + abs(@n.xdut.xbias.xpm.nsg13_hv_pmos[ids]) + abs(@n.xdut.xbias.xpf.nsg13_hv_pmos[ids]))*1e6
+let itb_na = abs(@n.xdut.xbias.xpt10.nsg13_hv_pmos[ids])*1e9
+let bias_ua = (abs(@n.xdut.xbias.xnr.nsg13_hv_nmos[ids]) + abs(@n.xdut.xbias.xpd4.nsg13_hv_pmos[ids]) + abs(@n.xdut.xbias.xps.nsg13_hv_pmos[ids]) + abs(@n.xdut.xbias.xpt10.nsg13_hv_pmos[ids]) + abs(@n.xdut.xbias.xpm.nsg13_hv_pmos[ids]) + abs(@n.xdut.xbias.xpf.nsg13_hv_pmos[ids]))*1e6
 echo vbp = $&vbp
 echo vcasn = $&vcasn
 echo vcasp = $&vcasp
