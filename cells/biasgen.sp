@@ -5,6 +5,12 @@
 XNR VDDA VDDA src VSS sg13_hv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 * pmos replica in its own well on its source, like the common-gate pmos on x
 XPR VBP VBP src src sg13_hv_pmos w=224u l=0.5u ng=32 as=44.66p ad=42.56p ps=250.8u pd=236.2u
+* vbp held to vdda, 0.9 pF (200 um2)
+* At a cathodic start X rises 0.1 to 0.35 V within tens of ns, and the common-gate pmos couples VBP, which the
+* 0.5 uA replica branch alone could not hold: VBP rose 0.4 V with X and the current overshot 16 % at code 16
+* (tt). With this capacitor VBP moves about 0.1 V at a full-scale start. Its 0.2 pF of gates and 0.9 pF fall
+* the 2.05 V from VDDA in 4.5 us at 0.5 uA (wake-up).
+XCBP VDDA VBP VDDA VDDA sg13_hv_pmos w=20u l=10u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * replica branch sink, 0.5 ua
 XNC1 VBP VCASN s1 VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u

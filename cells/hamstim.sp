@@ -22,7 +22,7 @@ XGUARD AH AHB CH CHB SH SHB A0 A1 A2 A3 A4 A5 VDDD SA SCB SDB ESN ESP G0 G1 G2 G
 * current path
 XBIAS IREF VBP VCASN VCASP VCASM ITB VDDA VSS biasgen
 XDAC IREF D G0 G1 G2 G3 G4 G5 VCASN VSS cdac
-XPOL D X SA SCB SDB VCASM VDDA VSS polarity
+XPOL D X SA SCB SDB VCASM VCASP VDDA VSS polarity
 XCORE X ELEC VBP VCASN VCASP ITB T0 T1 T2 T3 T4 T5 T5B VDDA VSS core
 XSHORT ELEC RET ESN ESP VDDA VSS eshort
 

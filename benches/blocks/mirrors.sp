@@ -16,7 +16,7 @@ XNT ITB ITB 0 0 sg13_hv_nmos w=5u l=10u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 XB IREF VBP VCASN VCASP VCASM ITB VDDA 0 biasgen
 XP X ELEC VBP VCASN VCASP VDDA 0 pushpull
-XPOL D X SA SCB SDB VCASM VDDA 0 polarity
+XPOL D X SA SCB SDB VCASM VCASP VDDA 0 polarity
 
 * dac stand-in, 250 uA with its output impedance
 ID D 0 250u

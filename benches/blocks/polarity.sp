@@ -1,4 +1,4 @@
-polarity block bench: output stack margins at cathodic full scale, D in every state, off-state current into X
+polarity block bench: output stack margins at cathodic full scale, the mirror and its output held in the dump, the idle path's levels at zero amplitude, off-state current into X
 .include corner.spice
 .include @ROOT@/cells/pushpull.sp
 .include @ROOT@/cells/trim.sp
@@ -11,6 +11,9 @@ polarity block bench: output stack margins at cathodic full scale, D in every st
 .include @ROOT@/cells/eshort.sp
 .include @ROOT@/cells/hamstim.sp
 .include @ROOT@/benches/fixture.sp
+* starting points: the pulse bench's nodesets at this corner (tools/runblock.sh writes them); from nothing every
+* homotopy and the transient fallback failed at tt, fast_hot and fast_hot_3v0 in one run or another
+.include nodeset.spice
 
 
 * the polarity pair sees its real X, D and VCASM in the whole circuit
@@ -44,41 +47,100 @@ XPACE6 pace t0=19u
 
 .control
 set noaskquit
-save v(vdda) v(xdut.x) v(xdut.vcasm) v(xdut.d) v(xdut.xpol.nout) i(ve)
+save v(vdda) v(xdut.x) v(xdut.vcasm) v(xdut.vbp) v(xdut.d) v(xdut.xpol.nout) v(xdut.xpol.min) v(xdut.xpol.nin)
++ v(xdut.xpol.steer) v(xdut.xpol.ol) v(xdut.xpol.vbl) i(ve)
 + @n.xdut.xpol.xmout.nsg13_hv_pmos[vdss] @n.xdut.xpol.xcout.nsg13_hv_pmos[vdss]
 + @n.xdut.xpol.xcout.nsg13_hv_pmos[ids] @n.xdut.xpol.xcin.nsg13_hv_pmos[ids]
-+ @n.xdut.xpol.xdl.nsg13_hv_pmos[ids] @n.xdut.xpol.xsa.nsg13_hv_nmos[ids]
++ @n.xdut.xpol.xsd.nsg13_hv_pmos[ids] @n.xdut.xpol.xol.nsg13_hv_pmos[ids]
++ @n.xdut.xpol.xsco.nsg13_hv_pmos[ids] @n.xdut.xpol.xsa.nsg13_hv_nmos[ids]
++ @n.xdut.xpol.xnk1.nsg13_hv_nmos[ids] @n.xdut.xpol.xnk2.nsg13_hv_nmos[ids]
 tran 20n 30u 0 200n
+
+* zero amplitude, no phase: the operating point the run starts from
+* every node of the idle path carries the keep-alive (MIN, NIN, D, NOUT, STEER, OL), and VBL sits at VBP
+let idle = 0.5u
+meas tran min_zero_v find v(xdut.xpol.min) at=$&idle
+meas tran nin_zero_v find v(xdut.xpol.nin) at=$&idle
+meas tran d_zero_v find v(xdut.d) at=$&idle
+meas tran nout_zero_v find v(xdut.xpol.nout) at=$&idle
+meas tran steer_zero_v find v(xdut.xpol.steer) at=$&idle
+meas tran ol_zero_v find v(xdut.xpol.ol) at=$&idle
+meas tran x_zero_v find v(xdut.x) at=$&idle
+let vbl_vbp_mv_t = (v(xdut.xpol.vbl) - v(xdut.vbp))*1e3
+meas tran vbl_vbp_zero_mv find vbl_vbp_mv_t at=$&idle
+let keepalive_na_t = abs(@n.xdut.xpol.xnk1.nsg13_hv_nmos[ids])*1e9
+meas tran keepalive_na find keepalive_na_t at=$&idle
+let load_zero_na_t = abs(@n.xdut.xpol.xol.nsg13_hv_pmos[ids])*1e9
+meas tran load_zero_na find load_zero_na_t at=$&idle
+let x_zero_leak_na_t = abs(@n.xdut.xpol.xsco.nsg13_hv_pmos[ids])*1e9
+meas tran x_zero_leak_na find x_zero_leak_na_t at=$&idle
 
 * cathodic full scale
 let cath = 8.5u
 let mirror_margin_mv_t = (v(vdda) - v(xdut.xpol.nout) - abs(@n.xdut.xpol.xmout.nsg13_hv_pmos[vdss]))*1e3
 meas tran mirror_margin_mv find mirror_margin_mv_t at=$&cath
-let cascode_margin_mv_t = (v(xdut.xpol.nout) - v(xdut.x) - abs(@n.xdut.xpol.xcout.nsg13_hv_pmos[vdss]))*1e3
+let cascode_margin_mv_t = (v(xdut.xpol.nout) - v(xdut.xpol.steer) - abs(@n.xdut.xpol.xcout.nsg13_hv_pmos[vdss]))*1e3
 meas tran cascode_margin_mv find cascode_margin_mv_t at=$&cath
+let steer_drop_mv_t = (v(xdut.xpol.steer) - v(xdut.x))*1e3
+meas tran steer_drop_mv find steer_drop_mv_t at=$&cath
 let x_below_vdda_v_t = v(vdda) - v(xdut.x)
 meas tran x_below_vdda_v find x_below_vdda_v_t at=$&cath
 let vcasm_below_x_v_t = v(xdut.x) - v(xdut.vcasm)
 meas tran vcasm_below_x_v find vcasm_below_x_v_t at=$&cath
 meas tran d_cathodic_v find v(xdut.d) at=$&cath
+meas tran min_cathodic_v find v(xdut.xpol.min) at=$&cath
+meas tran steer_cathodic_v find v(xdut.xpol.steer) at=$&cath
+meas tran ol_cathodic_v find v(xdut.xpol.ol) at=$&cath
 let mirror_gain_error_pct_t = (@n.xdut.xpol.xcout.nsg13_hv_pmos[ids]/@n.xdut.xpol.xcin.nsg13_hv_pmos[ids] - 1)*100
 meas tran mirror_gain_error_pct find mirror_gain_error_pct_t at=$&cath
 let i_cathodic_ma_t = -i(ve)*1e3
 meas tran i_cathodic_ma find i_cathodic_ma_t at=$&cath
 
-* full scale loaded, no phase: the dump holds D
+* full scale loaded, no phase: the mirror input takes the dac current and its output runs into the load
 meas tran d_dump_v find v(xdut.d) at=11.5u
-let dump_ua_t = abs(@n.xdut.xpol.xdl.nsg13_hv_pmos[ids])*1e6
+let dump_ua_t = abs(@n.xdut.xpol.xsd.nsg13_hv_pmos[ids])*1e6
 meas tran dump_ua find dump_ua_t at=11.5u
+let load_ua_t = abs(@n.xdut.xpol.xol.nsg13_hv_pmos[ids])*1e6
+meas tran load_ua find load_ua_t at=11.5u
+meas tran min_dump_v find v(xdut.xpol.min) at=11.5u
+meas tran steer_dump_v find v(xdut.xpol.steer) at=11.5u
+let min_offset_mv = (min_dump_v - min_cathodic_v)*1e3
+let steer_offset_mv = (steer_dump_v - steer_cathodic_v)*1e3
+echo min_offset_mv = $&min_offset_mv
+echo steer_offset_mv = $&steer_offset_mv
 
-* anodic full scale
+* make-before-break at both ends of the cathodic phase: steer is never left floating up towards nout
+meas tran steer_before_v find v(xdut.xpol.steer) at=2.9u
+meas tran steer_start_max_v max v(xdut.xpol.steer) from=2.9u to=3.5u
+meas tran steer_end_max_v max v(xdut.xpol.steer) from=8.9u to=9.5u
+let steer_start_rise_mv = (steer_start_max_v - steer_before_v)*1e3
+let steer_end_rise_mv = (steer_end_max_v - steer_cathodic_v)*1e3
+echo steer_start_rise_mv = $&steer_start_rise_mv
+echo steer_end_rise_mv = $&steer_end_rise_mv
+* VBP must not follow the cathodic start; VBL, the load's own bias, may
+meas tran vbp_before_v find v(xdut.vbp) at=2.9u
+meas tran vbp_start_max_v max v(xdut.vbp) from=2.9u to=4u
+meas tran vbp_start_min_v min v(xdut.vbp) from=2.9u to=4u
+let vbp_start_move_mv = max(vbp_start_max_v - vbp_before_v, vbp_before_v - vbp_start_min_v)*1e3
+echo vbp_start_move_mv = $&vbp_start_move_mv
+meas tran vbl_before_v find v(xdut.xpol.vbl) at=2.9u
+meas tran vbl_start_max_v max v(xdut.xpol.vbl) from=2.9u to=4u
+meas tran vbl_start_min_v min v(xdut.xpol.vbl) from=2.9u to=4u
+let vbl_start_move_mv = max(vbl_start_max_v - vbl_before_v, vbl_before_v - vbl_start_min_v)*1e3
+echo vbl_start_move_mv = $&vbl_start_move_mv
+
+* anodic full scale; MIN holds on the keep-alive alone
 meas tran d_anodic_v find v(xdut.d) at=17.5u
+meas tran min_anodic_v find v(xdut.xpol.min) at=17.5u
+let min_anodic_offset_mv = (min_anodic_v - min_cathodic_v)*1e3
+echo min_anodic_offset_mv = $&min_anodic_offset_mv
 
-* zero amplitude, no phase, 10 us after the anodic phase: what the mirror output still leaves in X
-let x_leak_na_t = abs(@n.xdut.xpol.xcout.nsg13_hv_pmos[ids])*1e9
+* zero amplitude, no phase, 10 us after the anodic phase: what the steering switch and S_A still leave in X
+let x_leak_na_t = abs(@n.xdut.xpol.xsco.nsg13_hv_pmos[ids])*1e9
 meas tran x_leak_na find x_leak_na_t at=29.5u
 let sa_leak_na_t = abs(@n.xdut.xpol.xsa.nsg13_hv_nmos[ids])*1e9
 meas tran sa_leak_na find sa_leak_na_t at=29.5u
 meas tran d_idle_v find v(xdut.d) at=29.5u
+meas tran steer_idle_v find v(xdut.xpol.steer) at=29.5u
 .endc
 .end
