@@ -1,6 +1,9 @@
 supply current at zero amplitude
 .include ../cells/hamstim.sp
 .include fixture.sp
+* the pulse bench's starting points: its first state is this bench's, zero amplitude and no phase with the same
+* electrode; from nothing the operating point failed every homotopy at tt with the steered polarity mirror
+.include pulse.nodeset
 
 VA VDDA 0 {vdd}
 VD VDDD 0 {vddd}

@@ -471,3 +471,46 @@ Trim span and the stretch target
 The trim-step bench measured only the local steps within 8 codes of zero, so nothing held the span of the trim, which the specification gives as 2 uA a side. It now measures I(+31) - I(0) and I(0) - I(-31) in the same run, and an own row, trim_span, bounds the worse side at 2 uA within 5 % over 20 samples at every corner. At twice the diode's length the trim bias gave about 2.09 uA a side at tt. The bias devices were drawn 3 % longer (l = 10.3 um, 2.06 times the diode's length), which centres the span between the corners: in the CI run of 4ebb522 the worst side is 4.81 % at tt and 4.42 % at slow_cold, but 5.11 % at fast_hot sample 10, one of 60 values over the 5 %, so the row is listed as unmet.
 
 That change was also the first attempt at the stretch target of 50 nA for the trimmed zero-amplitude current, because a shorter step lowers half the local step that the trim leaves. It changed nothing at the worst value. Fast_hot sample 11 still trims to code 0, with 31.5 nA left at 27 C and 3.3 V, which a smaller step does not reach while that residual stays under half a step, and its drift of 19 nA to 70 C and 3.6 V gives 50.25 nA against 50 nA (CI run of 4ebb522). The stretch needs a smaller residual at code 0 or less drift, for example trim units whose local steps near zero are at most about 62 nA, and stays listed.
+
+Trim span set by a count of units
+---------------------------------
+
+With the bias devices 3 % longer (the second attempt), trim_span still missed at fast_hot sample 10, 5.11 % in the CI run of 4ebb522 and 5.109 % again in a run of commit 85989d1 here (`signoff sim signoff/hamstim.toml trimstep --corner fast_hot --samples 20`). Two things added up. Without mismatch the span lay above 2 uA at every corner, with its worse side 1.36 % over at tt, 0.74 % at slow_cold and 1.98 % at fast_hot (`--samples 0`). Over the 20 samples at fast_hot its sigma was 30 nA (1.5 %) on the positive side and 34 nA (1.7 %) on the negative side. The spread between the corners does not come from ITB, which the biasgen block bench gives as 0.4891 to 0.4896 of the diode's 512 nA at the three corners. It comes from the core, where the span per unit of ITB runs from 8.04 at slow_cold to 8.12 at fast_hot. The spread over samples came largely from the bias copy. The VCASP diode and the two bias devices were 0.5 um wide and about 5 um2 each, so the kit's 3 nm width draw per instance was 0.6 % of each device's current on its own, and their threshold mismatch of about 2 mV each added roughly as much.
+
+The diode and ITB are now built from one unit, a 2/10 um PMOS of four 0.5 um fingers. The diode is four units in series, so its W/L stays at 0.05, with 80 um2 of gate. ITB is a stack of 22 units, two positions of seven in parallel followed by eight single units, which has 0.483 of the diode's W/L. Its current is 0.484 of the diode's at every corner (247.7 nA at slow_cold, 248.0 nA at tt and fast_hot, biasgen block bench). The fingers are kept at the old width because the narrow-width threshold shift sets the diode's level. With 2 um fingers at the same W/L, VCASP came out 43 mV lower at tt. With 0.5 um fingers VCASP is within 6 mV of its old level at every corner (1.8257 V against 1.8210 V at tt), and VCASN within 5 mV. A first count with eight single units after one position of three (0.480 of the diode's W/L) put the mean of the two sides at -0.4 % at tt, -1.0 % at slow_cold and +0.1 % at fast_hot without mismatch, -0.44 % over the corners. The final count raises the span by 0.58 %.
+
+The trim-step bench now gives the figures below (`signoff sim signoff/hamstim.toml trimstep --corner CORNER --samples 20`, commit 0762cb4). The nominal column is the `--samples 0` run. Every sample is monotonic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - nominal span, positive and negative
+     - positive span over 20 samples, mean and sigma
+     - negative span over 20 samples, mean and sigma
+     - trim_span, worst
+     - largest step within 8 codes of zero
+   * - tt
+     - 2.0012 and 2.0042 uA
+     - 1.9987 uA, 19.1 nA
+     - 2.0052 uA, 21.9 nA
+     - 2.805 % (sample 2)
+     - 73.2 nA
+   * - slow_cold
+     - 1.9912 and 1.9928 uA
+     - 1.9887 uA, 20.1 nA
+     - 1.9940 uA, 23.3 nA
+     - 2.635 % (sample 17)
+     - 73.7 nA
+   * - fast_hot
+     - 2.0110 and 2.0153 uA
+     - 2.0084 uA, 17.4 nA
+     - 2.0159 uA, 19.8 nA
+     - 3.081 % (sample 2)
+     - 72.4 nA
+
+The span's sigma is now 0.9 to 1.2 % a side. The rest is the share of the devices that the bias copy does not include (the output mirrors at their 0.5 uA input, the negative side's 1:1 mirror, the trim array and the branch sink against the DAC reference), which cells/biasgen.sp cannot change except for the sink.
+
+The new devices change the mismatch draw of every device after them in the netlist, so a sample number no longer names the draw it named before. Without mismatch the trimmed zero-amplitude current is unchanged: 19.92 nA against 19.87 nA at fast_hot, 70 C and 3.6 V (code 1 in both), and 5.97 nA against 6.00 nA at tt, 27 C and 3.3 V (`signoff sim signoff/hamstim.toml leakage --corner CORNER --samples 0`, with `--at temp=70 --at vdd=3.6` at fast_hot, on 0762cb4 and on 85989d1). The stretch run `signoff sim signoff/hamstim.toml leakage --corner fast_hot --samples 11 --at temp=70 --at vdd=3.6` gives 42.90 nA at worst (sample 1, code 1), where 85989d1 gives 50.25 nA (sample 11, code 0). These are different draws, not a better design, so this change is not an attempt on the stretch target. The quiescent bench gives 11.93 uA at tt. The smallest saturation margin in the biasgen block bench is 325.6 mV at tt, 318.8 mV at slow_cold and 195.8 mV at fast_hot, against 329.1, 322.1 and 195.8 mV before. The tt and slow_cold margins fell by 3.5 mV because XS1's cascode sits on VCASN.
+
+In the planted fault the last four single units of the stack have their source on VDDA, which gives ITB the diode's W/L. The model bench then gives a trim step of 133.6 nA at tt (`signoff sim signoff/hamstim.toml model --corner tt --samples 0` in a patched copy). The rest of the stack is left in place because every bench's nodeset names its nodes, and ngspice stops with a syntax error on a nodeset for a missing node. An earlier version of the patch removed those devices, and the model bench then stopped on that error.

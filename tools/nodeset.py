@@ -61,6 +61,14 @@ def operating_point(bench, corner, vdd, folder, start=None, others=()):
         extra = (nodeset_lines(guess) if guess else "") + (f".include {include}\n" if include else "")
         deck.write_text(text.replace(".op\n", extra + ".op\n"))
         run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True)
+        absent = set(re.findall(r"Nodeset on non-existent node - (\S+),", run.stdout + run.stderr))
+        if include and absent:
+            # another netlist's nodesets: ngspice stops on a node that this one lacks, so those lines go
+            kept = [line for line in include.read_text().splitlines()
+                    if not (name := re.match(r"\.nodeset v\(([^)]+)\)", line)) or name.group(1).lower() not in absent]
+            trimmed = folder / f"start_{include.name}"
+            trimmed.write_text("\n".join(kept) + "\n")
+            return solve(guess, trimmed)
         if "Transient op" in run.stdout and not run.returncode and node_table(run.stdout, held):
             # the fallback's solution is only a guess: solve again from it, and keep the answer only if that converges
             return solve(node_table(run.stdout, held)) if guess is None and include is None else None
