@@ -34,8 +34,6 @@ XPACE4 pace t0=11u
 XPACE5 pace t0=17u
 XPACE6 pace t0=19u
 
-* a looser truncation test, since every figure is a settled average: 0.0005 points of fs_error_pct at tt
-.option trtol=40
 .tran 50n 25u 0 200n
 
 * current out of elec flows into ve

@@ -105,7 +105,7 @@ def resolve_start(folder, vddd, first=0, lead=0.0):
 
     The fallback's solution is only a guess: the operating point is solved again from it, and the guess is kept
     only if that converges, so the walk still starts from a proper operating point."""
-    nodeset = "" if linearity.anodic(first) else f".include {START}\n"
+    nodeset = "" if linearity.anodic(first) and not lead else f".include {START}\n"
     deck = DECK.format(first=first, root=ROOT, netlist=os.environ["SIGNOFF_NETLIST"],
                        header=os.environ["SIGNOFF_HEADER"], nodeset=nodeset + "* start\n",
                        sources="\n".join(linearity.sources(first, vddd, lead)), stop=0, data="", limits=LIMITS)
@@ -136,9 +136,10 @@ def run(folder, first, vddd, attempt, lead=0.0, start=START):
     name = f"steps_{attempt:02d}"
     deck = folder / f"{name}.sp"
     data = folder / f"{name}.txt"
-    # the generated starting values belong to code 0 in the cathodic phase, where every cathodic run begins; an
-    # anodic run has none unless its own were solved again from a fallback's guess
-    nodeset = f".include {start}\n" if not linearity.anodic(first) or start.name.startswith("start_guess_") else ""
+    # the generated starting values belong to code 0 in the cathodic phase, where every cathodic run and every
+    # restart begins; an anodic run without a lead has none unless its own were solved again from a fallback's guess
+    nodeset = (f".include {start}\n" if not linearity.anodic(first) or lead or start.name.startswith("start_guess_")
+               else "")
     deck.write_text(DECK.format(first=first, root=ROOT, netlist=os.environ["SIGNOFF_NETLIST"],
                                 header=os.environ["SIGNOFF_HEADER"], nodeset=nodeset,
                                 sources="\n".join(linearity.sources(first, vddd, lead)),
@@ -205,8 +206,8 @@ def main():
         if restarts >= ATTEMPTS:
             raise BenchError(f"{ATTEMPTS} runs left steps from {first} unmeasured")
         print(f"* run {attempt} stopped by the simulator; going on from step {first}")
-        # a restart holds code 0 for one step first: the operating point at code 0 converges, while at other codes
-        # with a phase on it is found only through ngspice's transient fallback, which is no start
+        # a restart holds code 0 in the cathodic phase for one step first: that operating point converges from the
+        # walk's starting values, while at other codes, or at code 0 in the anodic phase, it failed every homotopy
         attempt += 1
         start = cathodic_start
         try:

@@ -3,14 +3,14 @@ hamstim datasheet
 
 hamstim is a biphasic constant-current stimulator macro for IHP SG13G2, built on 3.3 V sg13_hv MOS, for the microcontrollers of wearable neuromuscular stimulators. It sources or sinks up to 2 mA into an electrode in 63 steps. Its main figure is the DC current that it leaks into the electrode at zero amplitude after production trim, at most 100 nA from 3.0 to 3.6 V and from 0 to 70 C.
 
-A 6-bit binary-weighted NMOS current DAC scales the reference current IREF to an input current of up to 250 uA. A polarity steering pair takes that current out of the amplifier's input node X for the anodic phase, or through a PMOS 1:1 mirror into X for the cathodic phase. The complementary push-pull current amplifier splits the input current between an NMOS and a PMOS common-gate device, whose gate voltages come from a cascode bias generator, and cascoded mirrors with a gain of 8 source (anodic) or sink (cathodic) the electrode current. Each side carries 4 uA of quiescent current. A 6-bit sign-and-magnitude trim current at X balances the two branches, so that zero amplitude gives zero electrode current. Level shifters take every control input from the 1.2 V domain to VDDA, and a guard block decodes the phase selects, holds the electrode short on and the phases off while VDDD is absent, and forces the amplitude bits off with it. A separate phase sequencer in the 1.2 V domain (rtl/sequencer.sv) produces the control sequence of one pulse.
+A 6-bit binary-weighted NMOS current DAC scales the reference current IREF to an input current of up to 250 uA. A polarity steering pair takes that current out of the amplifier's input node X for the anodic phase, or through a PMOS 1:1 mirror into X for the cathodic phase. Between phases the current runs through the mirror's input while its output is steered into a load, so that the mirror stays at its operating level and every cathodic phase starts without slewing it. The complementary push-pull current amplifier splits the input current between an NMOS and a PMOS common-gate device, whose gate voltages come from a cascode bias generator, and cascoded mirrors with a gain of 8 source (anodic) or sink (cathodic) the electrode current. Each side carries 4 uA of quiescent current. A 6-bit sign-and-magnitude trim current at X balances the two branches, so that zero amplitude gives zero electrode current. Level shifters take every control input from the 1.2 V domain to VDDA, and a guard block decodes the phase selects, holds the electrode short on and the phases off while VDDD is absent, and forces the amplitude bits off with it. A separate phase sequencer in the 1.2 V domain (rtl/sequencer.sv) produces the control sequence of one pulse.
 
 .. code-block:: none
 
     IREF --> cdac --D--> polarity --> X <-- trim (sign and magnitude)       VDDA 3.3 V
     (1 LSB)   6 bit      S_A: D-X       |                                   VDDD 1.2 V
               NMOS       S_C: D-pmirror-+                                   VSS
-                         S_D: D-dump load (no phase)
+                         S_D: D-pmirror input, output to a load (no phase)
                                         |
     biasgen -- VBP VCASN VCASP VCASM ITB --> pushpull --> ELEC --> electrode --> RET
                                         NMOS CG -> PMOS 1:8 mirror (anodic)
@@ -290,7 +290,7 @@ Below m = 1e-3 the second harmonic is evaluated as dbeta*x^2/(8*sqrt(S))*2F1(1/2
 Integration notes
 -----------------
 
-IREF must come from a high-impedance source, because every output current scales with it. RET must be held at mid-supply by the system, within 10 ohm, because the electrode current returns through it. A phase may start only after AMP has been loaded for 2 us, so that the DAC and the dump load settle, and AMP must be cleared after the anodic phase to return to the quiescent current. The trim code is programmed once per part and held on TRIM for as long as VDDA is present.
+IREF must come from a high-impedance source, because every output current scales with it. RET must be held at mid-supply by the system, within 10 ohm, because the electrode current returns through it. A phase may start only after AMP has been loaded for 2 us, so that the DAC and the polarity mirror settle, and AMP must be cleared after the anodic phase to return to the quiescent current. The trim code is programmed once per part and held on TRIM for as long as VDDA is present.
 
 When VDDD falls below the detector's falling trip, the guard's detector forces both phases off, the DAC off and the short on, and at power-up with VDDD absent the short is on and no phase can start. VDDD is reported present at 1.0 V at most and absent at least 50 mV above the level at which any phase or short shifter could fail to change state.
 

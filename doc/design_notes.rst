@@ -514,3 +514,127 @@ The span's sigma is now 0.9 to 1.2 % a side. The rest is the share of the device
 The new devices change the mismatch draw of every device after them in the netlist, so a sample number no longer names the draw it named before. Without mismatch the trimmed zero-amplitude current is unchanged: 19.92 nA against 19.87 nA at fast_hot, 70 C and 3.6 V (code 1 in both), and 5.97 nA against 6.00 nA at tt, 27 C and 3.3 V (`signoff sim signoff/hamstim.toml leakage --corner CORNER --samples 0`, with `--at temp=70 --at vdd=3.6` at fast_hot, on 0762cb4 and on 85989d1). The stretch run `signoff sim signoff/hamstim.toml leakage --corner fast_hot --samples 11 --at temp=70 --at vdd=3.6` gives 42.90 nA at worst (sample 1, code 1), where 85989d1 gives 50.25 nA (sample 11, code 0). These are different draws, not a better design, so this change is not an attempt on the stretch target. The quiescent bench gives 11.93 uA at tt. The smallest saturation margin in the biasgen block bench is 325.6 mV at tt, 318.8 mV at slow_cold and 195.8 mV at fast_hot, against 329.1, 322.1 and 195.8 mV before. The tt and slow_cold margins fell by 3.5 mV because XS1's cascode sits on VCASN.
 
 In the planted fault the last four single units of the stack have their source on VDDA, which gives ITB the diode's W/L. The model bench then gives a trim step of 133.6 nA at tt (`signoff sim signoff/hamstim.toml model --corner tt --samples 0` in a patched copy). The rest of the stack is left in place because every bench's nodeset names its nodes, and ngspice stops with a syntax error on a nodeset for a missing node. An earlier version of the patch removed those devices, and the model bench then stopped on that error.
+
+Polarity mirror held between phases, with a keep-alive
+------------------------------------------------------
+
+While S_C was open the polarity mirror carried no current and its common gate MIN (about 10 pF) sat near VDDA. At each cathodic start the DAC current slewed MIN about 0.6 V down while D jumped as S_C shared its charge, so the current overshot 12.1 % at code 16 at tt, 0 % at code 4 and 0.57 % at full scale (`signoff sim signoff/hamstim.toml pulse --corner tt --samples 0`, run base_pulse_tt). The runs named base_* were made on a copy of commit 85989d1 and the others on commit 82abe9b (the change before the trim bias units were merged), all in the work area unless named otherwise. The first attempt at a fix (commit 52fbf4b, withdrawn) left MIN, NIN, D, STEER and OL without a DC path at zero amplitude (entry "Polarity mirror held between phases, withdrawn").
+
+The dump switch S_D now ties D to MIN, so the DAC current runs through the mirror input between phases and MIN and D stay at their cathodic levels; S_D and S_C join the same two nodes, so D is never left open at a phase change. The mirror output ends on STEER, which a 320 um switch joins to X in the cathodic phase and a second 320 um switch joins to a load OL at every other time, make-before-break. OL is a copy of the core's PMOS common-gate device (224/0.5 um, own well), biased from its own copy of the bias generator's replica branch (VBL, 0.5 uA) rather than from VBP, and fed by a 0.5 uA copy of the VCASP diode while its switch is open, so it sits near the idle level of X.
+
+A keep-alive of 31 nA, a sixteenth of a 0.5 uA copy of the VCASP diode (an eighth of a DAC unit from IREF), is drawn from D at all times, and from MIN in the anodic phase only. Between phases it runs through the mirror input and its copy ends in the load, so every node of the idle path carries a DC current at zero amplitude and nothing of it reaches X. In the cathodic phase it reaches X through the mirror, and in the anodic phase it is drawn from X through S_A, 31 nA in either phase (0.25 uA at the electrode, under 1 % of an LSB), so it cancels in a balanced pulse. Gated off in the cathodic phase instead, it would leave MIN without a DC path at code 0 there. In power-down, with VCASP parked at VDDA, the keep-alive and the load bias are off.
+
+Overshoot and charge, nominal and over 20 mismatch samples (`signoff sim signoff/hamstim.toml pulse --corner CORNER --samples 0` and `--samples 20`, runs pulse_CORNER and pulse_CORNER_s20 in build/checks):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - overshoot, code 4 / 16 / 63, nominal
+     - overshoot, full scale, worst of 20 samples
+     - net charge, full scale, worst of 20 samples
+     - net charge, code 4 / 16, nominal
+   * - tt
+     - 0 / 0 / 0.31 %
+     - 0.46 % (sample 9)
+     - 1.35 % (sample 9)
+     - 0.56 / 0.16 %
+   * - slow_cold
+     - 0 / 0 / 0.26 %
+     - 0.45 % (sample 9)
+     - 1.27 % (sample 9)
+     - 0.22 / 0.12 %
+   * - fast_hot
+     - 0 / 0 / 0.27 %
+     - 0.36 % (sample 9)
+     - 1.35 % (sample 9)
+     - 1.33 / 0.37 %
+
+The full-scale overshoot is that of the anodic phase at tt and fast_hot (the cathodic one is 0.20 and 0.14 %). The full-scale rise is 18 to 20 ns against 81 ns before, and the two phases' widths differ by at most 50 ns at every code and corner (widths printed to 10 ns). No run stopped or needed the transient fallback. The cathodic phase at code 4 is 40 ns longer than the anodic one at tt, against 33 ns shorter before, which moved the code-4 net charge at tt from 0.45 to 0.56 %.
+
+The polarity block bench gives the mirror output device and its cascode 269 and 64 mV above saturation at tt, 344 and 61 mV at slow_cold, 147 and 73 mV at fast_hot and 79 and 71 mV at fast_hot_3v0, with 5 to 8 mV across the output switch, and MIN within 0.003 mV and STEER within 6 mV of their cathodic levels in the dump (`tools/runblock.sh polarity CORNER`). At ff, 70 C, 3.6 V and zero amplitude the polarity cell passes 0.0056 nA into X, against 0.79 nA before, all of it then from the mirror output cascode on X (an operating point of the leakage deck with a 0 V source in the polarity's X pin, for each cell version, made by hand). The trimmed zero-amplitude current moved from 24.06 to 24.16 nA at slow_cold, 0 C, 3.0 V and from 19.87 to 13.50 nA at fast_hot, 70 C, 3.6 V, and the untrimmed one from 85.6 to 79.2 nA there (`signoff sim signoff/hamstim.toml leakage --corner CORNER --samples 0 --at temp=T --at vdd=V`, runs base_leakage_nom_* and new_leakage_nom_*). The nominal trim step at slow_cold is unchanged (65.07 nA, runs base_trimstep_nom_slow_cold and new_trimstep_nom_slow_cold).
+
+The circuit adds 1.6 uA of idle current (13.56 uA against 11.94 uA at tt, `signoff sim signoff/hamstim.toml quiescent --corner tt --samples 0`, runs quiescent_tt_again and base_quiescent_tt): the load's replica branch, the keep-alive reference and the bleed into the load, 0.5 uA each. With the amplitude at full scale and no phase the supply carries 516 uA against 263 uA, since the DAC current runs through the mirror input and its copy through the load. A pulse run at tt took a median of 14.4 s of CPU against 13.1 s, four runs each made one after the other on the same machine (runs new_pulse_tt and base_pulse_tt); the sampled runs took a median of 14.2 to 14.6 s.
+
+VBP coupled to X at a cathodic start
+------------------------------------
+
+The first cut of the steering had the load on its own bias and both switches driven directly from SCB and its inverse, with nothing on VBP. At a cathodic start X must rise 0.1 to 0.35 V, and the core's common-gate PMOS coupled VBP (held by the 0.5 uA replica branch alone) up with it: at code 16 X rose to 3.12 V and VBP 0.57 V, and the current overshot 19.6, 16.7 and 5.4 % at codes 4, 16 and 63 (tt, run v1b_tt in build/runs). The load's own bias did not help, because the coupling is through the core's own device.
+
+Slowing both selects to ramps of 0.2 to 0.5 us let VBP keep up and gave 0.1 to 0.3 % overshoot without any capacitor, but the steps grew to 69 ns on the linear ramp of the output switch's gate, after the benches' paced 32 ns, and the polarity block bench at tt stopped with "timestep too small" 368 ns after CATH fell. That variant was not kept. VBP now has a 0.9 pF MOS capacitor to VDDA in the bias generator: with its 0.2 pF of gates it falls the 2.05 V from VDDA in 4.5 us at the replica's 0.5 uA, within the wake-up arithmetic of F37, and it moves VBP by 98 to 112 mV at a full-scale cathodic start (polarity block bench), where without it VBP rose 0.57 V at code 16 (tt, run v1b_tt). Every switch now changes within a few ns of SCB.
+
+Output switch opened before the load closed
+-------------------------------------------
+
+With SCB buffered for the output switch's gate and the load select taken as the inverse of that buffer, the load could only close after the buffer had switched, and the output switch opened first: at the end of a full-scale cathodic phase STEER and X rose 0.36 V and the current jumped to 3.23 mA for a few ns (fast_hot, a rerun of the pulse deck with saved waveforms). The load select now inverts SCB itself, with a strong pull-down, and SCB's buffer has a weak pull-down, so on SCB's 7 ns rise the load closes about 3 ns before the output switch opens; the jump is 2 % at full scale (2.06 mA at fast_hot) and 1.3 % at code 16, but 18 % at code 4 (tt), for a few ns at the phase end, where no row looks (reruns of the pulse deck with saved waveforms). At a cathodic start the buffer switches first and the load select rises through a weak pull-up over about 8 ns, so the load opens about 7 ns after the output switch has closed.
+
+Without a capacitor on VBL the load's gate followed OL through its gate-source capacitance when the load switch joined OL to STEER at a phase end (VBL up 1.1 V at full scale, fast_hot), and STEER rose to VDDA; with 1.3 pF VBL moves 0.1 V and STEER at most 0.13 V. VBL carries no part of the electrode current.
+
+Operating points with the steered mirror
+----------------------------------------
+
+With every node of the idle path on a DC current, the operating points that start from nodesets converge by Newton alone, but several points from nothing failed every homotopy, as the whole circuit's did in one run or another before. tools/typical_op.py found none at trim code -31 (3.3 V, 27 C), also from its converged code-0 neighbour; it now restarts such a point from the neighbour with the point's own trim shifter levels and trim-array nodes from the present table, and with the keep-alive's nodes from the neighbour, since the present table's MIN and D (near VDDA, before the keep-alive) defeated Newton. tools/nodeset.py found no cathodic code-0 point of the DNL start at tt, 3.3 V, from nothing or from the pulse bench's nodesets; that point was solved by hand from a converged solution of the circuit without the load path and given as a start, and the bench's present nodesets now serve a later run. With the trim bias units merged, tt and fast_hot at 3.3 V again failed from nothing and from the pulse bench's nodesets, and converged from the same start with the bias generator's new nodes taken from the pulse bench's nodesets. The quiescent bench had no nodesets and failed at tt; it now includes the pulse bench's, whose first state is its own, which also cut its run from 11.6 to 4.1 s of CPU. The polarity block bench starts from the pulse bench's nodesets at its corner (tools/blocknodeset.py, called by tools/runblock.sh), since from nothing it failed at tt, fast_hot and fast_hot_3v0 in one run or another.
+
+Runs made without the transient fallback (the deck benches refuse it, the command benches treat it as an error), all in build/checks: pulse at each corner nominal and over 20 samples, leakage at slow_cold (0 C, 3.0 V) and fast_hot (70 C, 3.6 V) over 2 samples, trimstep at slow_cold over 2 samples, quiescent, compliance, shortres, misuse and vdddloss at each corner, detector at slow_cold over 2 samples, linearity at tt over 2 samples (no restart) and model at tt. Quiescent at tt failed before its nodesets were added, and every run after that reached its operating point.
+
+The idle path at zero amplitude
+-------------------------------
+
+The polarity block bench's operating point at zero amplitude and no phase (`tools/runblock.sh polarity CORNER`):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - MIN, NIN, D
+     - NOUT
+     - STEER, OL
+     - X
+     - VBL - VBP
+     - keep-alive
+   * - tt, 3.3 V
+     - 2.965 V
+     - 2.486 V
+     - 2.338 V
+     - 2.335 V
+     - -1.6 mV
+     - 33.1 nA
+   * - slow_cold, 3.0 V
+     - 2.553 V
+     - 2.148 V
+     - 2.000 V
+     - 1.994 V
+     - -0.9 mV
+     - 32.9 nA
+   * - fast_hot, 3.6 V
+     - 3.417 V
+     - 2.843 V
+     - 2.691 V
+     - 2.690 V
+     - -2.3 mV
+     - 33.2 nA
+   * - fast_hot_3v0
+     - 2.819 V
+     - 2.309 V
+     - 2.160 V
+     - 2.158 V
+     - -1.7 mV
+     - 32.9 nA
+
+The load carries the keep-alive's copy and the bleed, 0.54 to 0.55 uA. In the anodic phase MIN holds on the keep-alive alone, 365 to 438 mV above its cathodic level (F38). Back in the dump after a full-scale anodic phase it undershoots by 93 to 201 mV after 0.1 us, as D comes back from the anodic level of X, and is within 0.13 mV of its dump level after 0.9 us, so an anodic-first pulse needs an interphase of about 1 us, not 0.1 us.
+
+Solver work of the sign-off
+---------------------------
+
+Nearly all of a whole-circuit run is device evaluation. In a compliance run at tt (the run's deck with `.option acct`) the matrix load took 13.9 s of 16.7 s, the factorisation 1.3 s, and the run made 6053 Newton iterations over 1500 accepted and 362 rejected time points. The remaining levers are therefore fewer iterations and a cheaper factorisation, and three were taken.
+
+ngspice's KLU solver replaces SPARSE 1.3 in every run (`klu` in the [spice] options of signoff/hamstim.toml). One run of each bench at tt, side by side with and without it on the cells of commit 85989d1 (work area, two runs at a time), gave the same figures to four or five digits and took 0 to 22 % less CPU a run: pulse 12.1 against 13.7 s, quiescent 12.0 against 15.3 s, vdddloss 63.5 against 73.4 s, DNL walk 57.0 against 60.9 s, model 48.3 against 51.0 s, compliance 16.3 against 16.2 s. All 60 DNL walks then gave a value, three of them after one restart, and the worst DNL was 0.212 LSB (`signoff sim signoff/hamstim.toml linearity --corner tt,slow_cold,fast_hot --samples 20` on commit 01f737c).
+
+The compliance and misuse decks run with `trtol=40` in place of ngspice's 7, because each of their figures is an average over a settled window. The compliance run at tt took 4157 iterations and 13.0 s against 6053 and 16.7 s, and fs_error_pct moved from 0.40858 to 0.40908 %. The misuse run took 41.0 s against 50.3 s, and misuse_ua moved from 0.5552 to 0.5537 uA. The detector deck gained 30 % the same way, but with KLU and `trtol=40` together three of 20 samples at slow_cold (10, 14 and 18) stopped with "timestep too small" 30.7 us into the run, which neither setting did alone, so the detector keeps ngspice's truncation test and its 20 samples at slow_cold then ran through. The pulse deck would gain about 30 % too, but a coarser time grid reads the overshoot peak differently (0.63 against 0.57 % at full scale, 12.4 against 12.1 % at code 16 before the phase-start fix), so it keeps ngspice's test.
+
+The leakage bench runs the production trim as the specification gives it: code 0, a probe code, the interpolated code and a check of that code. A neighbour is measured only where the checked current lies more than half the interpolated step from zero. A run then solves five operating points instead of six or seven, and took 5.5 against 6.5 s at tt (samples 1 and 2, each condition, with KLU). Over 240 runs on commit 01f737c the trimmed current is at most 47.0 nA (fast_hot, 70 C, 3.6 V, sample 12), with at most 31.7 nA left at the trim condition.
+
+Nodesets of another netlist
+---------------------------
+
+tools/nodeset.py tries the bench's present nodesets and another bench's (the pulse bench's) where a point fails from nothing. Since the nodesets hold the bench's own nodes, such a file names nodes that the bench lacks (ecap and el of the pulse bench's electrode in the compliance bench, whose ELEC is held) or nodes that a changed netlist no longer has (the dump load DL), and ngspice stops on the first of them with ".nodeset syntax error". Both fallbacks had therefore failed silently into the next one since the bench nodes were added, and with the polarity mirror held between phases the compliance bench found no operating point at tt, 3.3 V. The generator now drops the lines that ngspice reports as naming a non-existent node and solves again, and the compliance nodesets then converged from the pulse bench's. tools/typical_op.py starts a failed point from the converged points of the same code and supply, interpolated in temperature, or else from the nearest one scaled to its supply, with the present table's trim states where the code differs.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started, a second reading added two cases (R1 and R2), a review of the first whole circuit added F14 to F20, and a review of the whole specification built added F21 to F31 (F26 and F30 concern the modes of later work). Each finding is listed with its failing case, its severity, the fix, the test or run that covers it and its status. Results name the run that made them. "CI sign-off run" means `signoff run signoff/hamstim.toml` as `bash .ci/run` ran it on a clean clone of the named commit on 2026-12-25, with the core simulated from its drawn layout (Magic's capacitance extraction, fingers merged by layout/pexmerge.py) and every other block as schematic. Block bench figures name their command (`tools/runblock.sh BLOCK CORNER [SEED]`, which `make block` calls) and are schematic. Recorded sweeps are in doc/records/, each with the command that wrote it.
+The plan was reviewed before design work started, a second reading added two cases (R1 and R2), a review of the first whole circuit added F14 to F20, and a review of the whole specification built added F21 to F31 (F26 and F30 concern the modes of later work), and a review of the first landing of the clean-starts work added F32 to F38 (F36 to F38 concern the modes). Each finding is listed with its failing case, its severity, the fix, the test or run that covers it and its status. Results name the run that made them. "CI sign-off run" means `signoff run signoff/hamstim.toml` as `bash .ci/run` ran it on a clean clone of the named commit on 2026-12-25, with the core simulated from its drawn layout (Magic's capacitance extraction, fingers merged by layout/pexmerge.py) and every other block as schematic. Block bench figures name their command (`tools/runblock.sh BLOCK CORNER [SEED]`, which `make block` calls) and are schematic. Recorded sweeps are in doc/records/, each with the command that wrote it.
 
 .. list-table::
    :header-rows: 1
@@ -211,3 +211,45 @@ The plan was reviewed before design work started, a second reading added two cas
      - The train is judged by its phase currents and per-pulse net charge; shorted idle by its idle DC current into the electrode, at most 1 nA.
      - Own rows on the d_cosim train and the shorted-idle current, with the modes.
      - Open: the modes are not built yet (later work).
+   * - F32
+     - The first phase-start fix met its rows but left MIN, NIN, D, STEER and OL held only by leakage at zero amplitude, and 46 runs of the CI run of a794c0a reached no operating point once the fallback was refused.
+     - major
+     - A keep-alive of 31 nA from a copy of the VCASP diode into sixteen units sinks from D at every time and from MIN in the anodic phase, so every node of the idle path carries a DC current. Its copy ends in the output load between phases; in either phase it adds the same 0.25 uA at the electrode, which cancels in a balanced pulse. The load takes its gate from its own replica (VBL), and VBP has 0.9 pF.
+     - phase_start_overshoot over 20 samples at every corner; phase_start_overshoot_low_codes at codes 4 and 16 at every corner; every run of the sign-off without the fallback.
+     - STATUS_F32
+   * - F33
+     - Two clean-clone CI runs of one circuit gave 208.8 and 215.6 core-minutes, against 200 with a run's noise of about 3 % inside it.
+     - major
+     - ngspice's KLU solver in every run; `trtol=40` in the compliance and misuse decks, whose figures are settled averages; the production trim at its three measurements, with a neighbour only over half a step. The detector and pulse decks keep ngspice's truncation test (design notes).
+     - CI's total line; the design notes' CPU table from the final CI run.
+     - STATUS_F33
+   * - F34
+     - The trim span missed 5 % at fast_hot sample 10 (5.11 %) after two attempts that changed a length, because the devices that all 31 units share (ITB's 5 um2 copy of the VCASP diode above all) do not average.
+     - major
+     - The VCASP diode and ITB are built from one 2/10 um unit: the diode four in series (80 um2, the same W/L), ITB a stack of 22 units with 0.483 of its W/L, chosen from the corners' centres.
+     - trim_span over 20 samples at every corner.
+     - STATUS_F34
+   * - F35
+     - tools/benchcpu.py printed 0.0 core-minutes for benches whose folders hold no CPU line and called its sum of the read folders "all".
+     - minor
+     - Such a bench reads "unread" in every column, and the sum is named as that of the read folders; the whole run's figure is CI's total line.
+     - The CPU table printed by CI.
+     - STATUS_F35
+   * - F36
+     - In power-down the idle path's nodes, the core mirrors' diode nodes, the trim's cascode and sign nodes and the DAC's internal nodes would again have no DC path but leakage.
+     - major
+     - Small, long clamp switches pull each such node to its rest rail in power-down, within the 1.2 nA leakage share at X when off.
+     - The power-down rows from a converged operating point in power-down, with the modes.
+     - Open: power-down is not built yet (modes, later work).
+   * - F37
+     - Wake-up is serial (IREF node, VCASP, VCASN, then VBP 2.05 V down on 0.5 uA), and a hold capacitor on VBP like the withdrawn fix's 2.6 pF would take wake-up to 18 to 23 us at slow_cold against 20 us.
+     - major
+     - C(VBP) times 2.05 V over VBP's current stays near 5 us or less: the output load has its own replica bias VBL, and VBP carries 0.9 pF with 0.2 pF of gates (4.5 us at 0.5 uA).
+     - The wake-up row at every corner, with the modes.
+     - Open: the wake-up row comes with power-down (modes, later work). VBP's capacitance is within the arithmetic.
+   * - F38
+     - During an anodic phase the keep-alive leaves MIN 0.27 to 0.32 V above its cathodic level, so a cathodic phase right after an anodic one would overshoot again.
+     - minor
+     - An anodic-first pulse keeps an interphase with the dump closed, which re-settles MIN; the sequencer enforces a minimum interphase.
+     - The phase-start row after an anodic phase and the sequencer's bench at an interphase of zero, with the modes.
+     - Open: anodic-first pulses are not built yet (modes, later work). With the keep-alive built, the polarity block bench gives MIN 365 to 438 mV above its cathodic level in the anodic phase, and within 0.13 mV of its dump level 0.9 us after a full-scale anodic phase, so the minimum interphase is about 1 us, not 0.1 us (design notes).

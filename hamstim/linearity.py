@@ -35,8 +35,8 @@ def sources(first, vddd, lead=0.0):
     instance of the bench's time-step pacing subcircuits at every edge: walkpacephase at the two phase edges,
     walkpacelong at the other late edges, walkpace at the rest.
 
-    With a lead, the run holds the amplitude code at 0 in the phase of step first for that long before step first
-    begins, so that it starts from the operating point at code 0.
+    With a lead, the run holds the amplitude code at 0 for that long before step first begins, so that it starts
+    from the operating point at code 0 in the cathodic phase, and an anodic run changes phase within the lead.
     """
     lines = []
     for bit in range(5, -1, -1):
@@ -51,7 +51,12 @@ def sources(first, vddd, lead=0.0):
                 points += [(t, level * vddd), (t + EDGE, new * vddd)]
                 level = new
         lines.append(f"VAMP{bit} s_amp{bit} 0 {_pwl(points)}")
-    if anodic(first):
+    if anodic(first) and lead:
+        # an anodic run with a lead starts cathodic at code 0, whose operating point converges from the walk's own
+        # starting values, and changes phase within the lead as the walk does before step 64
+        lines.append(f"VCATH s_cath 0 {_pwl([(0.0, vddd), (lead - CATH_OFF, vddd), (lead - CATH_OFF + EDGE, 0.0)])}")
+        lines.append(f"VANOD s_anod 0 {_pwl([(0.0, 0.0), (lead - DEAD, 0.0), (lead - DEAD + EDGE, vddd)])}")
+    elif anodic(first):
         lines.append(f"VCATH s_cath 0 0")
         lines.append(f"VANOD s_anod 0 {vddd:.6g}")
     else:
@@ -60,20 +65,26 @@ def sources(first, vddd, lead=0.0):
         lines.append(f"VANOD s_anod 0 {_pwl([(0.0, 0.0), (t64 - DEAD, 0.0), (t64 - DEAD + EDGE, vddd)])}")
     late = late_edges(first, lead)
     for number, t in enumerate(edges(first, lead), 1):
-        phase = not anodic(first) and t in (lead + (64 - first) * STEP - CATH_OFF, lead + (64 - first) * STEP - DEAD)
+        phase = t in phase_edges(first, lead)
         pace = "walkpacephase" if phase else "walkpacelong" if t in late else "walkpace"
         lines.append(f"XPACE{number} {pace} t0={t:.6g}")
     return lines
+
+
+def phase_edges(first, lead=0.0):
+    """Start times of the phase edges of a run from step `first`: before step 64, or within the lead of an anodic
+    run, which starts cathodic."""
+    if not anodic(first):
+        t64 = lead + (64 - first) * STEP
+        return [t64 - CATH_OFF, t64 - DEAD]
+    return [lead - CATH_OFF, lead - DEAD] if lead else []
 
 
 def edges(first, lead=0.0):
     """Start times of every control edge of a run from step `first`, the lead's edge included."""
     times = [lead] if lead else []
     times += [lead + (step - first) * STEP for step in range(first + 1, STEPS) if code(step) != code(step - 1)]
-    if not anodic(first):
-        t64 = lead + (64 - first) * STEP
-        times += [t64 - CATH_OFF, t64 - DEAD]
-    return sorted(times)
+    return sorted(times + phase_edges(first, lead))
 
 
 def late_edges(first, lead=0.0):
@@ -81,10 +92,7 @@ def late_edges(first, lead=0.0):
     bit cleared, whose shifter flips late, and both phase edges, where the guard opens the dump switch after the
     phase switch has closed."""
     times = {lead + (step - first) * STEP for step in range(first + 1, STEPS) if code(step) < code(step - 1)}
-    if not anodic(first):
-        t64 = lead + (64 - first) * STEP
-        times |= {t64 - CATH_OFF, t64 - DEAD}
-    return times
+    return times | set(phase_edges(first, lead))
 
 
 def window_mean(times, values, start, stop):

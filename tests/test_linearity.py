@@ -149,11 +149,21 @@ def test_every_edge_of_a_walk_is_paced():
     assert t64 - linearity.CATH_OFF in paces and t64 - linearity.DEAD in paces
 
 
-def test_a_restart_paces_its_lead_edge_and_no_phase_edge():
+def test_an_anodic_restart_changes_phase_within_its_lead():
     paces = linearity.edges(70, lead=linearity.STEP)
-    assert paces[0] == linearity.STEP
-    assert len(paces) == 128 - 70
+    lead = linearity.STEP
+    assert paces[:3] == pytest.approx([lead - linearity.CATH_OFF, lead - linearity.DEAD, lead])
+    assert len(paces) == 128 - 70 + 2
     assert len(linearity.edges(70)) == 128 - 71
+    lines = linearity.sources(70, 1.2, lead=lead)
+    cath = next(line for line in lines if line.startswith("VCATH"))
+    anod = next(line for line in lines if line.startswith("VANOD"))
+    # cathodic at code 0 first, then anodic before step 70 begins
+    assert cath == "VCATH s_cath 0 pwl(0 1.2 1.9e-06 1.2 1.91e-06 0)"
+    assert anod == "VANOD s_anod 0 pwl(0 0 1.95e-06 0 1.96e-06 1.2)"
+    kinds = {float(line.split("t0=")[1]): line.split()[1] for line in lines if line.startswith("XPACE")}
+    assert kinds[lead - linearity.CATH_OFF] == kinds[lead - linearity.DEAD] == "walkpacephase"
+    assert "VANOD s_anod 0 1.2" in linearity.sources(70, 1.2)
 
 
 def test_cleared_bits_get_the_long_pace_and_phase_edges_the_longest():
@@ -174,4 +184,6 @@ def test_a_restart_lead_is_paced_short():
     late = linearity.late_edges(70, lead=linearity.STEP)
     assert linearity.STEP not in late
     assert late <= set(linearity.edges(70, lead=linearity.STEP))
-    assert sorted(linearity.late_edges(70)) == pytest.approx(sorted(t - linearity.STEP for t in late))
+    phase = set(linearity.phase_edges(70, lead=linearity.STEP))
+    assert phase <= late
+    assert sorted(linearity.late_edges(70)) == pytest.approx(sorted(t - linearity.STEP for t in late - phase))

@@ -7,7 +7,7 @@ hamstim is a biphasic constant-current stimulator macro for the IHP SG13G2 proce
  IREF ──► cdac ──D──► polarity ──► X ◄── trim (sign and magnitude)      VDDA 3.3 V
  (1 LSB)   6 bit      S_A: D─X       │                                  VDDD 1.2 V
            NMOS       S_C: D─pmirror─┘                                  VSS
-                      S_D: D─dump load (no phase)
+                      S_D: D─pmirror input, output to a load (no phase)
                                      │
  biasgen ── VBP VCASN VCASP VCASM ITB ──► pushpull ──► ELEC ──► electrode ──► RET
                                      NMOS CG ─► PMOS 1:8 mirror (anodic)
