@@ -290,7 +290,7 @@ Below m = 1e-3 the second harmonic is evaluated as dbeta*x^2/(8*sqrt(S))*2F1(1/2
 Integration notes
 -----------------
 
-IREF must come from a high-impedance source, because every output current scales with it. RET must be held at mid-supply by the system, within 10 ohm, because the electrode current returns through it. A phase may start only after AMP has been loaded for 2 us, so that the DAC and the polarity mirror settle, and AMP must be cleared after the anodic phase to return to the quiescent current. The trim code is programmed once per part and held on TRIM for as long as VDDA is present.
+IREF must come from a high-impedance source, because every output current scales with it. RET must be held at mid-supply by the system, within 10 ohm, because the electrode current returns through it. A phase may start only after AMP has been loaded for 2 us, so that the DAC and the polarity mirror settle, and AMP must be cleared after the anodic phase to return to the quiescent current. With AMP loaded and no phase selected the supply carries about twice the DAC current (516 uA at full scale, tt), because the DAC current runs through the polarity mirror's input and its copy through the mirror's load. A cathodic phase that follows an anodic one needs about 1 us of interphase, with neither phase selected, for the mirror's input to settle back to its cathodic level (polarity block bench). The trim code is programmed once per part and held on TRIM for as long as VDDA is present.
 
 When VDDD falls below the detector's falling trip, the guard's detector forces both phases off, the DAC off and the short on, and at power-up with VDDD absent the short is on and no phase can start. VDDD is reported present at 1.0 V at most and absent at least 50 mV above the level at which any phase or short shifter could fail to change state.
 

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the circuit was built and simulated, with its cause and the fix. Figures name the run that made them. In the entries on the first cut, "the CI sign-off run" is `signoff run signoff/hamstim.toml` as `bash .ci/run` ran it on a clean clone of commit 2a54d9d on 2026-12-25; in the later entries it is the run of commit c57e8d5 on the same day, unless an entry names the run of commit 13926e4, ed2b249 or 36de788, or a run of 2026-12-26 by its commit; the CPU table uses the CI run of 4ebb522. Block bench figures come from `tools/runblock.sh BLOCK CORNER [SEED]` (what `make block` calls); `signoff sim` figures from runs in the work area, whose cells were those of the entry's own fix.
+Each entry is a failure met while the circuit was built and simulated, with its cause and the fix. Figures name the run that made them. In the entries on the first cut, "the CI sign-off run" is `signoff run signoff/hamstim.toml` as `bash .ci/run` ran it on a clean clone of commit 2a54d9d on 2026-12-25; in the later entries it is the run of commit c57e8d5 on the same day, unless an entry names the run of commit 13926e4, ed2b249 or 36de788, or a run of 2026-12-26 by its commit; the CPU table uses the CI run of 1242b12. Block bench figures come from `tools/runblock.sh BLOCK CORNER [SEED]` (what `make block` calls); `signoff sim` figures from runs in the work area, whose cells were those of the entry's own fix.
 
 Cascode bias too low for the output mirrors
 -------------------------------------------
@@ -143,7 +143,7 @@ The first placement of the 62 trim units went out from the centre by radius and 
 Sign-off CPU time
 -----------------
 
-The whole `bash .ci/run` (tests, layout, extraction, both sign-offs, flow) must take at most 200 core-minutes, so that a CI machine of 2 cores finishes inside its 120 minutes. The table gives each bench's runs and CPU a run, the median over the run folders of the CI run of commit 4ebb522 (`bash .ci/run` on a clean clone with an empty HOME on an otherwise idle machine of 8 cores, 30.2 minutes; tools/benchcpu.py on its build/signoff/hamstim). The last line is the user and system time of the whole script as `/usr/bin/time` gave it (12380 s and 149 s). The run of f66cf1a took about 258 core-minutes, 108 of them in the DNL walk.
+The whole `bash .ci/run` (tests, layout, extraction, both sign-offs, flow) must take at most 200 core-minutes, so that a CI machine of 2 cores finishes inside its 120 minutes. The table gives each bench's runs and CPU a run, the median over the run folders of the CI run of commit 1242b12 (`bash .ci/run` on a clean clone with an empty HOME on an otherwise idle machine of 8 cores, 26.0 minutes; tools/benchcpu.py on its build/signoff/hamstim). The last line is the user and system time of the whole script as `/usr/bin/time` gave it (10835 s and 79 s), which CI's log also prints. The CI run of 4ebb522 took 208.8 core-minutes and that of 85989d1 215.6.
 
 .. list-table::
    :header-rows: 1
@@ -154,50 +154,50 @@ The whole `bash .ci/run` (tests, layout, extraction, both sign-offs, flow) must 
      - core-minutes
    * - linearity
      - 60
-     - 63 s
-     - 67.1
-   * - leakage
-     - 240
-     - 8.9 s
-     - 35.8
+     - 60 s
+     - 63.0
    * - model
      - 18 and 3 fault reruns
-     - 58 s
-     - 20.4
-   * - pulse
-     - 72
-     - 17 s
-     - 20.2
-   * - trimstep
-     - 60
-     - 17 s
-     - 18.3
+     - 56 s
+     - 19.2
    * - compliance
      - 63 and 3 fault reruns
-     - 16 s
-     - 17.7
+     - 17 s
+     - 18.8
+   * - pulse
+     - 72
+     - 15 s
+     - 18.3
+   * - leakage
+     - 240
+     - 4.7 s
+     - 18.0
    * - detector
      - 61
+     - 16 s
+     - 16.0
+   * - trimstep
+     - 60
      - 15 s
-     - 15.4
+     - 15.8
    * - vdddloss, misuse, cosim, shortres, quiescent
      - 11
-     - 15 to 101 s
-     - 9.7
-   * - sign-off runs
+     - 5 to 95 s
+     - 8.9
+   * - sign-off runs read
      - 
      - 
-     - 204.3
-   * - tests, layout, extraction, flow, sequencer, faults' patching
+     - 177.9
+   * - tests, layout, extraction, flow, sequencer, faults' patching (no CPU line in their folders)
      - 
      - 
-     - 4.5
+     - 4.0
    * - whole `bash .ci/run`
      - 
      - 
-     - 208.8
+     - 181.9
 
-The walk went from 107 to 63 s a run with looser truncation limits and a shorter pace at its rising edges ("Newton work of the DNL walk"), and every operating point now starts from nodesets of every node, which ended the slow gmin stepping and fallback runs. The leakage and trim-step benches are bounded by one parse of the deck an operating point, the walk by the level shifters' flips at its 127 code edges and the model bench by its held-output run and the transistors' pulse. At 208.8 core-minutes the 200 are not reached, and the item stays in signoff/pending.
+KLU, the production trim at its three measurements and the misuse deck's truncation test ("Solver work of the sign-off") cut the CPU, and the steered polarity mirror and the trim bias units added devices to every run. The same circuit's runs were about 15 to 20 % cheaper in the CI run of 1b1760b, which failed on the compliance and DNL runs mended since: its DNL walks took a median of 50 s, its model runs 48 s and its pulse runs 13 s, against 60, 56 and 15 s here, so the machine's own run-to-run spread was far larger than the 3 % seen between two earlier runs. The DNL walk is bounded by the level shifters' flips at its 127 code edges, the leakage and trim-step benches by one parse of the deck an operating point, and the model bench by its held-output run and the transistors' pulse.
 
 Operating points with the amplitude loaded
 ------------------------------------------
@@ -515,6 +515,8 @@ The new devices change the mismatch draw of every device after them in the netli
 
 In the planted fault the last four single units of the stack have their source on VDDA, which gives ITB the diode's W/L. The model bench then gives a trim step of 133.6 nA at tt (`signoff sim signoff/hamstim.toml model --corner tt --samples 0` in a patched copy). The rest of the stack is left in place because every bench's nodeset names its nodes, and ngspice stops with a syntax error on a nodeset for a missing node. An earlier version of the patch removed those devices, and the model bench then stopped on that error.
 
+With the steered polarity mirror merged as well, the CI run of 1242b12 gives trim_span at most 3.32 % at tt, 2.92 % at slow_cold and 3.59 % at fast_hot over 20 samples each, and the largest local step within 8 codes of zero is 72.7 nA. The stretch row for the trimmed zero-amplitude current is met in that run, 46.04 nA at worst over 240 values (fast_hot, 70 C, 3.6 V, sample 12, trimmed at code 0 with 31.0 nA left at 27 C and 3.3 V). Neither change aimed at it, and the local steps near zero are as large as before, so that margin belongs to the draws of this netlist rather than to the design.
+
 Polarity mirror held between phases, with a keep-alive
 ------------------------------------------------------
 
@@ -630,7 +632,7 @@ Nearly all of a whole-circuit run is device evaluation. In a compliance run at t
 
 ngspice's KLU solver replaces SPARSE 1.3 in every run (`klu` in the [spice] options of signoff/hamstim.toml). One run of each bench at tt, side by side with and without it on the cells of commit 85989d1 (work area, two runs at a time), gave the same figures to four or five digits and took 0 to 22 % less CPU a run: pulse 12.1 against 13.7 s, quiescent 12.0 against 15.3 s, vdddloss 63.5 against 73.4 s, DNL walk 57.0 against 60.9 s, model 48.3 against 51.0 s, compliance 16.3 against 16.2 s. All 60 DNL walks then gave a value, three of them after one restart, and the worst DNL was 0.212 LSB (`signoff sim signoff/hamstim.toml linearity --corner tt,slow_cold,fast_hot --samples 20` on commit 01f737c).
 
-The compliance and misuse decks run with `trtol=40` in place of ngspice's 7, because each of their figures is an average over a settled window. The compliance run at tt took 4157 iterations and 13.0 s against 6053 and 16.7 s, and fs_error_pct moved from 0.40858 to 0.40908 %. The misuse run took 41.0 s against 50.3 s, and misuse_ua moved from 0.5552 to 0.5537 uA. The detector deck gained 30 % the same way, but with KLU and `trtol=40` together three of 20 samples at slow_cold (10, 14 and 18) stopped with "timestep too small" 30.7 us into the run, which neither setting did alone, so the detector keeps ngspice's truncation test and its 20 samples at slow_cold then ran through. The pulse deck would gain about 30 % too, but a coarser time grid reads the overshoot peak differently (0.63 against 0.57 % at full scale, 12.4 against 12.1 % at code 16 before the phase-start fix), so it keeps ngspice's test.
+The misuse deck runs with `trtol=40` in place of ngspice's 7, because each of its figures is an average over a settled window. The run at tt took 41.0 s against 50.3 s, and misuse_ua moved from 0.5552 to 0.5537 uA. The compliance deck gained the same way on the circuit before the phase-start fix (4157 iterations and 13.0 s against 6053 and 16.7 s at tt, fs_error_pct 0.40908 against 0.40858 %), but with the steered polarity mirror 13 of its 63 runs in the CI run of 1b1760b stopped with "timestep too small" 0.1 to 0.2 us after the amplitude load, past the pace, while the mirror input slews to its full-scale level. Four of them (fast_hot nominal and samples 7 and 13, tt sample 14) ran through under ngspice's own truncation test, which the compliance deck keeps. The detector deck gained 30 % the same way, but with KLU and `trtol=40` together three of 20 samples at slow_cold (10, 14 and 18) stopped with "timestep too small" 30.7 us into the run, which neither setting did alone, so the detector keeps ngspice's truncation test and its 20 samples at slow_cold then ran through. The pulse deck would gain about 30 % too, but a coarser time grid reads the overshoot peak differently (0.63 against 0.57 % at full scale, 12.4 against 12.1 % at code 16 before the phase-start fix), so it keeps ngspice's test.
 
 The leakage bench runs the production trim as the specification gives it: code 0, a probe code, the interpolated code and a check of that code. A neighbour is measured only where the checked current lies more than half the interpolated step from zero. A run then solves five operating points instead of six or seven, and took 5.5 against 6.5 s at tt (samples 1 and 2, each condition, with KLU). Over 240 runs on commit 01f737c the trimmed current is at most 47.0 nA (fast_hot, 70 C, 3.6 V, sample 12), with at most 31.7 nA left at the trim condition.
 
@@ -638,3 +640,8 @@ Nodesets of another netlist
 ---------------------------
 
 tools/nodeset.py tries the bench's present nodesets and another bench's (the pulse bench's) where a point fails from nothing. Since the nodesets hold the bench's own nodes, such a file names nodes that the bench lacks (ecap and el of the pulse bench's electrode in the compliance bench, whose ELEC is held) or nodes that a changed netlist no longer has (the dump load DL), and ngspice stops on the first of them with ".nodeset syntax error". Both fallbacks had therefore failed silently into the next one since the bench nodes were added, and with the polarity mirror held between phases the compliance bench found no operating point at tt, 3.3 V. The generator now drops the lines that ngspice reports as naming a non-existent node and solves again, and the compliance nodesets then converged from the pulse bench's. tools/typical_op.py starts a failed point from the converged points of the same code and supply, interpolated in temperature, or else from the nearest one scaled to its supply, with the present table's trim states where the code differs.
+
+Anodic restarts of the DNL walk
+-------------------------------
+
+A walk that ngspice stops is started again at its first unfinished step, from the operating point at code 0 held for one step. In the anodic half that point had no starting values and was solved from nothing. With the steered polarity mirror it failed every homotopy and the transient fallback as well, also from the cathodic start's nodesets, so in the CI run of 1b1760b the walks of fast_hot sample 2 (stopped at step 89) and slow_cold sample 19 (step 75) gave no DNL. A restart now begins cathodic at code 0, whose operating point converges from the walk's own starting values, and changes phase within its lead step with the timing and pacing of the walk before step 64. Both walks then gave their DNL with one restart each, 0.122 and 0.188 LSB (the bench run by hand in copies of those run folders, commit 1242b12).

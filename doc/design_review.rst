@@ -150,13 +150,13 @@ The plan was reviewed before design work started, a second reading added two cas
      - major
      - The whole `bash .ci/run` within 200 core-minutes, aiming at about 150, from cheaper solver work with every sample, corner and code still run and the blocks still transistors (F29): looser truncation limits and a shorter pace in the DNL walk, and nodesets with every node.
      - CI prints the whole run's CPU; the design notes' CPU table from the final CI run.
-     - Open and listed (bench-cpu): 208.8 core-minutes for the whole `bash .ci/run` of 4ebb522 (30.2 minutes on 8 cores), against about 258 for f66cf1a. The DNL walk went from 107 to 63 s a run. The aim of about 150 is not reached; the design notes' CPU table gives each bench.
+     - Met (see F33): 181.9 core-minutes for the whole `bash .ci/run` of 1242b12 (26.0 minutes on 8 cores), against 208.8 for 4ebb522 and about 258 for f66cf1a. The aim of about 150 is not reached in that run; the design notes' CPU table gives each bench.
    * - F22
      - The phase-start row was nominal. Over mismatch the overshoot reached 7.4 % at fast_hot, and at code 16 it was 9 to 12 % (nominal), because the 1:1 mirror's common gate MIN (about 10 pF) slewed 0.6 V down at every cathodic start and D jumped as S_C shared its charge.
      - major
      - Keep the mirror at its operating level between phases, with a defined current in its idle path. The first attempt ran the dump through the mirror input and steered the mirror output between X and a copy of the core's common-gate device, make-before-break from an inverter on SCB, with 2.6 pF on VBP.
      - phase_start_overshoot (full scale, nominal) today; the rows over 20 samples at every corner and at codes 4 and 16 come with the fix.
-     - Open and listed (phase-start-mismatch). The first attempt met its rows (at most 0.59 % over 20 samples at every corner, 0 % at codes 4 and 16) but was withdrawn: at zero amplitude its idle path was held by leakage alone, and in the CI run of a794c0a 46 runs reached no operating point without the fallback. The nominal row gives at most 0.89 % (fast_hot) in the CI run of 4ebb522.
+     - Fixed by the second attempt (F32): at most 0.36 % over 20 samples at every corner and 0 % at codes 4 and 16 in the CI run of 1242b12, against 12.1 % at code 16 (tt) before. The first attempt met its rows but was withdrawn, because its idle path was held by leakage alone and 46 runs of the CI run of a794c0a reached no operating point without the fallback.
    * - F23
      - Slow_cold samples 10 and 14 of the pulse and compliance benches and sample 5 of the detector bench reached their operating point only through ngspice's transient fallback, which moved the detector's trip by about 10 mV.
      - major
@@ -168,25 +168,25 @@ The plan was reviewed before design work started, a second reading added two cas
      - minor
      - Smaller local steps near zero (larger or better matched trim units) or less drift; the span stays 2 uA within 5 %.
      - Stretch row; its attempts in the design notes.
-     - Open and listed (stretch-zero-current): attempt 1 (trim bias 3 % longer) left the worst value at 50.25 nA in the CI run of 4ebb522 (fast_hot sample 11, 70 C, 3.6 V); the design notes give why.
+     - Stretch row met in the CI run of 1242b12: 46.04 nA at worst (fast_hot sample 12, 70 C, 3.6 V). Attempt 1 (trim bias 3 % longer) left 50.25 nA in the CI run of 4ebb522. The local steps near zero are still up to 72.7 nA, so the margin comes from the changed netlist's draws, not from smaller steps (design notes).
    * - F25
      - doc/pulse.png still showed the first cut's 30 to 41 % overshoot.
      - minor
      - Every committed plot comes from the present circuit and names its run, view and corner.
      - `make pulse` writes doc/pulse.png; tools/datasheet_plots.py names the sign-off run.
-     - Fixed: doc/pulse.png from `make pulse` at 0dec4e4 (the present circuit, extracted core, tt), and the datasheet's curves from the CI run of 4ebb522, each naming its run. The withdrawn attempt's phase-start plot is not committed.
+     - Fixed: doc/pulse.png from `make pulse` at 9b0bc63 (the present circuit with the steered polarity mirror, extracted core, tt), and the datasheet's curves from the CI run of 1242b12, each naming its run. The withdrawn attempt's phase-start plot is not committed.
    * - F27
      - The plan read the worst local trim step (76.5 nA) as the span; the span is about 2.09 uA a side at tt, and scaling ITB by 2.0/2.37 would have made it 1.76 uA.
      - minor
      - I(+31) - I(0) and I(0) - I(-31) measured and bound at 2 uA within 5 %; the trim bias was lengthened 3 % to centre the span between the corners.
      - Own row trim_span, trimstep bench, 20 samples at every corner.
-     - Row in place and listed as unmet (hamstim:spec:trim_span): in the CI run of 4ebb522 the worst side is 4.81 % at tt and 4.42 % at slow_cold, and 5.11 % at fast_hot sample 10, one of 60 values.
+     - Met (see F34): in the CI run of 1242b12 the worst side is 3.32 % at tt, 2.92 % at slow_cold and 3.59 % at fast_hot. Before the trim bias was built from units it was 5.11 % at fast_hot sample 10 (CI run of 4ebb522).
    * - F28
      - The plan's first CPU split was guessed; the detector, the model and the single-run benches already exceeded their shares, and later rows were left out.
      - minor
      - The CPU table is measured from each final CI run, and every later row is paid for inside the 200 core-minutes.
      - The design notes' CPU table.
-     - The design notes' CPU table gives the measured split of the CI run of 4ebb522.
+     - The design notes' CPU table gives the measured split of the CI run of 1242b12.
    * - F29
      - The plan let static benches drive the 3.3 V switch gates from ideal rail sources in place of the shifters and the guard.
      - major
@@ -216,25 +216,25 @@ The plan was reviewed before design work started, a second reading added two cas
      - major
      - A keep-alive of 31 nA from a copy of the VCASP diode into sixteen units sinks from D at every time and from MIN in the anodic phase, so every node of the idle path carries a DC current. Its copy ends in the output load between phases; in either phase it adds the same 0.25 uA at the electrode, which cancels in a balanced pulse. The load takes its gate from its own replica (VBL), and VBP has 0.9 pF.
      - phase_start_overshoot over 20 samples at every corner; phase_start_overshoot_low_codes at codes 4 and 16 at every corner; every run of the sign-off without the fallback.
-     - STATUS_F32
+     - Fixed. In the CI run of 1242b12 phase_start_overshoot is at most 0.34, 0.36 and 0.30 % over 20 samples at tt, slow_cold and fast_hot, and 0 % at codes 4 and 16 at every corner, and every run reached its operating point without the fallback (two trim-step points at slow_cold were refused from it and solved again from its state). The design notes give the idle path's node levels at zero amplitude at each corner.
    * - F33
      - Two clean-clone CI runs of one circuit gave 208.8 and 215.6 core-minutes, against 200 with a run's noise of about 3 % inside it.
      - major
      - ngspice's KLU solver in every run; `trtol=40` in the compliance and misuse decks, whose figures are settled averages; the production trim at its three measurements, with a neighbour only over half a step. The detector and pulse decks keep ngspice's truncation test (design notes).
      - CI's total line; the design notes' CPU table from the final CI run.
-     - STATUS_F33
+     - Met: 181.9 core-minutes for the whole `bash .ci/run` of 1242b12 (26.0 minutes on 8 cores), against 215.6. The aim of about 150 is not reached in that run, although the same circuit's runs were 15 to 20 % cheaper in the failed CI run of 1b1760b (design notes). The compliance deck went back to ngspice's truncation test after 13 of its runs stopped with the steered mirror.
    * - F34
      - The trim span missed 5 % at fast_hot sample 10 (5.11 %) after two attempts that changed a length, because the devices that all 31 units share (ITB's 5 um2 copy of the VCASP diode above all) do not average.
      - major
      - The VCASP diode and ITB are built from one 2/10 um unit: the diode four in series (80 um2, the same W/L), ITB a stack of 22 units with 0.483 of its W/L, chosen from the corners' centres.
      - trim_span over 20 samples at every corner.
-     - STATUS_F34
+     - Met: trim_span at most 3.32 % (tt), 2.92 % (slow_cold) and 3.59 % (fast_hot) over 20 samples in the CI run of 1242b12, with the span's sigma 0.9 to 1.2 % a side in the trim-step runs of the design notes.
    * - F35
      - tools/benchcpu.py printed 0.0 core-minutes for benches whose folders hold no CPU line and called its sum of the read folders "all".
      - minor
      - Such a bench reads "unread" in every column, and the sum is named as that of the read folders; the whole run's figure is CI's total line.
      - The CPU table printed by CI.
-     - STATUS_F35
+     - Fixed: the table printed by CI in the run of 1242b12 reads unread for faults, flow and sequencer and names its sum "read folders" (177.9), beside CI's total line (181.9).
    * - F36
      - In power-down the idle path's nodes, the core mirrors' diode nodes, the trim's cascode and sign nodes and the DAC's internal nodes would again have no DC path but leakage.
      - major

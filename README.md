@@ -18,40 +18,43 @@ hamstim is a biphasic constant-current stimulator macro for the IHP SG13G2 proce
 
 ## Results
 
-The core (push-pull amplifier, trim array and output mirrors) is drawn by layout/core.py: 272 x 324 um, zero errors in the kit's KLayout DRC deck, LVS matched, and the project's own rule script gives 13.5 um at most from N+ to a substrate tie (LU.b, 20 um) and 0.16 um to spare beside wide metal (signoff/core.toml, SIGNOFF PASS). Every whole-circuit figure below simulates the core from its extraction (capacitance, fingers merged back into the schematic's devices) and every other block as schematic. The figures are from the CI run of commit 4ebb522: `bash .ci/run` on a clean clone with an empty HOME on 2026-12-26, 30.2 minutes on 8 cores and 208.8 core-minutes. Its sign-off of signoff/hamstim.toml measured every row at every sample and ended with SIGNOFF FAIL on one own row, the trim span (5.11 % at one of 60 values against 5 %), which is now in signoff/pending, so the same runs give SIGNOFF OPEN. Later commits change only the documents and the pending list. Nominal figures are the runs without mismatch. Sampled figures are the worst of 20 mismatch samples at each corner (5 for the model), and for the zero-amplitude currents also of 0 and 70 C and 3.0 and 3.6 V. The datasheet, doc/datasheet.rst, gives every row of the same run at each corner.
+The core (push-pull amplifier, trim array and output mirrors) is drawn by layout/core.py: 272 x 324 um, zero errors in the kit's KLayout DRC deck, LVS matched, and the project's own rule script gives 13.5 um at most from N+ to a substrate tie (LU.b, 20 um) and 0.16 um to spare beside wide metal (signoff/core.toml, SIGNOFF PASS). Every whole-circuit figure below simulates the core from its extraction (capacitance, fingers merged back into the schematic's devices) and every other block as schematic. The figures are from the CI run of commit 1242b12: `bash .ci/run` on a clean clone with an empty HOME on 2026-12-26, 26.0 minutes on 8 cores and 181.9 core-minutes. Its sign-off of signoff/hamstim.toml ended with SIGNOFF PASS, with every row met at every sample, and all three planted faults of that configuration caught. Later commits change only the documents. Nominal figures are the runs without mismatch. Sampled figures are the worst of 20 mismatch samples at each corner (5 for the model), and for the zero-amplitude currents also of 0 and 70 C and 3.0 and 3.6 V. The datasheet, doc/datasheet.rst, gives every row of the same run at each corner.
 
 ![core layout](doc/core_layout.png)
 
 | figure | limit | tt | slow_cold | fast_hot | bench, view |
 |---|---|---|---|---|---|
-| phase current error, full-scale biphasic pulse, nominal | 5 % | 0.52 % | 0.21 % | 0.90 % | pulse, extracted core |
-| net charge before shorting, nominal | 2 % | 0.080 % | 0.13 % | 0.072 % | pulse, extracted core |
-| net charge, worst mismatch sample | 2 % | 1.36 % | 1.30 % | 1.32 % | pulse, extracted core |
-| rise time, 10 to 90 % | 2 us | 0.081 us | 0.064 us | 0.100 us | pulse, extracted core |
-| phase-start overshoot, nominal | 5 % (own row) | 0.57 % | 0.40 % | 0.89 % | pulse, extracted core |
-| full-scale error at 3.0 V, ELEC at RET -0.9 and +0.9 V, nominal | 5 % | 0.41 % | 0.15 % | 0.69 % | compliance, extracted core |
-| the same, worst mismatch sample | 5 % (own row) | 1.98 % | 1.73 % | 2.16 % | compliance, extracted core |
-| zero-amplitude current before trim | reported | 165 nA | 153 nA | 179 nA | leakage, extracted core |
-| zero-amplitude current after trim | 100 nA | 44.1 nA | 40.5 nA | 50.2 nA | leakage, extracted core |
-| trim step within 8 codes of zero | 80 nA (own row) | 74.3 nA | 74.7 nA | 73.5 nA | trimstep, extracted core |
-| trim span, I(+31) - I(0) and I(0) - I(-31) against 2 uA, worse side | 5 % (own row) | 4.81 % | 4.42 % | 5.11 % (one sample, listed) | trimstep, extracted core |
-| amplitude DNL, worst mismatch sample | 0.5 LSB | 0.207 LSB | 0.204 LSB | 0.209 LSB | linearity, extracted core |
+| phase current error, full-scale biphasic pulse, nominal | 5 % | 0.53 % | 0.22 % | 0.91 % | pulse, extracted core |
+| net charge before shorting, nominal | 2 % | 0.011 % | 0.067 % | 0.055 % | pulse, extracted core |
+| net charge, worst mismatch sample | 2 % | 1.51 % | 1.54 % | 1.47 % | pulse, extracted core |
+| rise time, 10 to 90 % | 2 us | 0.018 us | 0.017 us | 0.019 us | pulse, extracted core |
+| phase-start overshoot, full scale, worst mismatch sample | 5 % (own row) | 0.34 % | 0.36 % | 0.30 % | pulse, extracted core |
+| phase-start overshoot at codes 4 and 16, nominal | 5 % (own row) | 0 % | 0 % | 0 % | pulse, extracted core |
+| full-scale error at 3.0 V, ELEC at RET -0.9 and +0.9 V, nominal | 5 % | 0.41 % | 0.16 % | 0.70 % | compliance, extracted core |
+| the same, worst mismatch sample | 5 % (own row) | 1.09 % | 1.09 % | 1.33 % | compliance, extracted core |
+| zero-amplitude current before trim | reported | 130 nA | 121 nA | 141 nA | leakage, extracted core |
+| zero-amplitude current after trim | 100 nA (stretch 50 nA) | 45.3 nA | 43.3 nA | 46.0 nA | leakage, extracted core |
+| trim step within 8 codes of zero | 80 nA (own row) | 72.4 nA | 72.7 nA | 71.8 nA | trimstep, extracted core |
+| trim span, I(+31) - I(0) and I(0) - I(-31) against 2 uA, worse side | 5 % (own row) | 3.32 % | 2.92 % | 3.59 % | trimstep, extracted core |
+| amplitude DNL, worst mismatch sample | 0.5 LSB | 0.184 LSB | 0.188 LSB | 0.176 LSB | linearity, extracted core |
 | VDDD reported present, worst sample | 1.0 V (own row) | 0.82 V | 0.88 V | 0.74 V | detector, extracted core |
 | detector margin above the shifters, worst sample | 50 mV (own row) | 113 mV | 76 mV | 153 mV | detector, extracted core |
-| supply current at zero amplitude | 25 uA | 11.9 uA | | | quiescent, extracted core |
-| control misuse, change of the amplifier's current | 1 uA (own row) | 0.56 uA | 0.47 uA | 0.70 uA | misuse, extracted core |
-| charge after VDDD falls through 0.6 V | 3 nC (own row) | 0.013 nC | 0.008 nC | 0.022 nC | vdddloss, extracted core |
-| charge at power-up without VDDD | 1 nC (own row) | 0.005 nC | 0.004 nC | 0.006 nC | vdddloss, extracted core |
+| supply current at zero amplitude | 25 uA | 13.5 uA | | | quiescent, extracted core |
+| control misuse, change of the amplifier's current | 1 uA (own row) | 0.049 uA | 0.036 uA | 0.069 uA | misuse, extracted core |
+| charge after VDDD falls through 0.6 V | 3 nC (own row) | 0.005 nC | 0.002 nC | 0.010 nC | vdddloss, extracted core |
+| charge at power-up without VDDD | 1 nC (own row) | 0.003 nC | 0.002 nC | 0.004 nC | vdddloss, extracted core |
 | electrode short on-resistance | 200 ohm (own row) | 68 ohm | 95 ohm | 57 ohm | shortres, extracted core |
-| net charge, Verilog-A model against transistors, worst mismatch sample | 0.3 points | 0.049 | 0.052 | 0.052 | model, against the extracted core |
-| trim step of the model, from the transistors | 80 nA (own row) | 65.3 nA | 65.0 nA | 65.7 nA | model, against the extracted core |
-| phase error and net charge, sequencer in d_cosim | 5 % and 2 % (own rows) | 0.52 % and 0.079 % | | | cosim, extracted core |
+| net charge, Verilog-A model against transistors, worst mismatch sample | 0.3 points | 0.053 | 0.059 | 0.056 | model, against the extracted core |
+| trim step of the model, from the transistors | 80 nA (own row) | 64.6 nA | 64.3 nA | 65.0 nA | model, against the extracted core |
+| phase error and net charge, sequencer in d_cosim | 5 % and 2 % (own rows) | 0.53 % and 0.011 % | | | cosim, extracted core |
 | sequencer testbench misses, reset unknowns | 0 and 0 | 0 and 0 | | | sequencer, RTL in Icarus |
 | sequencer setup and hold slack, slow and fast Liberty, 5 % derate; routing violations | 0 ns, 0 ns, 0 | 77.5 ns, 0.053 ns, 0 | | | flow, routed sequencer |
 
-Every trim code is monotonic in every sample, and S_C opens in every sample of the VDDD-sag case. The stretch rows give 0.64 % phase error at 2.7 V, at most 1.31 % net charge at codes 4 and 16 (nominal), and 50.25 nA for the trimmed zero-amplitude current against a stretch target of 50 nA (one of 240 values, fast_hot, 70 C, 3.6 V). The phase-start overshoot row is nominal; over mismatch samples it reaches 7.4 % at fast_hot, and at code 16 it is 9 to 12 % (nominal). A first fix held the polarity mirror at its level between phases and met 5 % everywhere, but was withdrawn because its idle operating points failed without the transient fallback (design notes).
+Every trim code is monotonic in every sample, and S_C opens in every sample of the VDDD-sag case. The stretch rows give 0.65 % phase error at 2.7 V, at most 1.31 % net charge at codes 4 and 16 (nominal), and at most 46.0 nA for the trimmed zero-amplitude current against the stretch target of 50 nA (fast_hot, 70 C, 3.6 V, sample 12, trimmed at code 0 with 31.0 nA left at 27 C and 3.3 V). That margin comes from the mismatch draws of the changed netlist, not from a change aimed at the target, since the local trim step near zero is still up to 72.7 nA.
 
-Every operating point of the sign-off is reached without ngspice's transient fallback: the deck benches disarm it and the command benches refuse it, and the nodesets hold every node, the bench's own included. The DNL walk runs under looser truncation limits, which read its DNL up to 0.015 LSB high, and cost about a third of the CPU of ngspice's own limits. Open in signoff/pending with their reasons and attempts: the CPU of the whole CI run (208.8 core-minutes against 200), the phase start over mismatch and at low codes, the trim span at one sample and the stretch target for the trimmed zero-amplitude current. All four planted faults are caught: a missing polarity mirror device (full_scale), a trim bias at the full branch current (the model's trim step), missing substrate ties in the core's layout (signoff/core.toml) and AMP held through the dead time in the sequencer (its testbench). The recorded sweeps (mirror mismatch, VDDA sweep, bias margins, crossings, low codes, and the model's net charge at every code and current at every trim code) are in doc/records/.
+Between phases the DAC current runs through the polarity mirror's input and the mirror's output is steered into a load, so every cathodic phase starts with the mirror at its operating level. A keep-alive of 31 nA, derived from IREF by unit devices, gives every node of that path a DC current at zero amplitude. The trim bias and the VCASP diode are built from one unit device, so the trim span follows their count (design notes).
+
+Every operating point of the sign-off is reached without ngspice's transient fallback: the deck benches disarm it, and the command benches refuse its state and solve such a point again from it (two trim-step points at slow_cold in the CI run of 1242b12). Every run uses ngspice's KLU solver. The DNL walk runs under looser truncation limits, which read its DNL up to 0.015 LSB high. signoff/pending holds no open item. All four planted faults are caught: a missing polarity mirror device (full_scale), a trim bias at the full branch current (the model's trim step), missing substrate ties in the core's layout (signoff/core.toml) and AMP held through the dead time in the sequencer (its testbench). The recorded sweeps (mirror mismatch, VDDA sweep, bias margins, crossings, low codes, and the model's net charge at every code and current at every trim code) are in doc/records/; they were recorded on the circuit before the polarity mirror was held between phases and the trim bias was built from units, and are not run again here.
 
 ## Use
 
