@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the circuit was built and simulated, with its cause and the fix. Figures name the run that made them. In the entries on the first cut, "the CI sign-off run" is `signoff run signoff/hamstim.toml` as `bash .ci/run` ran it on a clean clone of commit 2a54d9d on 2026-12-25; in the later entries it is the run of commit c57e8d5 on the same day, unless an entry names the run of commit 13926e4, ed2b249 or 36de788, or a run of 2026-12-26 by its commit; the CPU table uses the CI run of 1242b12. Block bench figures come from `tools/runblock.sh BLOCK CORNER [SEED]` (what `make block` calls); `signoff sim` figures from runs in the work area, whose cells were those of the entry's own fix.
+Each entry is a failure met while the circuit was built and simulated, with its cause and the fix. Figures name the run that made them. In the entries on the first cut, "the CI sign-off run" is `signoff run signoff/hamstim.toml` as `bash .ci/run` ran it on a clean clone of commit 2a54d9d on 2026-12-25; in the later entries it is the run of commit c57e8d5 on the same day, unless an entry names the run of commit 13926e4, ed2b249 or 36de788, or a run of 2026-12-26 by its commit; the CPU table uses the CI run of 0d89d3a. Block bench figures come from `tools/runblock.sh BLOCK CORNER [SEED]` (what `make block` calls); `signoff sim` figures from runs in the work area, whose cells were those of the entry's own fix.
 
 Cascode bias too low for the output mirrors
 -------------------------------------------
@@ -143,7 +143,7 @@ The first placement of the 62 trim units went out from the centre by radius and 
 Sign-off CPU time
 -----------------
 
-The whole `bash .ci/run` (tests, layout, extraction, both sign-offs, flow) must take at most 200 core-minutes, so that a CI machine of 2 cores finishes inside its 120 minutes. The table gives each bench's runs and CPU a run, the median over the run folders of the CI run of commit 1242b12 (`bash .ci/run` on a clean clone with an empty HOME on an otherwise idle machine of 8 cores, 26.0 minutes; tools/benchcpu.py on its build/signoff/hamstim). The last line is the user and system time of the whole script as `/usr/bin/time` gave it (10835 s and 79 s), which CI's log also prints. The CI run of 4ebb522 took 208.8 core-minutes and that of 85989d1 215.6.
+The whole `bash .ci/run` (tests, layout, extraction, both sign-offs, flow) must take at most 200 core-minutes, so that a CI machine of 2 cores finishes inside its 120 minutes. The table gives each bench's runs and CPU a run, the median over the run folders of the CI run of commit 0d89d3a (`bash .ci/run` on a clean clone with an empty HOME on an otherwise idle machine of 8 cores, 26.2 minutes; tools/benchcpu.py on its build/signoff/hamstim). The last line is the user and system time of the whole script as `/usr/bin/time` gave it (10876 s and 80 s), which CI's log also prints. The CI run of 1242b12, whose circuits and benches are the same, took 181.9 core-minutes, that of 4ebb522 208.8 and that of 85989d1 215.6.
 
 .. list-table::
    :header-rows: 1
@@ -155,49 +155,49 @@ The whole `bash .ci/run` (tests, layout, extraction, both sign-offs, flow) must 
    * - linearity
      - 60
      - 60 s
-     - 63.0
+     - 63.4
    * - model
      - 18 and 3 fault reruns
-     - 56 s
-     - 19.2
+     - 55 s
+     - 18.9
    * - compliance
      - 63 and 3 fault reruns
-     - 17 s
-     - 18.8
+     - 18 s
+     - 19.8
    * - pulse
      - 72
-     - 15 s
-     - 18.3
+     - 16 s
+     - 19.2
    * - leakage
      - 240
-     - 4.7 s
-     - 18.0
+     - 4.9 s
+     - 19.1
    * - detector
      - 61
-     - 16 s
-     - 16.0
+     - 14 s
+     - 14.2
    * - trimstep
      - 60
-     - 15 s
-     - 15.8
+     - 14 s
+     - 14.6
    * - vdddloss, misuse, cosim, shortres, quiescent
      - 11
-     - 5 to 95 s
-     - 8.9
+     - 5 to 90 s
+     - 8.8
    * - sign-off runs read
      - 
      - 
-     - 177.9
+     - 178.2
    * - tests, layout, extraction, flow, sequencer, faults' patching (no CPU line in their folders)
      - 
      - 
-     - 4.0
+     - 4.4
    * - whole `bash .ci/run`
      - 
      - 
-     - 181.9
+     - 182.6
 
-KLU, the production trim at its three measurements and the misuse deck's truncation test ("Solver work of the sign-off") cut the CPU, and the steered polarity mirror and the trim bias units added devices to every run. The same circuit's runs were about 15 to 20 % cheaper in the CI run of 1b1760b, which failed on the compliance and DNL runs mended since: its DNL walks took a median of 50 s, its model runs 48 s and its pulse runs 13 s, against 60, 56 and 15 s here, so the machine's own run-to-run spread was far larger than the 3 % seen between two earlier runs. The DNL walk is bounded by the level shifters' flips at its 127 code edges, the leakage and trim-step benches by one parse of the deck an operating point, and the model bench by its held-output run and the transistors' pulse.
+KLU, the production trim at its three measurements and the misuse deck's truncation test ("Solver work of the sign-off") cut the CPU, and the steered polarity mirror and the trim bias units added devices to every run. The two green runs agree within 0.4 %. The same circuit's runs were about 15 to 20 % cheaper in the CI run of 1b1760b, which failed on the compliance and DNL runs mended since: its DNL walks took a median of 50 s, its model runs 48 s and its pulse runs 13 s, against 60, 55 and 16 s here. The cause of that difference was not found. The DNL walk is bounded by the level shifters' flips at its 127 code edges, the leakage and trim-step benches by one parse of the deck an operating point, and the model bench by its held-output run and the transistors' pulse.
 
 Operating points with the amplitude loaded
 ------------------------------------------

@@ -222,7 +222,7 @@ The plan was reviewed before design work started, a second reading added two cas
      - major
      - ngspice's KLU solver in every run; `trtol=40` in the compliance and misuse decks, whose figures are settled averages; the production trim at its three measurements, with a neighbour only over half a step. The detector and pulse decks keep ngspice's truncation test (design notes).
      - CI's total line; the design notes' CPU table from the final CI run.
-     - Met: 181.9 core-minutes for the whole `bash .ci/run` of 1242b12 (26.0 minutes on 8 cores), against 215.6. The aim of about 150 is not reached in that run, although the same circuit's runs were 15 to 20 % cheaper in the failed CI run of 1b1760b (design notes). The compliance deck went back to ngspice's truncation test after 13 of its runs stopped with the steered mirror.
+     - Met: 181.9 core-minutes for the whole `bash .ci/run` of 1242b12 (26.0 minutes on 8 cores) and 182.6 for 0d89d3a, which changes only documents, against 215.6. The aim of about 150 is not reached, although the same circuit's runs were 15 to 20 % cheaper in the failed CI run of 1b1760b, for a reason not found (design notes). The compliance deck went back to ngspice's truncation test after 13 of its runs stopped with the steered mirror.
    * - F34
      - The trim span missed 5 % at fast_hot sample 10 (5.11 %) after two attempts that changed a length, because the devices that all 31 units share (ITB's 5 um2 copy of the VCASP diode above all) do not average.
      - major
