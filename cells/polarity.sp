@@ -25,16 +25,17 @@ XMOUT NOUT MIN VDDA VDDA sg13_hv_pmos w=80u l=1u ng=8 m=12 as=18.2p ad=15.2p ps=
 XCOUT STEER VCASM NOUT NOUT sg13_hv_pmos w=480u l=0.5u ng=48 as=94.2p ad=91.2p ps=518.8u pd=498.2u
 
 * output steering, make-before-break: STEER to X in the cathodic phase, to the load OL at every other time
-* 320 um each: about 6 mV at 250 uA, which comes out of the output cascode's margin
+* 320 um each: 5 to 8 mV at 250 uA, which comes out of the output cascode's margin
 XSCO X SCX STEER VDDA sg13_hv_pmos w=320u l=0.5u ng=32 as=63.8p ad=60.8p ps=352.8u pd=332.2u
 XSDO OL SOB STEER VDDA sg13_hv_pmos w=320u l=0.5u ng=32 as=63.8p ad=60.8p ps=352.8u pd=332.2u
 
 * selects: SCX, SCB buffered for the output switch's 0.8 pF of gate, and SOB, SCB inverted for the load switch
-* The guard's weak pull-up makes SCB rise over about 30 ns at a phase end. SOB's inverter switches low on that
-* rise (strong pull-down) and SB's high (weak pull-down), so the load closes before the output switch opens. At a
-* cathodic start SCB falls within a few ns: SB, and so SCX, switch first, and SOB rises through a weak pull-up
-* over about 20 ns, so the load opens only after the output switch has closed. SOB stays low in the anodic phase,
-* so STEER never floats.
+* At a phase end SCB rises through the guard's weak pull-up (about 7 ns at tt). SOB's inverter switches early in
+* that rise (strong pull-down) and SB's late (weak pull-down), so the load closes about 3 ns before the output
+* switch opens; with SOB driven from SCX instead, the output switch opened first and the full-scale current
+* jumped 60 % at the phase end (fast_hot). At a cathodic start SCB falls within 1 ns: SB, and so SCX, switch
+* first, and SOB rises through a weak pull-up over about 8 ns, so the load opens about 7 ns after the output
+* switch has closed. SOB stays low in the anodic phase, so STEER never floats.
 XSBN SB SCB VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XSBP SB SCB VDDA VDDA sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XSXN SCX SB VSS VSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -56,9 +57,10 @@ XNRL VDDA VDDA SRCL VSS sg13_hv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.3
 XPRL VBL VBL SRCL SRCL sg13_hv_pmos w=224u l=0.5u ng=32 as=44.66p ad=42.56p ps=250.8u pd=236.2u
 XNKR VBL KA VSS VSS sg13_hv_nmos w=1u l=10u m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * VBL held to VDDA, 1.3 pF (300 um2): OL steps by up to 0.35 V when the load switch joins it to STEER at a phase
-* end, and without this the load's gate followed through its own gate-source capacitance, so the load let STEER
-* rise towards VDDA for 0.3 us. VBL carries no part of the electrode current: its settling after power-up (about
-* 7 us at 0.5 uA) delays no phase.
+* end. Without this the load's gate followed through its own gate-source capacitance (VBL up 1.1 V at full scale,
+* fast_hot), so the load let STEER rise to VDDA; with it VBL moves 0.1 V and STEER rises at most 0.13 V above its
+* cathodic level. VBL carries no part of the electrode current: its settling after power-up (about 7 us at
+* 0.5 uA) delays no phase.
 XCBL VDDA VBL VDDA VDDA sg13_hv_pmos w=30u l=10u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
 
 * keep-alive reference: a copy of the VCASP diode (0.5 uA, an eighth of a DAC unit from IREF in the bias

@@ -134,6 +134,13 @@ meas tran d_anodic_v find v(xdut.d) at=17.5u
 meas tran min_anodic_v find v(xdut.xpol.min) at=17.5u
 let min_anodic_offset_mv = (min_anodic_v - min_cathodic_v)*1e3
 echo min_anodic_offset_mv = $&min_anodic_offset_mv
+* and back in the dump after the anodic phase (18 us), where MIN must re-settle before a cathodic phase
+meas tran min_after_anodic_01_v find v(xdut.xpol.min) at=18.1u
+meas tran min_after_anodic_09_v find v(xdut.xpol.min) at=18.9u
+let min_after_anodic_01_mv = (min_after_anodic_01_v - min_dump_v)*1e3
+let min_after_anodic_09_mv = (min_after_anodic_09_v - min_dump_v)*1e3
+echo min_after_anodic_01_mv = $&min_after_anodic_01_mv
+echo min_after_anodic_09_mv = $&min_after_anodic_09_mv
 
 * zero amplitude, no phase, 10 us after the anodic phase: what the steering switch and S_A still leave in X
 let x_leak_na_t = abs(@n.xdut.xpol.xsco.nsg13_hv_pmos[ids])*1e9
