@@ -62,7 +62,7 @@ def operating_point(bench, corner, vdd, folder, start=None, others=()):
         deck.write_text(text.replace(".op\n", extra + ".op\n"))
         run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True)
         absent = set(re.findall(r"Nodeset on non-existent node - (\S+),", run.stdout + run.stderr))
-        if include and absent:
+        if include and absent and not include.name.startswith("start_"):
             # another netlist's nodesets: ngspice stops on a node that this one lacks, so those lines go
             kept = [line for line in include.read_text().splitlines()
                     if not (name := re.match(r"\.nodeset v\(([^)]+)\)", line)) or name.group(1).lower() not in absent]

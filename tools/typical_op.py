@@ -94,9 +94,9 @@ def main(argv=None):
     # one ngspice library a process: the shared library holds a single circuit
     with ProcessPoolExecutor(max_workers=args.jobs, max_tasks_per_child=1) as pool:
         solutions = dict(pool.map(solve, points))
-    # a point that fails from nothing, with its fallback's NaN nodes, starts again from a converged neighbour, with
-    # the nodes that the present table holds for the same point taken from there: the trim codes' latch and unit
-    # states, which the neighbour at code 0 does not have (code -31 after the polarity steering's keep-alive)
+    # a point that fails from nothing, with its fallback's NaN nodes, starts again from converged neighbours; at
+    # another trim code the present table's values for the point give the latch and unit states, which the
+    # neighbour at code 0 does not have (code -31 after the polarity steering's keep-alive)
     failed = [point for point, nodes in solutions.items() if nodes is None]
     present = nodeset.read_table(TABLE.read_text()) if TABLE.is_file() else {}
 
