@@ -3,7 +3,7 @@ hamstim datasheet
 
 hamstim is a biphasic constant-current stimulator macro for IHP SG13G2, built on 3.3 V sg13_hv MOS, for the microcontrollers of wearable neuromuscular stimulators. It sources or sinks up to 2 mA into an electrode in 63 steps. Its main figure is the DC current that it leaks into the electrode at zero amplitude after production trim, at most 100 nA from 3.0 to 3.6 V and from 0 to 70 C.
 
-A 6-bit binary-weighted NMOS current DAC scales the reference current IREF to an input current of up to 250 uA. A polarity steering pair takes that current out of the amplifier's input node X for the anodic phase, or through a PMOS 1:1 mirror into X for the cathodic phase. Between phases the current runs through the mirror's input while its output is steered into a load, so that the mirror stays at its operating level and every cathodic phase starts without slewing it. The complementary push-pull current amplifier splits the input current between an NMOS and a PMOS common-gate device, whose gate voltages come from a cascode bias generator, and cascoded mirrors with a gain of 8 source (anodic) or sink (cathodic) the electrode current. Each side carries 4 uA of quiescent current. A 6-bit sign-and-magnitude trim current at X balances the two branches, so that zero amplitude gives zero electrode current. Level shifters take every control input from the 1.2 V domain to VDDA, and a guard block decodes the phase selects, holds the electrode short on and the phases off while VDDD is absent, and forces the amplitude bits off with it. A separate phase sequencer in the 1.2 V domain (rtl/sequencer.sv) produces the control sequence of one pulse.
+A 6-bit binary-weighted NMOS current DAC scales the reference current IREF to an input current of up to 250 uA. A polarity steering pair takes that current out of the amplifier's input node X for the anodic phase, or through a PMOS 1:1 mirror into X for the cathodic phase. Between phases the current runs through the mirror's input while its output is steered into a load, so that the mirror stays at its operating level and every cathodic phase starts without slewing it. The complementary push-pull current amplifier splits the input current between an NMOS and a PMOS common-gate device, whose gate voltages come from a cascode bias generator, and cascoded mirrors with a gain of 8 source (anodic) or sink (cathodic) the electrode current. Each side carries 4 uA of quiescent current. A 6-bit sign-and-magnitude trim current at X balances the two branches, so that zero amplitude with neither phase selected gives zero electrode current. Level shifters take every control input from the 1.2 V domain to VDDA, and a guard block decodes the phase selects, holds the electrode short on and the phases off while VDDD is absent, and forces the amplitude bits off with it. A separate phase sequencer in the 1.2 V domain (rtl/sequencer.sv) produces the control sequence of one pulse.
 
 .. code-block:: none
 
@@ -141,7 +141,7 @@ The curves are drawn by tools/datasheet_plots.py from the run folders of the sam
 Production trim
 ---------------
 
-The trim is set once for every part at 3.3 V and 27 C, with the amplitude code at zero. The electrode current is measured at code 0 and at a probe code 16 steps against its sign (code -16 for a positive current). The nulling code is interpolated from these two currents and measured. Where its current is within half the interpolated step of zero, it is programmed, so most parts take three measurements. Otherwise the neighbouring code towards the null is measured, and the search moves on in that direction while the new code is better and still more than half a step off, for at most six more codes. The code with the smallest current magnitude is programmed, the code nearer zero winning a tie. A positive code raises the electrode current. TRIM[5] holds the sign, set for a negative code, and TRIM[4:0] the magnitude.
+The trim is set once for every part at 3.3 V and 27 C, with the amplitude code at zero and neither phase selected. The electrode current is measured at code 0 and at a probe code 16 steps against its sign (code -16 for a positive current). The nulling code is interpolated from these two currents and measured. Where its current is within half the interpolated step of zero, it is programmed, so most parts take three measurements. Otherwise the neighbouring code towards the null is measured, and the search moves on in that direction while the new code is better and still more than half a step off, for at most six more codes. The code with the smallest current magnitude is programmed, the code nearer zero winning a tie. A positive code raises the electrode current. TRIM[5] holds the sign, set for a negative code, and TRIM[4:0] the magnitude.
 
 The search keeps no state, so the tester calls it with every current measured so far and is told the next step:
 
@@ -290,7 +290,7 @@ Below m = 1e-3 the second harmonic is evaluated as dbeta*x^2/(8*sqrt(S))*2F1(1/2
 Integration notes
 -----------------
 
-IREF must come from a high-impedance source, because every output current scales with it. RET must be held at mid-supply by the system, within 10 ohm, because the electrode current returns through it. A phase may start only after AMP has been loaded for 2 us, so that the DAC and the polarity mirror settle, and AMP must be cleared after the anodic phase to return to the quiescent current. With AMP loaded and no phase selected the supply carries about twice the DAC current (516 uA at full scale, tt), because the DAC current runs through the polarity mirror's input and its copy through the mirror's load. A cathodic phase that follows an anodic one needs about 1 us of interphase, with neither phase selected, for the mirror's input to settle back to its cathodic level (polarity block bench). The trim code is programmed once per part and held on TRIM for as long as VDDA is present.
+IREF must come from a high-impedance source, because every output current scales with it. RET must be held at mid-supply by the system, within 10 ohm, because the electrode current returns through it. A phase may start only after AMP has been loaded for 2 us, so that the DAC and the polarity mirror settle, and AMP must be cleared after the anodic phase to return to the quiescent current. With AMP loaded and no phase selected the supply carries about twice the DAC current (516 uA at full scale, tt), because the DAC current runs through the polarity mirror's input and its copy through the mirror's load. A cathodic phase that follows an anodic one needs about 1 us of interphase, with neither phase selected, for the mirror's input to settle back to its cathodic level (polarity block bench). The trim code is programmed once per part and held on TRIM for as long as VDDA is present. With a phase selected at amplitude code 0 the keep-alive reaches the electrode (about 0.25 uA), so CATH and ANOD must be held low between pulses. The zero-amplitude figures hold with neither phase selected.
 
 When VDDD falls below the detector's falling trip, the guard's detector forces both phases off, the DAC off and the short on, and at power-up with VDDD absent the short is on and no phase can start. VDDD is reported present at 1.0 V at most and absent at least 50 mV above the level at which any phase or short shifter could fail to change state.
 

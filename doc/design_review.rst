@@ -253,3 +253,9 @@ The plan was reviewed before design work started, a second reading added two cas
      - An anodic-first pulse keeps an interphase with the dump closed, which re-settles MIN; the sequencer enforces a minimum interphase.
      - The phase-start row after an anodic phase and the sequencer's bench at an interphase of zero, with the modes.
      - Open: anodic-first pulses are not built yet (modes, later work). With the keep-alive built, the polarity block bench gives MIN 365 to 438 mV above its cathodic level in the anodic phase, and within 0.13 mV of its dump level 0.9 us after a full-scale anodic phase, so the minimum interphase is about 1 us, not 0.1 us (design notes).
+   * - F39
+     - Zero-amplitude figures named no phase state; a phase selected at code 0 passes the keep-alive (0.25 uA) to the electrode.
+     - minor
+     - Documents say neither phase selected; CATH and ANOD low between pulses.
+     - Leakage bench, phases low.
+     - Fixed (documents).

@@ -1,7 +1,7 @@
 hamstim
 =======
 
-hamstim is a biphasic constant-current stimulator macro for the IHP SG13G2 process, built on 3.3 V sg13_hv MOS, for the microcontrollers of wearable neuromuscular stimulators. A 6-bit current DAC sets an input current of up to 250 uA, a polarity steering pair gives it a sign, and a complementary push-pull current amplifier with a gain of 8 sources or sinks up to 2 mA into the electrode. A 6-bit sign-and-magnitude trim current at the amplifier's input node cancels the offset between its two branches, so that zero amplitude gives almost zero electrode current. Its main figure is that current after production trim, at most 100 nA from 3.0 to 3.6 V and from 0 to 70 C.
+hamstim is a biphasic constant-current stimulator macro for the IHP SG13G2 process, built on 3.3 V sg13_hv MOS, for the microcontrollers of wearable neuromuscular stimulators. A 6-bit current DAC sets an input current of up to 250 uA, a polarity steering pair gives it a sign, and a complementary push-pull current amplifier with a gain of 8 sources or sinks up to 2 mA into the electrode. A 6-bit sign-and-magnitude trim current at the amplifier's input node cancels the offset between its two branches, so that zero amplitude with neither phase selected gives almost zero electrode current. Its main figure is that current after production trim, at most 100 nA from 3.0 to 3.6 V and from 0 to 70 C.
 
 ```
  IREF ──► cdac ──D──► polarity ──► X ◄── trim (sign and magnitude)      VDDA 3.3 V
@@ -32,8 +32,8 @@ The core (push-pull amplifier, trim array and output mirrors) is drawn by layout
 | phase-start overshoot at codes 4 and 16, nominal | 5 % (own row) | 0 % | 0 % | 0 % | pulse, extracted core |
 | full-scale error at 3.0 V, ELEC at RET -0.9 and +0.9 V, nominal | 5 % | 0.41 % | 0.16 % | 0.70 % | compliance, extracted core |
 | the same, worst mismatch sample | 5 % (own row) | 1.09 % | 1.09 % | 1.33 % | compliance, extracted core |
-| zero-amplitude current before trim | reported | 130 nA | 121 nA | 141 nA | leakage, extracted core |
-| zero-amplitude current after trim | 100 nA (stretch 50 nA) | 45.3 nA | 43.3 nA | 46.0 nA | leakage, extracted core |
+| zero-amplitude current before trim, with neither phase selected | reported | 130 nA | 121 nA | 141 nA | leakage, extracted core |
+| zero-amplitude current after trim, with neither phase selected | 100 nA (stretch 50 nA) | 45.3 nA | 43.3 nA | 46.0 nA | leakage, extracted core |
 | trim step within 8 codes of zero | 80 nA (own row) | 72.4 nA | 72.7 nA | 71.8 nA | trimstep, extracted core |
 | trim span, I(+31) - I(0) and I(0) - I(-31) against 2 uA, worse side | 5 % (own row) | 3.32 % | 2.92 % | 3.59 % | trimstep, extracted core |
 | amplitude DNL, worst mismatch sample | 0.5 LSB | 0.184 LSB | 0.188 LSB | 0.176 LSB | linearity, extracted core |
