@@ -18,7 +18,7 @@ hamstim is a biphasic constant-current stimulator macro for the IHP SG13G2 proce
 
 ## Results
 
-The core (push-pull amplifier, trim array and output mirrors) is drawn by layout/core.py: 272 x 324 um, zero errors in the kit's KLayout DRC deck, LVS matched, and the project's own rule script gives 13.5 um at most from N+ to a substrate tie (LU.b, 20 um) and 0.16 um to spare beside wide metal (signoff/core.toml, SIGNOFF PASS). Every whole-circuit figure below simulates the core from its extraction (capacitance, fingers merged back into the schematic's devices) and every other block as schematic. The figures are from the CI run of commit 1242b12: `bash .ci/run` on a clean clone with an empty HOME on 2026-12-26, 26.0 minutes on 8 cores and 181.9 core-minutes (182.6 in a second run on commit 0d89d3a, which changes only documents). Its sign-off of signoff/hamstim.toml ended with SIGNOFF PASS, with every row met at every sample, and all three planted faults of that configuration caught. Later commits change only the documents. Nominal figures are the runs without mismatch. Sampled figures are the worst of 20 mismatch samples at each corner (5 for the model), and for the zero-amplitude currents also of 0 and 70 C and 3.0 and 3.6 V. The datasheet, doc/datasheet.rst, gives every row of the same run at each corner.
+The core (push-pull amplifier, trim array and output mirrors) is drawn by layout/core.py: 272 x 324 um, zero errors in the kit's KLayout DRC deck, LVS matched, and the project's own rule script gives 13.5 um at most from N+ to a substrate tie (LU.b, 20 um) and 0.16 um to spare beside wide metal (signoff/core.toml, SIGNOFF PASS). Every whole-circuit figure below simulates the core from its extraction (capacitance, fingers merged back into the schematic's devices) and every other block as schematic. The figures are from the CI run of commit 1242b12: `bash .ci/run` on a clean clone with an empty HOME on 2026-12-26, 26.0 minutes on 8 cores and 181.9 core-minutes (182.6 in a second run on commit 0d89d3a, which changes only documents). The CI run of 924f220, which also changes only documents, gave the same figures in every row, but took 37.3 minutes and 253.1 core-minutes on a slower machine. That is over the 200 core-minutes that a CI machine of 2 cores allows, and the item is in signoff/pending. Its sign-off of signoff/hamstim.toml ended with SIGNOFF PASS, with every row met at every sample, and all three planted faults of that configuration caught. Later commits change only the documents. Nominal figures are the runs without mismatch. Sampled figures are the worst of 20 mismatch samples at each corner (5 for the model), and for the zero-amplitude currents also of 0 and 70 C and 3.0 and 3.6 V. The datasheet, doc/datasheet.rst, gives every row of the same run at each corner.
 
 ![core layout](doc/core_layout.png)
 
@@ -54,7 +54,7 @@ Every trim code is monotonic in every sample, and S_C opens in every sample of t
 
 Between phases the DAC current runs through the polarity mirror's input and the mirror's output is steered into a load, so every cathodic phase starts with the mirror at its operating level. A keep-alive of 31 nA, derived from IREF by unit devices, gives every node of that path a DC current at zero amplitude. The trim bias and the VCASP diode are built from one unit device, so the trim span follows their count (design notes).
 
-Every operating point of the sign-off is reached without ngspice's transient fallback: the deck benches disarm it, and the command benches refuse its state and solve such a point again from it (two trim-step points at slow_cold in the CI run of 1242b12). Every run uses ngspice's KLU solver. The DNL walk runs under looser truncation limits, which read its DNL up to 0.015 LSB high. signoff/pending holds no open item. All four planted faults are caught: a missing polarity mirror device (full_scale), a trim bias at the full branch current (the model's trim step), missing substrate ties in the core's layout (signoff/core.toml) and AMP held through the dead time in the sequencer (its testbench). The recorded sweeps (mirror mismatch, VDDA sweep, bias margins, crossings, low codes, and the model's net charge at every code and current at every trim code) are in doc/records/; they were recorded on the circuit before the polarity mirror was held between phases and the trim bias was built from units, and are not run again here.
+Every operating point of the sign-off is reached without ngspice's transient fallback: the deck benches disarm it, and the command benches refuse its state and solve such a point again from it (two trim-step points at slow_cold in the CI run of 1242b12). Every run uses ngspice's KLU solver. The DNL walk runs under looser truncation limits, which read its DNL up to 0.015 LSB high. signoff/pending holds one open item, the CPU of the whole CI run (bench-cpu). All four planted faults are caught: a missing polarity mirror device (full_scale), a trim bias at the full branch current (the model's trim step), missing substrate ties in the core's layout (signoff/core.toml) and AMP held through the dead time in the sequencer (its testbench). The recorded sweeps (mirror mismatch, VDDA sweep, bias margins, crossings, low codes, and the model's net charge at every code and current at every trim code) are in doc/records/; they were recorded on the circuit before the polarity mirror was held between phases and the trim bias was built from units, and are not run again here.
 
 ## Use
 
