@@ -143,7 +143,9 @@ The first placement of the 62 trim units went out from the centre by radius and 
 Sign-off CPU time
 -----------------
 
-The whole `bash .ci/run` (tests, layout, extraction, both sign-offs, flow) must take at most 200 core-minutes, so that a CI machine of 2 cores finishes inside its 120 minutes. The table gives each bench's runs and CPU a run, the median over the run folders of the CI run of commit 924f220 (`bash .ci/run` on a clean clone with an empty HOME on an otherwise idle machine of 8 cores, 37.3 minutes; tools/benchcpu.py on its build/signoff/hamstim). The last line is the user and system time of the whole script as bash's `time` gave it (15003 s and 185 s), which CI's log also prints. That run took 253.1 core-minutes and misses the 200, and the item stays in signoff/pending. Its circuits and benches are those of the CI runs of 1242b12 and 0d89d3a, which took 181.9 and 182.6 core-minutes and gave the same figures in every row (the datasheet table written again from the newer run differs only in its first line). Every bench's median CPU a run is 17 to 46 % higher in the newer run (detector 17 %, the others 31 to 46 %). The decks, seeds and figures are the same, so the difference lies in the machine, which reports AMD EPYC at 2.45 GHz and little steal time; its speed was not measured against the earlier machine's. The CI runs of 4ebb522 and 85989d1 took 208.8 and 215.6.
+The whole `bash .ci/run` (tests, layout, extraction, both sign-offs, flow) must take at most 200 core-minutes, so that a CI machine of 2 cores finishes inside its 120 minutes. The table gives each bench's runs and CPU a run, the median over the run folders of the CI run of commit 0b62922 (`bash .ci/run` on a clean clone with an empty HOME on an otherwise idle machine of 8 cores, 44.8 minutes; tools/benchcpu.py on its build/signoff/hamstim). The last line is the user and system time of the whole script as bash's `time` gave it (18338 s and 206 s), which CI's log also prints. That run took 309.1 core-minutes and misses the 200, and the item stays in signoff/pending.
+
+Its circuits and benches are those of the CI runs of 1242b12 and 0d89d3a (181.9 and 182.6 core-minutes) and of 924f220 (253.1 core-minutes, 37.3 minutes), and the sign-off's spec/values.csv of the runs of 924f220 and 0b62922 are byte for byte the same. The datasheet table written again from the run of 924f220 differs from the committed one only in its first line. The two runs on this machine, one after the other with nothing else running, differ by 22 % (a nominal DNL walk at tt took 89.6 and 102.7 s and wrote the same steps), against the 0.4 % of the two runs of 1242b12 and 0d89d3a on the machine before. Against 0d89d3a each bench's median CPU a run is 35 to 85 % higher in the run of 0b62922. The CPU for the same work thus moves with the machine: this one reports AMD EPYC at 2.45 GHz and little steal time (about 15 s over the second run), and its speed was not measured against the earlier machine's. The CI runs of 4ebb522 and 85989d1 took 208.8 and 215.6.
 
 .. list-table::
    :header-rows: 1
@@ -154,50 +156,50 @@ The whole `bash .ci/run` (tests, layout, extraction, both sign-offs, flow) must 
      - core-minutes
    * - linearity
      - 60
-     - 86 s
-     - 87.6
-   * - compliance
-     - 63 and 3 fault reruns
-     - 25 s
-     - 27.5
-   * - pulse
-     - 72
-     - 23 s
-     - 28.6
-   * - leakage
-     - 240
-     - 6.8 s
-     - 27.0
+     - 106 s
+     - 109.2
    * - model
      - 18 and 3 fault reruns
-     - 74 s
-     - 26.2
-   * - trimstep
-     - 60
-     - 18 s
-     - 20.5
+     - 102 s
+     - 36.0
+   * - compliance
+     - 63 and 3 fault reruns
+     - 31 s
+     - 35.1
+   * - pulse
+     - 72
+     - 24 s
+     - 29.9
+   * - leakage
+     - 240
+     - 6.6 s
+     - 25.5
    * - detector
      - 61
-     - 16 s
-     - 16.8
+     - 25 s
+     - 25.4
+   * - trimstep
+     - 60
+     - 23 s
+     - 25.4
    * - vdddloss, misuse, cosim, shortres, quiescent
      - 11
-     - 7 to 125 s
-     - 12.6
+     - 8 to 160 s
+     - 16.0
    * - sign-off runs read
      - 
      - 
-     - 246.9
+     - 302.7
    * - tests, layout, extraction, flow, sequencer, faults' patching (no CPU line in their folders)
      - 
      - 
-     - 6.2
+     - 6.4
    * - whole `bash .ci/run`
      - 
      - 
-     - 253.1
+     - 309.1
 
-KLU, the production trim at its three measurements and the misuse deck's truncation test ("Solver work of the sign-off") cut the CPU, and the steered polarity mirror and the trim bias units added devices to every run. The CI runs of 1242b12 and 0d89d3a agree within 0.4 %; there the DNL walks took a median of 60 s, the model runs 55 s and the pulse runs 16 s. The same circuit's runs were about 15 to 20 % cheaper again in the CI run of 1b1760b, which failed on the compliance and DNL runs mended since (50, 48 and 13 s), for a cause not found. On the machine of the run of 924f220 the whole run needs about a quarter less CPU to stay inside 200 core-minutes with its noise. The DNL walk is bounded by the level shifters' flips at its 127 code edges, the leakage and trim-step benches by one parse of the deck an operating point, and the model bench by its held-output run and the transistors' pulse.
+KLU, the production trim at its three measurements and the misuse deck's truncation test ("Solver work of the sign-off") cut the CPU, and the steered polarity mirror and the trim bias units added devices to every run. The CI runs of 1242b12 and 0d89d3a agree within 0.4 %; there the DNL walks took a median of 60 s, the model runs 55 s and the pulse runs 16 s. The same circuit's runs were about 15 to 20 % cheaper again in the CI run of 1b1760b, which failed on the compliance and DNL runs mended since (50, 48 and 13 s), for a cause not found. On the machine of the runs of 924f220 and 0b62922 the whole run needs a quarter to a third less CPU to stay inside 200 core-minutes with its noise. The DNL walk is bounded by the level shifters' flips at its 127 code edges, the leakage and trim-step benches by one parse of the deck an operating point, and the model bench by its held-output run and the transistors' pulse.
 
 Operating points with the amplitude loaded
 ------------------------------------------

@@ -150,7 +150,7 @@ The plan was reviewed before design work started, a second reading added two cas
      - major
      - The whole `bash .ci/run` within 200 core-minutes, aiming at about 150, from cheaper solver work with every sample, corner and code still run and the blocks still transistors (F29): looser truncation limits and a shorter pace in the DNL walk, and nodesets with every node.
      - CI prints the whole run's CPU; the design notes' CPU table from the final CI run.
-     - Open again (see F33): 181.9 core-minutes for the whole `bash .ci/run` of 1242b12 (26.0 minutes on 8 cores), against 208.8 for 4ebb522 and about 258 for f66cf1a, but 253.1 for 924f220 (documents only) on a slower machine; listed in signoff/pending. The design notes' CPU table gives each bench of that run.
+     - Open again (see F33): 181.9 core-minutes for the whole `bash .ci/run` of 1242b12 (26.0 minutes on 8 cores), against 208.8 for 4ebb522 and about 258 for f66cf1a, but 253.1 and 309.1 for 924f220 and 0b62922 (documents only) on another machine; listed in signoff/pending. The design notes' CPU table gives each bench of the run of 0b62922.
    * - F22
      - The phase-start row was nominal. Over mismatch the overshoot reached 7.4 % at fast_hot, and at code 16 it was 9 to 12 % (nominal), because the 1:1 mirror's common gate MIN (about 10 pF) slewed 0.6 V down at every cathodic start and D jumped as S_C shared its charge.
      - major
@@ -222,7 +222,7 @@ The plan was reviewed before design work started, a second reading added two cas
      - major
      - ngspice's KLU solver in every run; `trtol=40` in the compliance and misuse decks, whose figures are settled averages; the production trim at its three measurements, with a neighbour only over half a step. The detector and pulse decks keep ngspice's truncation test (design notes).
      - CI's total line; the design notes' CPU table from the final CI run.
-     - Open again: the CI run of 924f220, with the same decks, took 253.1 core-minutes on a slower machine (design notes, signoff/pending). Met before: 181.9 core-minutes for the whole `bash .ci/run` of 1242b12 (26.0 minutes on 8 cores) and 182.6 for 0d89d3a, which changes only documents, against 215.6. The aim of about 150 is not reached, although the same circuit's runs were 15 to 20 % cheaper in the failed CI run of 1b1760b, for a reason not found (design notes). The compliance deck went back to ngspice's truncation test after 13 of its runs stopped with the steered mirror.
+     - Open again: the CI runs of 924f220 and 0b62922, with the same decks and the same values, took 253.1 and 309.1 core-minutes on another machine (design notes, signoff/pending). Met before: 181.9 core-minutes for the whole `bash .ci/run` of 1242b12 (26.0 minutes on 8 cores) and 182.6 for 0d89d3a, which changes only documents, against 215.6. The aim of about 150 is not reached, although the same circuit's runs were 15 to 20 % cheaper in the failed CI run of 1b1760b, for a reason not found (design notes). The compliance deck went back to ngspice's truncation test after 13 of its runs stopped with the steered mirror.
    * - F34
      - The trim span missed 5 % at fast_hot sample 10 (5.11 %) after two attempts that changed a length, because the devices that all 31 units share (ITB's 5 um2 copy of the VCASP diode above all) do not average.
      - major

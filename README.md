@@ -18,7 +18,7 @@ hamstim is a biphasic constant-current stimulator macro for the IHP SG13G2 proce
 
 ## Results
 
-The core (push-pull amplifier, trim array and output mirrors) is drawn by layout/core.py: 272 x 324 um, zero errors in the kit's KLayout DRC deck, LVS matched, and the project's own rule script gives 13.5 um at most from N+ to a substrate tie (LU.b, 20 um) and 0.16 um to spare beside wide metal (signoff/core.toml, SIGNOFF PASS). Every whole-circuit figure below simulates the core from its extraction (capacitance, fingers merged back into the schematic's devices) and every other block as schematic. The figures are from the CI run of commit 1242b12: `bash .ci/run` on a clean clone with an empty HOME on 2026-12-26, 26.0 minutes on 8 cores and 181.9 core-minutes (182.6 in a second run on commit 0d89d3a, which changes only documents). The CI run of 924f220, which also changes only documents, gave the same figures in every row, but took 37.3 minutes and 253.1 core-minutes on a slower machine. That is over the 200 core-minutes that a CI machine of 2 cores allows, and the item is in signoff/pending. Its sign-off of signoff/hamstim.toml ended with SIGNOFF PASS, with every row met at every sample, and all three planted faults of that configuration caught. Later commits change only the documents. Nominal figures are the runs without mismatch. Sampled figures are the worst of 20 mismatch samples at each corner (5 for the model), and for the zero-amplitude currents also of 0 and 70 C and 3.0 and 3.6 V. The datasheet, doc/datasheet.rst, gives every row of the same run at each corner.
+The core (push-pull amplifier, trim array and output mirrors) is drawn by layout/core.py: 272 x 324 um, zero errors in the kit's KLayout DRC deck, LVS matched, and the project's own rule script gives 13.5 um at most from N+ to a substrate tie (LU.b, 20 um) and 0.16 um to spare beside wide metal (signoff/core.toml, SIGNOFF PASS). Every whole-circuit figure below simulates the core from its extraction (capacitance, fingers merged back into the schematic's devices) and every other block as schematic. The figures are from the CI run of commit 1242b12: `bash .ci/run` on a clean clone with an empty HOME on 2026-12-26, 26.0 minutes on 8 cores and 181.9 core-minutes (182.6 in a second run on commit 0d89d3a, which changes only documents). The CI runs of 924f220 and 0b62922, which also change only documents, gave the same figures in every row, but took 37.3 and 44.8 minutes and 253.1 and 309.1 core-minutes on another machine, one run after the other. That is over the 200 core-minutes that a CI machine of 2 cores allows, and the item is in signoff/pending. Its sign-off of signoff/hamstim.toml ended with SIGNOFF PASS, with every row met at every sample, and all three planted faults of that configuration caught. Later commits change only the documents. Nominal figures are the runs without mismatch. Sampled figures are the worst of 20 mismatch samples at each corner (5 for the model), and for the zero-amplitude currents also of 0 and 70 C and 3.0 and 3.6 V. The datasheet, doc/datasheet.rst, gives every row of the same run at each corner.
 
 ![core layout](doc/core_layout.png)
 
